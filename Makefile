@@ -1,0 +1,46 @@
+# zeox: 3.3 V always-on standard cells for IHP SG13G2
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+TCLSH    ?= tclsh
+
+CELLS     := hv_inv_1 hv_tap hv_fill_1 hv_fill_2
+GENERATOR := $(wildcard generator/*.tcl)
+
+MAG := $(CELLS:%=build/mag/%.mag)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all mag gds lef views test clean
+.DELETE_ON_ERROR:
+
+all: mag gds lef
+
+mag: $(MAG)
+gds: $(GDS)
+lef: $(LEF) build/lef/zeox_hv_site.lef
+
+# One Magic run draws a cell and writes its .mag, GDS and LEF together
+build/mag/%.mag: cells/%.cdl cells/%.tcl $(GENERATOR)
+	@mkdir -p build/log
+	ZEOX_CELL=$* ZEOX_CELLS=cells ZEOX_BUILD=build \
+	    $(MAGIC) generator/build.tcl > build/log/$*.magic.log 2>&1 \
+	    || { grep '^zeox:' build/log/$*.magic.log >&2; exit 1; }
+
+build/gds/%.gds build/lef/%.lef: build/mag/%.mag
+	@test -f $@
+
+build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
+	@mkdir -p build/lef
+	cp $< $@
+
+# Copy the built views into the committed folders
+views: lef
+	cp $(LEF) lef/
+
+test: all
+	$(TCLSH) tests/run.tcl
+
+clean:
+	rm -rf build

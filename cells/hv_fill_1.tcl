@@ -1,0 +1,3 @@
+# hv_fill_1 layout plan
+kind fill
+sites 1

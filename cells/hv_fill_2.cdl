@@ -1,0 +1,3 @@
+* hv_fill_2: rails and bands, no devices
+.SUBCKT hv_fill_2 VDD VSS
+.ENDS

@@ -1,0 +1,3 @@
+# hv_fill_2 layout plan
+kind fill
+sites 2

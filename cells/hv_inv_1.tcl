@@ -1,0 +1,6 @@
+# hv_inv_1 layout plan
+function Y {!A}
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+pin A 4
+pin Y 6

@@ -1,0 +1,3 @@
+# hv_tap layout plan
+kind tap
+sites 4

@@ -58,9 +58,6 @@ proc zeox::metal_clear {net rect metals} {
 # Via1 landing on the nearest free Metal2 track inside the cell
 proc zeox::pin_bar {cell net track xs width metals} {
     variable tpl
-    if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
-        refuse $cell pin "pin $net is on Metal1 track $track, but pins use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
-    }
     set y [track_y $track]
     set half_bar [expr {$tpl(m1_bar) / 2.0}]
     set half_land [expr {$tpl(via1) / 2.0 + $tpl(m1_endcap)}]

@@ -1,0 +1,5 @@
+# cdl_missing layout plan
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+pin A 4
+pin Y 6

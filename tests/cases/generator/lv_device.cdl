@@ -1,0 +1,5 @@
+* lv_device: thin-oxide NMOS
+.SUBCKT lv_device A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.80u l=0.60u m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
+.ENDS

@@ -1,0 +1,5 @@
+* nmos_fills_zone: NMOS finger exactly as tall as its zone
+.SUBCKT nmos_fills_zone A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=1.06u l=0.60u m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
+.ENDS

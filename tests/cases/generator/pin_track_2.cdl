@@ -1,0 +1,5 @@
+* pin_track_2: output pin on Metal1 track 2
+.SUBCKT pin_track_2 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
+.ENDS

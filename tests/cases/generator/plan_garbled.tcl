@@ -1,0 +1,6 @@
+# plan_garbled layout plan
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+pin A 4
+pin Y 6
+route Y 3

@@ -1,0 +1,5 @@
+* pmos_over_zone: PMOS finger 0.01 um taller than its zone
+.SUBCKT pmos_over_zone A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.07u l=0.50u m=1
+.ENDS

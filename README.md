@@ -1,0 +1,58 @@
+# zeox
+
+zeox is a small standard-cell library for 3.3 V always-on logic on IHP SG13G2. Every cell uses
+the kit's thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`, is drawn by our own Tcl
+procedures running inside Magic with the kit's tech file, and sits on a row template of its own
+(site `zeox_hv`, 0.48 um by 5.04 um), since these rows do not share rails with the 1.2 V
+`sg13g2_stdcell` rows.
+
+## Using it
+
+```
+make        # draws every cell and writes build/mag, build/gds and build/lef
+make test   # make, then sign-off, then our own tests
+```
+
+`make views` copies the built LEF into `lef/` for a commit. GDS and extraction output are never
+committed.
+
+Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
+last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
+`signoff/pending`, which `make test` prints.
+
+## Cells so far
+
+| Cell | Function | Width (sites) |
+|---|---|---|
+| hv_inv_1 | Y = !A | 4 |
+| hv_tap | well and substrate ties | 4 |
+| hv_fill_1 | rails and bands | 1 |
+| hv_fill_2 | rails and bands | 2 |
+
+The rest of the cells of the specification are rows of `signoff/pending`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | drawing, GDS and LEF, with the kit's `ihp-sg13g2.magicrc` |
+| Netgen, KLayout | LVS and DRC inside sign-off |
+| ngspice | the benches |
+| IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
+| `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
+| Tcl 8.6 with tcltest | generator and tests |
+
+`.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync), checks that the other
+tools are on the machine, and runs `make test` with an empty HOME.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| generator/ | Magic Tcl procedures and the row template |
+| cells/ | one CDL and one layout plan per cell |
+| lef/ | committed LEF views and the hand-written SITE |
+| char/benches/ | SPICE benches |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tcltest files, cases/, fixtures/ and faults/ |
+| doc/ | template.md and design_review.rst |

@@ -1,0 +1,72 @@
+# Row template
+
+Every zeox cell obeys the numbers in `generator/template.tcl`, so any two cells abut and every
+pin lands on the router's grid. This page gives each number with the rule it comes from. Rule
+names and sections are those of the SG13G2 Layout Rules (Rev. 0.4). Where the kit or Magic forced
+a number away from the architecture, the reason is given under "Changes from the plan".
+
+## Devices
+
+| Item | Value | Reason |
+|---|---|---|
+| NMOS length | 0.60 um | SG13G2 Process Specification, section 2.4: HV-NMOS is rated for VGS up to 3.3 V at LG of 0.6 um and more |
+| PMOS length | 0.50 um | the same document, section 2.5: HV-PMOS at LG of 0.5 um and more |
+| NMOS width, drive 1 | 0.80 um | fits the NMOS zone |
+| PMOS width, drive 1 | 2.00 um | 2.5 times the NMOS, from the saturation currents of one device at 3.3 V in `mos_tt` (457 uA/um for the NMOS at 0.60 um, 180 uA/um for the PMOS at 0.50 um) |
+
+The layout rules alone would allow 0.45 um (Gat.a3) and 0.40 um (Gat.a4), section 5.8. We draw
+the longer lengths because the library runs at 3.3 V in a domain that is never switched off, and
+the process specification rates the thick-oxide devices at 3.3 V only from 0.6 um and 0.5 um. A
+gate column carries both lengths: the poly is 0.60 um wide over the NMOS, narrows to 0.50 um at
+y = 1.89 um, and both rows place their contacts from the longer gate, so the diffusion contacts of
+a column line up in x.
+
+## Grid and rows
+
+| Item | Value | Reason |
+|---|---|---|
+| Metal1 tracks | horizontal, pitch 0.42 um, y = 0.42 j | twelve tracks to a row; a Metal1 line and space of 0.16 and 0.18 um (M1.a, M1.b) with room for a Via1 landing |
+| Metal2 tracks | vertical, pitch 0.48 um, x = 0.24 + 0.48 k | one track per site, half a pitch from each cell edge, so the tracks stay on grid when a cell is flipped |
+| Cell height | 5.04 um, 12 Metal1 tracks | two device zones plus the 1.24 um gap that NW.c1 and NW.d1 need |
+| SITE | `zeox_hv`, 0.48 um by 5.04 um, CLASS CORE, SYMMETRY Y | `lef/zeox_hv_site.lef` |
+| Rails | Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 5.04 (VDD) | M1.e spacing to them is kept by every other wire |
+| Pin tracks | j = 2 to 10 | tracks 1 and 11 lie 0.12 um from a rail, below M1.b (0.18 um) and M1.e (0.22 um), section 5.16 |
+| Via1 landing | Metal1 0.29 um by 0.24 um centred on a track crossing | V1.a (0.19 um), V1.c (0.01 um) and V1.c1 (0.05 um), section 5.19 |
+
+## Device zones and bands
+
+| Item | Value | Reason |
+|---|---|---|
+| NMOS zone | Activ within y = 0.34 to 1.40 um | TGO.c (0.34 um past every thick gate, section 5.7) at a block's edge, where no ThickGateOx lies beyond the outline |
+| PMOS zone | Activ within y = 2.64 to 4.70 um | NW.c1 (0.62 um of NWell around P+Activ inside ThickGateOx, section 5.1) |
+| Gap between the zones | 1.24 um | NW.d1 (0.62 um from NWell to N+Activ inside ThickGateOx) plus NW.c1 |
+| Gate contacts | tracks j = 4 and 5 only | Cnt.e (0.14 um from a poly contact to Activ, section 5.14) |
+| NWell | y = 2.02 to 5.36 um, whole width | NW.c1 above the PMOS zone at a block's top edge |
+| pSD | y = 2.02 to 5.04 um, whole width, as a Magic mask hint | pSD.i1 and pSD.j1 (0.40 um, section 5.10) |
+| ThickGateOx | the whole outline, as a Magic mask hint | keeps the band unbroken from cell to cell; TGO.e and TGO.f (0.86 um) hold once a row has more than one cell |
+| Side keep-outs | GatPoly 0.125 um, Activ 0.105 um, gates 0.34 um | Gat.b and Act.b across an abutment, TGO.c at a row's end |
+
+## Tap and fill cells
+
+`hv_tap` is four sites (1.92 um) wide. The ntap is Activ from x = 0.62 um to 1.30 um in the PMOS
+zone (y = 2.64 to 4.64 um), strapped to VDD. NWell encloses it by 0.62 um on every side inside the
+cell (NW.e1, section 5.1), so a tap can end a row without any NWell past its outline. The pSD band
+has a window over the ntap, 0.03 um wider than it in y (pSD.d1, section 5.10). The ptap is Activ
+from x = 0.305 um to 1.615 um in the NMOS zone (y = 0.34 to 1.14 um), strapped to VSS, with the
+pSD island that Magic grows around it.
+
+The fill cells `hv_fill_1` and `hv_fill_2` carry the rails and the three bands only.
+
+The tap pitch is 36 um at most in every row, with a tap at each end. LU.a and LU.b (section 7.2)
+allow 20 um from any diffusion to a tie of its own well, and a device midway between two taps
+36 um apart is 18 um from either.
+
+## Changes from the plan
+
+| Plan | Now | Why |
+|---|---|---|
+| L = 0.45 um for both devices | NMOS 0.60 um, PMOS 0.50 um | the process specification rates 3.3 V operation only from those lengths (second plan review, case 1) |
+| PMOS 1.90 um | 2.00 um | rebalanced for the longer lengths |
+| tap two or three sites, ntap from x = 0.305 um, NWell past the outline | four sites, ntap from x = 0.62 um, NWell only inside the outline | the kit's DRC deck derives nBuLay from NWell wider than 2.99 um and checks NBL.b (section 5.3) between the NWell pieces of separate cells; NWell drawn past a tap's outline overlaps its neighbours and fails NBL.b beside narrow cells, and a tap narrower than 1 um puts an NWell edge 0.04 um from the derived nBuLay. Without NWell past the outline, NW.e1 sets the ntap 0.62 um from the side edges |
+| ntap drawn as Magic's `hvntap` | `hvnsd` with `hvnsc` contacts | Magic writes nBuLay (32/0) over every NWell that holds an `hvntap`, which broke NBL.b in every row; `hvnsd` is the same N+ Activ in NWell and Magic joins it to the well as a plain connection |
+| non-rail contact strips to the zone edges | strips end 0.22 um from the rails | M1.e beside the 0.44 um rails, which costs the top contact of a 2 um PMOS finger |

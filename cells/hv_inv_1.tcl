@@ -1,5 +1,4 @@
 # hv_inv_1 layout plan
-function Y {!A}
 nmos VSS MN0 Y
 pmos VDD MP0 Y
 pin A 4

@@ -139,9 +139,9 @@ proc zeox::read_plan {cell path} {
     if {![file readable $path]} {
         refuse $cell plan "no layout plan at $path"
     }
-    set plan [dict create kind logic nmos {} pmos {} pins {} gates {} sites 0 columns {} function {}]
+    set plan [dict create kind logic nmos {} pmos {} pins {} sites 0 columns {}]
     set sandbox [interp create -safe]
-    foreach command {kind nmos pmos pin gate sites columns function} {
+    foreach command {kind nmos pmos pin sites columns} {
         $sandbox alias $command zeox::plan_$command $cell
     }
     set handle [open $path]
@@ -182,14 +182,6 @@ proc zeox::plan_pin {cell net track} {
     dict set plan_now pins $net $track
 }
 
-proc zeox::plan_gate {cell net track} {
-    variable plan_now
-    if {![string is integer -strict $track]} {
-        error "gate $net: track '$track' is not a number"
-    }
-    dict set plan_now gates $net $track
-}
-
 proc zeox::plan_sites {cell count} {
     variable plan_now
     if {![string is integer -strict $count] || $count < 1} {
@@ -206,11 +198,6 @@ proc zeox::plan_columns {cell args} {
         }
     }
     dict set plan_now columns $args
-}
-
-proc zeox::plan_function {cell args} {
-    variable plan_now
-    dict set plan_now function $args
 }
 
 source [file join $zeox::here template.tcl]
@@ -288,14 +275,13 @@ proc zeox::logic_layout {cell cdl plan} {
     set devices [dict get $cdl devices]
     set ports [dict get $cdl ports]
     set pins [dict get $plan pins]
-    set gates [dict get $plan gates]
 
     foreach rail {VDD VSS} {
         if {$rail ni $ports} {
             refuse $cell cdl "the subcircuit has no $rail port"
         }
     }
-    dict for {net track} [dict merge $pins $gates] {
+    dict for {net track} $pins {
         if {$net ni $ports && ![net_in_cdl $net $devices]} {
             refuse $cell plan "the plan names net $net, which the CDL lacks"
         }
@@ -443,13 +429,10 @@ proc zeox::logic_layout {cell cdl plan} {
     set gate_pads {}
     foreach n $ngates p $pgates x $xs {
         set net [dict get $devices $n gate]
-        if {[dict exists $pins $net]} {
-            set track [dict get $pins $net]
-        } elseif {[dict exists $gates $net]} {
-            set track [dict get $gates $net]
-        } else {
-            refuse $cell plan "gate net $net has no track for its contact"
+        if {![dict exists $pins $net]} {
+            refuse $cell plan "gate net $net is no pin; internal gate nets are not routed yet"
         }
+        set track [dict get $pins $net]
         if {$track < 4 || $track > 5} {
             refuse $cell Cnt.e "the gate contact of $net is on track $track; only tracks 4 and 5 lie between the zones"
         }
@@ -518,11 +501,6 @@ proc zeox::logic_layout {cell cdl plan} {
         lappend metals $bar
         lappend port_list [list $net m1 {*}[lrange $landing 1 4] $class signal]
     }
-    dict for {net xs_net} $gate_pads {
-        if {![dict exists $pins $net]} {
-            refuse $cell plan "internal gate net $net is not routed yet"
-        }
-    }
 
     lassign [bands $width] band_shapes properties
     dict set properties LEFclass CORE
@@ -530,7 +508,7 @@ proc zeox::logic_layout {cell cdl plan} {
     foreach item $metals {
         lappend shapes [list m1 {*}[lrange $item 1 4]]
     }
-    return [dict create width $width shapes $shapes ports $port_list properties $properties metals $metals]
+    return [dict create width $width shapes $shapes ports $port_list properties $properties]
 }
 
 # The longer gate of a column sets its contacts in both rows
@@ -610,7 +588,7 @@ proc zeox::tap_layout {cell cdl plan} {
     foreach item $metals {
         lappend shapes [list m1 {*}[lrange $item 1 4]]
     }
-    return [dict create width $width shapes $shapes ports [rail_ports $width] properties $properties metals $metals]
+    return [dict create width $width shapes $shapes ports [rail_ports $width] properties $properties]
 }
 
 # Fill cell: rails and bands only
@@ -629,5 +607,5 @@ proc zeox::fill_layout {cell cdl plan} {
     foreach item $metals {
         lappend shapes [list m1 {*}[lrange $item 1 4]]
     }
-    return [dict create width $width shapes $shapes ports [rail_ports $width] properties $properties metals $metals]
+    return [dict create width $width shapes $shapes ports [rail_ports $width] properties $properties]
 }

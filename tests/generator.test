@@ -27,6 +27,10 @@ test nmos-short {NMOS 0.005 um shorter than the 3.3 V rating} -body {
     refusal nmos_short
 } -result {1 {{zeox: nmos_short: length:}}}
 
+test pmos-short {PMOS 0.005 um shorter than the 3.3 V rating} -body {
+    refusal pmos_short
+} -result {1 {{zeox: pmos_short: length:}}}
+
 test pin-track-1 {pin on Metal1 track 1 beside the VSS rail (R3)} -body {
     refusal pin_track_1
 } -result {1 {{zeox: pin_track_1: pin:}}}

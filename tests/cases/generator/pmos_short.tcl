@@ -1,0 +1,5 @@
+# pmos_short layout plan
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+pin A 4
+pin Y 6

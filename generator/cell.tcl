@@ -285,8 +285,6 @@ proc zeox::logic_layout {cell cdl plan} {
         if {$net ni $ports && ![net_in_cdl $net $devices]} {
             refuse $cell plan "the plan names net $net, which the CDL lacks"
         }
-    }
-    dict for {net track} $pins {
         if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
             refuse $cell pin "pin $net is on Metal1 track $track, but pins use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
         }

@@ -5,17 +5,17 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS     := hv_inv_1 hv_tap hv_fill_1 hv_fill_2
+CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
 GENERATOR := $(wildcard generator/*.tcl)
 
 MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all mag gds lef views test clean
+.PHONY: all mag gds lef report views test clean
 .DELETE_ON_ERROR:
 
-all: mag gds lef
+all: mag gds lef report
 
 mag: $(MAG)
 gds: $(GDS)
@@ -31,13 +31,19 @@ build/mag/%.mag: cells/%.cdl cells/%.tcl $(GENERATOR)
 build/gds/%.gds build/lef/%.lef: build/mag/%.mag
 	@test -f $@
 
+report: build/doc/cells.md
+
+build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
+
 build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
 	@mkdir -p build/lef
 	cp $< $@
 
 # Copy the built views into the committed folders
-views: lef
+views: lef report
 	cp $(LEF) lef/
+	cp build/doc/cells.md doc/cells.md
 
 test: all
 	$(TCLSH) tests/run.tcl

@@ -2,7 +2,7 @@
 
 # A row is a list of diffusion nets and device names, such as
 # {VSS MN0 Y}, with | where the Activ is broken.
-proc zeox::parse_row {cell type tokens devices} {
+proc zeox::parse_row {cell type tokens devices nets} {
     set islands {}
     set island {}
     set expect diff
@@ -20,6 +20,9 @@ proc zeox::parse_row {cell type tokens devices} {
             continue
         }
         if {$expect eq "diff"} {
+            if {$token ni $nets} {
+                refuse $cell plan "the $type row names net $token, which the CDL lacks"
+            }
             lappend island [list diff $token]
             set expect gate
         } else {
@@ -34,21 +37,6 @@ proc zeox::parse_row {cell type tokens devices} {
         }
     }
     return $islands
-}
-
-# Every finger must sit between its own source and drain
-proc zeox::check_row {cell islands devices} {
-    foreach island $islands {
-        for {set i 1} {$i < [llength $island]} {incr i 2} {
-            set name [lindex $island $i 1]
-            set left [lindex $island [expr {$i - 1}] 1]
-            set right [lindex $island [expr {$i + 1}] 1]
-            set terminals [lsort [list [dict get $devices $name source] [dict get $devices $name drain]]]
-            if {[lsort [list $left $right]] ne $terminals} {
-                refuse $cell plan "$name sits between $left and $right, but the CDL joins it to [join $terminals { and }]"
-            }
-        }
-    }
 }
 
 # The gates of a row in order, one per column
@@ -87,12 +75,9 @@ proc zeox::row_gaps {islands} {
 }
 
 # A diffusion needs a contact unless its net is a series node that lives
-# in that one diffusion and reaches no pin
-proc zeox::contacted {net counts pins} {
-    if {$net in {VDD VSS} || [dict exists $pins $net]} {
-        return 1
-    }
-    return [expr {[dict get $counts $net] > 1}]
+# in that one diffusion; wired holds every other net
+proc zeox::contacted {net wired} {
+    return [dict exists $wired $net]
 }
 
 # From a gate edge to the far side of a contacted diffusion's Activ
@@ -102,12 +87,12 @@ proc zeox::contact_reach {} {
 }
 
 # Least distance between the centres of two neighbouring gates in a row
-proc zeox::gap_width {gap lleft lright counts pins} {
+proc zeox::gap_width {gap lleft lright wired} {
     variable tpl
     set half [expr {($lleft + $lright) / 2.0}]
     switch [lindex $gap 0] {
         shared {
-            if {[contacted [lindex $gap 1] $counts $pins]} {
+            if {[contacted [lindex $gap 1] $wired]} {
                 return [expr {$half + 2 * $tpl(cont_gate) + $tpl(cont)}]
             }
             return [expr {$half + $tpl(gate_space)}]
@@ -115,7 +100,7 @@ proc zeox::gap_width {gap lleft lright counts pins} {
         break {
             set width [expr {$half + $tpl(activ_space)}]
             foreach net [lrange $gap 1 2] {
-                set width [expr {$width + ([contacted $net $counts $pins] ? [contact_reach] : $tpl(activ_ext))}]
+                set width [expr {$width + ([contacted $net $wired] ? [contact_reach] : $tpl(activ_ext))}]
             }
             return $width
         }
@@ -123,9 +108,9 @@ proc zeox::gap_width {gap lleft lright counts pins} {
 }
 
 # Least distance from the outline to the centre of a row's end gate
-proc zeox::end_width {net length counts pins} {
+proc zeox::end_width {net length wired} {
     variable tpl
-    set reach [expr {[contacted $net $counts $pins] ? [contact_reach] : $tpl(activ_ext)}]
+    set reach [expr {[contacted $net $wired] ? [contact_reach] : $tpl(activ_ext)}]
     set widths [list \
         [expr {$length / 2.0 + $reach + $tpl(activ_keepout)}] \
         [expr {$length / 2.0 + $tpl(gate_keepout)}] \
@@ -133,22 +118,21 @@ proc zeox::end_width {net length counts pins} {
     return [tcl::mathfunc::max {*}$widths]
 }
 
-# Activ, gates and contacts of one row, given the column centres and the
-# half length of each column's longer gate, which places the end contacts
-# of both rows at the same x
-proc zeox::row_shapes {type islands devices xs halves counts pins} {
+# Activ and gates of one row, and the places its diffusion contacts go,
+# given the column centres and the half length of each column's longer
+# gate, which places the end contacts of both rows at the same x. A place
+# is {net x y0 y1} with the Activ it may use; the cuts come with the wiring.
+proc zeox::row_shapes {type islands devices xs halves wired} {
     variable tpl
     if {$type eq "nmos"} {
         set diff hvndiff
         set fet hvnfet
-        set cont hvndiffc
     } else {
         set diff hvpdiff
         set fet hvpfet
-        set cont hvpdiffc
     }
     set shapes {}
-    set contacts {}
+    set places {}
     set column 0
     foreach island $islands {
         set last [expr {[llength $island] - 1}]
@@ -161,8 +145,8 @@ proc zeox::row_shapes {type islands devices xs halves counts pins} {
             lassign [device_span $type $w] y0 y1
 
             # Activ of this finger reaches halfway to its neighbours
-            set left [expr {$i == 1 ? [end_reach [lindex $island 0 1] $counts $pins] : 0}]
-            set right [expr {$i == $last - 1 ? [end_reach [lindex $island end 1] $counts $pins] : 0}]
+            set left [expr {$i == 1 ? [end_reach [lindex $island 0 1] $wired] : 0}]
+            set right [expr {$i == $last - 1 ? [end_reach [lindex $island end 1] $wired] : 0}]
             set x0 [expr {$i == 1 ? $x - $reach_half - $left : ([lindex $xs [expr {$column - 1}]] + $x) / 2.0}]
             set x1 [expr {$i == $last - 1 ? $x + $reach_half + $right : ($x + [lindex $xs [expr {$column + 1}]]) / 2.0}]
             lappend shapes [list $diff [snap $x0] $y0 [snap $x1] $y1]
@@ -174,7 +158,7 @@ proc zeox::row_shapes {type islands devices xs halves counts pins} {
         set column_first [expr {$column - ($last / 2)}]
         for {set i 0} {$i <= $last} {incr i 2} {
             set net [lindex $island $i 1]
-            if {![contacted $net $counts $pins]} {
+            if {![contacted $net $wired]} {
                 continue
             }
             set offset [expr {$tpl(cont_gate) + $tpl(cont) / 2.0}]
@@ -192,19 +176,15 @@ proc zeox::row_shapes {type islands devices xs halves counts pins} {
                 set w [expr {min([dict get $devices [lindex $island [expr {$i - 1}] 1] w],
                                  [dict get $devices [lindex $island [expr {$i + 1}] 1] w])}]
             }
-            set x [snap $x]
-            lassign [device_span $type $w] y0 y1
-            set cuts [contact_column $cont $x $y0 $y1 [expr {$net ni {VDD VSS}}]]
-            lappend shapes {*}[lindex $cuts 0]
-            lappend contacts [list $net $x {*}[lindex $cuts 1]]
+            lappend places [list $net [snap $x] {*}[device_span $type $w]]
         }
     }
-    return [list $shapes $contacts]
+    return [list $shapes $places]
 }
 
-proc zeox::end_reach {net counts pins} {
+proc zeox::end_reach {net wired} {
     variable tpl
-    return [expr {[contacted $net $counts $pins] ? [contact_reach] : $tpl(activ_ext)}]
+    return [expr {[contacted $net $wired] ? [contact_reach] : $tpl(activ_ext)}]
 }
 
 # Activ of a finger of width w: NMOS from the bottom of its zone, PMOS from the top of its
@@ -218,21 +198,18 @@ proc zeox::device_span {type w} {
     return [list [snap [expr {$y1 - $w}]] $y1]
 }
 
-# A column of contact cuts centred in y0..y1, and the Metal1 strip that
-# covers them. A strip of a net other than the rails keeps M1.e from both
-# rails, which can cost the end contacts of a tall finger.
-proc zeox::contact_column {type x y0 y1 {rail_clear 0}} {
+# A column of contact cuts centred in the Activ y0..y1, with the cuts kept
+# within lo..hi, and the Metal1 strip that covers them. Returns no cuts
+# where lo..hi leaves no room for one.
+proc zeox::contact_column {type x y0 y1 {lo -1e9} {hi 1e9}} {
     variable tpl
     set pitch [expr {$tpl(cont) + $tpl(cont_space)}]
-    set y0 [expr {$y0 + $tpl(cont_activ)}]
-    set y1 [expr {$y1 - $tpl(cont_activ)}]
-    if {$rail_clear} {
-        set lowest [expr {$tpl(rail_width) / 2.0 + 0.22 + $tpl(m1_endcap)}]
-        set highest [expr {$tpl(height) - $lowest}]
-        set y0 [expr {max($y0, $lowest)}]
-        set y1 [expr {min($y1, $highest)}]
-    }
+    set y0 [expr {max($y0 + $tpl(cont_activ), $lo)}]
+    set y1 [expr {min($y1 - $tpl(cont_activ), $hi)}]
     set room [expr {$y1 - $y0}]
+    if {$room < $tpl(cont) - 1e-9} {
+        return [list {} {}]
+    }
     set count [expr {int(floor(($room - $tpl(cont)) / $pitch + 1e-9)) + 1}]
     set height [expr {$count * $tpl(cont) + ($count - 1) * $tpl(cont_space)}]
     set bottom [expr {($y0 + $y1 - $height) / 2.0}]

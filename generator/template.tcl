@@ -44,6 +44,10 @@ namespace eval zeox {
     set tpl(m1_endcap)     0.05
     set tpl(m1_width)      0.26
     set tpl(m1_bar)        0.24
+    set tpl(m1_space)      0.18
+    set tpl(m1_space_wide) 0.22
+    set tpl(m1_wide)       0.30
+    set tpl(m1_area)       0.09
     set tpl(via1)          0.19
     set tpl(activ_ext)     0.23
     set tpl(activ_space)   0.21

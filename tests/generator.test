@@ -75,4 +75,56 @@ test message-names-rule {the refusal says what is wrong in words} -body {
     lindex [draw_case tests/cases/generator pin_track_1] 1
 } -match glob -result {*pin A is on Metal1 track 1*tracks 2 to 10*}
 
+test stack-net-not-in-cdl {NAND stack whose row names a series node the CDL lacks} -body {
+    refusal stack_net_not_in_cdl
+} -result {1 {{zeox: stack_net_not_in_cdl: plan:}}}
+
+test tie-gate-on-rail {tie cell whose output device has its gate on a rail} -body {
+    refusal tie_gate_on_rail
+} -result {1 {{zeox: tie_gate_on_rail: gate:}}}
+
+test route-track-1 {internal net routed on Metal1 track 1} -body {
+    refusal route_track_1
+} -result {1 {{zeox: route_track_1: route:}}}
+
+test route-track-11 {internal net routed on Metal1 track 11} -body {
+    refusal route_track_11
+} -result {1 {{zeox: route_track_11: route:}}}
+
+test gate-track-3 {gate net routed on track 3, one below the gate contact tracks} -body {
+    refusal tie_gate_track_3
+} -result {1 {{zeox: tie_gate_track_3: Cnt.e:}}}
+
+test gate-track-6 {gate net routed on track 6, one above the gate contact tracks} -body {
+    refusal tie_gate_track_6
+} -result {1 {{zeox: tie_gate_track_6: Cnt.e:}}}
+
+test no-route {internal gate net with no route} -body {
+    refusal no_route
+} -result {1 {{zeox: no_route: plan:}}}
+
+test route-series-node {route on a series node, which has no contact} -body {
+    refusal route_series_node
+} -result {1 {{zeox: route_series_node: plan:}}}
+
+test route-on-port {a port given a route instead of a pin} -body {
+    refusal route_on_port
+} -result {1 {{zeox: route_on_port: plan:}}}
+
+test rail-wrong-row {VSS in the PMOS row} -body {
+    refusal rail_wrong_row
+} -result {1 {{zeox: rail_wrong_row: rail:}}}
+
+test rail-room-9 {a route on track 9 leaves the VDD contact it crosses two cuts} -body {
+    refusal rail_room_9
+} -result {0 {}}
+
+test rail-room-10 {a route on track 10 leaves the VDD contact it crosses no cut} -body {
+    refusal rail_room_10
+} -result {1 {{zeox: rail_room_10: rail:}}}
+
+test tap-tie-not-in-cdl {tap plan drawing a ptap the CDL lacks} -body {
+    refusal tap_tie_not_in_cdl
+} -result {1 {{zeox: tap_tie_not_in_cdl: plan:}}}
+
 cleanupTests

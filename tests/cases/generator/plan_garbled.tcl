@@ -3,4 +3,4 @@ nmos VSS MN0 Y
 pmos VDD MP0 Y
 pin A 4
 pin Y 6
-route Y 3
+strap Y 3

@@ -1,0 +1,7 @@
+# route_series_node layout plan
+nmos VSS MN1 n0 MN0 Y
+pmos VDD MP1 Y MP0 VDD
+pin A 4
+pin B 4
+pin Y 5
+route n0 3

@@ -1,0 +1,69 @@
+# The cell report's figures against hand counts, and its refusals
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root views cells_report.tcl]
+
+set cases [file join $root tests cases report]
+
+proc figure {cell key} {
+    global root
+    set value [dict get [report::figures $cell [file join $root lef $cell.lef] [file join $root cells $cell.cdl]] $key]
+    return [format %.4f $value]
+}
+
+# hv_nand2_1 by hand: six sites of 0.48 um, 2.88 x 5.04 = 14.5152 um2,
+# two NMOS of 0.80 um and two PMOS of 2.00 um
+test nand2-area {area of hv_nand2_1} -body {
+    figure hv_nand2_1 area
+} -result 14.5152
+
+test nand2-transistors {transistors of hv_nand2_1} -body {
+    figure hv_nand2_1 transistors
+} -result 4.0000
+
+test nand2-gate-width {gate width of hv_nand2_1} -body {
+    figure hv_nand2_1 gate_width
+} -result 5.6000
+
+# hv_buf_2 by hand: m = 2 on both output devices, 0.80 + 2 x 0.80 + 2.00 + 2 x 2.00
+test buf2-transistors {fingers counted for m = 2} -body {
+    figure hv_buf_2 transistors
+} -result 6.0000
+
+test buf2-gate-width {W added over every finger} -body {
+    figure hv_buf_2 gate_width
+} -result 8.4000
+
+test lef-missing {a cell with no LEF} -body {
+    report::figures hv_nand2_1 [file join $cases absent.lef] [file join $root cells hv_nand2_1.cdl]
+} -returnCodes error -match glob -result {*no LEF}
+
+test lef-other-cell {a LEF of another cell} -body {
+    report::figures hv_nand2_1 [file join $root lef hv_inv_1.lef] [file join $root cells hv_nand2_1.cdl]
+} -returnCodes error -match glob -result {*holds hv_inv_1, not hv_nand2_1}
+
+test cdl-garbled {a CDL card that cannot be read} -body {
+    report::figures hv_nand2_1 [file join $root lef hv_nand2_1.lef] [file join $cases nand2_garbled.cdl]
+} -returnCodes error -match glob -result {*cannot read 'm'}
+
+test kit-areas {both macros of a small kit LEF} -body {
+    lmap {macro area} [report::kit_areas [file join $cases kit_two.lef]] {format "%s %.4f" $macro $area}
+} -result {{cell_a 5.4432} {cell_b 9.0720}}
+
+test kit-missing {no kit LEF} -body {
+    report::kit_areas [file join $cases absent.lef]
+} -returnCodes error -match glob -result {*no kit LEF}
+
+test kit-garbled {a kit SIZE that is no number} -body {
+    report::kit_areas [file join $cases kit_garbled.lef]
+} -returnCodes error -match glob -result {*cannot read the SIZE of cell_a}
+
+test kit-empty {a kit LEF with no macro} -body {
+    report::kit_areas [file join $cases kit_empty.lef]
+} -returnCodes error -match glob -result {*no macro with a SIZE}
+
+test kit-cell-absent {a kit cell the kit LEF lacks} -body {
+    report::table hv_nand2_1 [file join $root lef] [file join $root cells] [file join $cases kit_two.lef]
+} -returnCodes error -match glob -result {*no macro sg13g2_nand2_1}
+
+cleanupTests

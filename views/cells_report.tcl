@@ -1,0 +1,128 @@
+# Writes doc/cells.md's table from the built LEF and the CDL of each cell
+# Usage: tclsh views/cells_report.tcl OUTPUT CELL...
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root generator cell.tcl]
+source [file join $root generator lef_sites.tcl]
+
+namespace eval report {
+    # nearest cell of the kit's 1.2 V library, shown as context only
+    variable kit_cells {
+        hv_inv_1   sg13g2_inv_1
+        hv_nand2_1 sg13g2_nand2_1
+        hv_aoi21_1 sg13g2_a21oi_1
+        hv_buf_2   sg13g2_buf_2
+        hv_tiehi   sg13g2_tiehi
+        hv_tielo   sg13g2_tielo
+        hv_fill_1  sg13g2_fill_1
+        hv_fill_2  sg13g2_fill_2
+    }
+}
+
+# Sites, size, transistor count and total gate width of one cell
+proc report::figures {cell lef_path cdl_path} {
+    set lef [zeox::lef_sites $lef_path]
+    if {[dict get $lef macro] ne $cell} {
+        error "$lef_path: holds [dict get $lef macro], not $cell"
+    }
+    set cdl [zeox::read_cdl $cell $cdl_path]
+    set count 0
+    set gate_width 0.0
+    dict for {name device} [dict get $cdl devices] {
+        set m [dict get $device m]
+        incr count $m
+        set gate_width [expr {$gate_width + $m * [dict get $device w]}]
+    }
+    set width [dict get $lef width]
+    return [dict create sites [dict get $lef sites] width $width \
+        area [expr {$width * [dict get $lef height]}] \
+        transistors $count gate_width $gate_width]
+}
+
+# Area of every macro in the kit's LEF
+proc report::kit_areas {path} {
+    if {![file readable $path]} {
+        error "$path: no kit LEF"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set areas [dict create]
+    set macro ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> macro]} {
+            continue
+        }
+        if {$macro ne "" && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            if {![string is double -strict $width] || ![string is double -strict $height]} {
+                error "$path: cannot read the SIZE of $macro"
+            }
+            dict set areas $macro [expr {$width * $height}]
+            set macro ""
+        }
+    }
+    if {[dict size $areas] == 0} {
+        error "$path: no macro with a SIZE"
+    }
+    return $areas
+}
+
+proc report::table {cells lef_dir cdl_dir kit_lef} {
+    variable kit_cells
+    set kit [kit_areas $kit_lef]
+    set lines {}
+    lappend lines "| Cell | Sites | Width (um) | Area (um2) | Transistors | Gate width (um) | Kit cell | Kit area (um2) |"
+    lappend lines "|---|---|---|---|---|---|---|---|"
+    foreach cell $cells {
+        set figures [figures $cell [file join $lef_dir $cell.lef] [file join $cdl_dir $cell.cdl]]
+        set kit_cell "none"
+        set kit_area "-"
+        if {[dict exists $kit_cells $cell]} {
+            set kit_cell [dict get $kit_cells $cell]
+            if {![dict exists $kit $kit_cell]} {
+                error "$kit_lef: no macro $kit_cell"
+            }
+            set kit_area [format %.2f [dict get $kit $kit_cell]]
+        }
+        lappend lines [format "| %s | %d | %.2f | %.2f | %d | %.2f | %s | %s |" $cell \
+            [dict get $figures sites] [dict get $figures width] [dict get $figures area] \
+            [dict get $figures transistors] [dict get $figures gate_width] $kit_cell $kit_area]
+    }
+    return [join $lines \n]
+}
+
+proc report::write {output cells} {
+    global root env
+    set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
+    set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
+    set text "<!-- Written by views/cells_report.tcl in `make` from build/lef and cells/*.cdl; `make views` copies it here. -->
+# zeox cells
+
+Each figure below comes from the cell's LEF outline and its CDL, as `make` builds them. The
+area is the outline's, a whole number of 0.48 um sites by the 5.04 um row. Transistors count
+every finger (a device card with m = 2 counts two), and the gate width adds W over every
+finger.
+
+$table
+
+The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same function, on their
+3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
+0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
+cell of its own.
+"
+    file mkdir [file dirname $output]
+    set handle [open $output w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh views/cells_report.tcl OUTPUT CELL..."
+        exit 2
+    }
+    if {[catch {report::write [lindex $argv 0] [lrange $argv 1 end]} message]} {
+        puts stderr "cells_report: $message"
+        exit 1
+    }
+}

@@ -19,21 +19,23 @@ test or run that shows it, or the build step that will bring that test.
      - high
      - Zones at y = 0.34 to 1.40 and 2.64 to 4.70 um; the generator refuses a gate nearer than
        0.34 um to the outline.
-     - Sign-off drc of hv_inv_1, whose ThickGateOx ends at its outline; sign-off abutment;
-       tests/generator.test gate-near-edge. The routed block's DRC comes in build step 5.
+     - Sign-off drc of every drawn row cell, whose ThickGateOx ends at its outline; sign-off
+       abutment of every pair and flip; tests/generator.test gate-near-edge. The routed block's
+       DRC comes in build step 7.
    * - R2
      - A full-width pSD band covers the ntap, and an ntap under the rail lies outside NWell.
      - high
      - pSD window over the ntap, ntap in the PMOS zone, ptap with its own pSD island. The tap
        is four sites wide (doc/template.md).
-     - Sign-off drc of hv_tap, which runs the kit's latch-up rules. The substrate-contact fault
-       comes with the first row cells in build step 2.
+     - Sign-off drc of hv_tap and of every row cell placed between taps, which runs the kit's
+       latch-up rules; the fault tap_substrate_contact_removed, whose patched tap fails LU.b on
+       the six logic cells.
    * - R3
      - A pin on track 1 or 11 breaks M1.b and M1.e beside a rail.
      - medium
      - Pins use tracks 2 to 10; the generator refuses any other.
-     - tests/generator.test pin-track-1, pin-track-11, and pin-track-2 and pin-track-10 just
-       inside.
+     - tests/generator.test pin-track-1, pin-track-11, route-track-1 and route-track-11, with
+       pin-track-2 and pin-track-10 just inside.
    * - R4
      - Generators that write into lef/ make the rebuilt check compare a file with itself.
      - high
@@ -44,45 +46,49 @@ test or run that shows it, or the build step that will bring that test.
      - Datasheets built from sign-off's report cannot exist on a clean clone.
      - medium
      - Datasheets read only the Liberty, LEF and CDL.
-     - Not built yet (build step 8).
+     - Not built yet (build step 6).
    * - R6
      - Tap cards read as two-terminal devices leave wells as nets of their own in MOS4 LVS.
      - medium
      - The reader delegate joins the two nets of each tap card.
-     - Not built yet (build step 6).
+     - Not built yet (build step 4).
    * - R7
      - Removing the tap's substrate contact with fails = lvs cannot fail.
      - medium
      - The fault fails drc by LU.b on row cells between patched taps, and a second entry runs
        the array LVS.
-     - Not built yet (build steps 2 and 6).
+     - The drc entry tap_substrate_contact_removed in signoff/zeox.toml. Sign-off's faults
+       check does not count it, because a drc item is renamed when it fails (the 'tool:' row
+       of signoff/pending), so the entry tap_substrate_contact_drc, which runs sign-off's drc
+       on the patched copy and expects LU.b, stands in. The array LVS entry comes in build
+       step 4.
    * - R8
      - One pass test for every constraint leaves removal and reset pulse width undefined.
      - high
      - A pass test per constraint.
-     - Not built yet (build step 4).
+     - Not built yet (build step 6).
    * - R9
      - 7 by 7 constraint tables bisected to 1 ps take an hour per corner.
      - high
      - 3 by 3 constraint tables, seeded bisection, a printed 15-minute budget.
-     - Not built yet (build step 4).
+     - Not built yet (build step 6).
    * - R10
      - A leakage hand check against the process specification's off-current cannot catch a
        factor of 2.
      - medium
      - The hand check uses the model's own off-current per um.
-     - Not built yet (build step 4).
+     - Not built yet (build step 6).
    * - R11
      - Without fill and a buffer the central cells cannot route.
      - medium
      - hv_fill_1, hv_fill_2 and hv_buf_2 are built with the first cells.
-     - The fill cells are signed off now; hv_buf_2 comes in build step 2, the routed block in
-       build step 5.
+     - hv_fill_1, hv_fill_2 and hv_buf_2 pass drc, abutment, lvs, pex, lef and original; the
+       routed block comes in build step 7.
 
 Second review of the plan
 -------------------------
 
-Two more cases were read from the plan and the specification.
+Later readings of the plan and of the first work items added these cases.
 
 .. list-table::
    :header-rows: 1
@@ -107,4 +113,41 @@ Two more cases were read from the plan and the specification.
      - Simulate both ends first and widen the bracket until one passes and one fails; stop with
        an error if none is found.
      - Not built yet; the rule stands in signoff/pending until the characteriser and its test
-       exist (build step 4).
+       exist (build step 6).
+   * - S3
+     - Magic extracts no well junction, so the tap's VDD-to-VSS bench reads 0 pA whatever its
+       wells leak.
+     - medium
+     - The tap and fill rows claim only an added device or a short; the block's standby-leakage
+       report adds the well junctions from the kit's diode models.
+     - The row's text is mended with the flip-flop (build step 3); the report comes in build
+       step 9.
+   * - S4
+     - ngspice knows the kit's devices only as subcircuits, so a bench that includes the CDL's
+       M cards stops with "could not find a valid modelname".
+     - medium
+     - make writes a copy of the CDL with X instances for benches; the CDL keeps its M cards.
+     - Not built yet (the flip-flop's function bench, build step 3).
+   * - S5
+     - The wrong-rail array case run in cell mode, which drops every body, can never fail.
+     - medium
+     - A four-terminal target, make lvs-array REF=FILE.
+     - Not built yet (build step 4).
+   * - S6
+     - Once a Liberty exists, sign-off judges every listed cell in it, so cells not yet
+       characterised fail as absent.
+     - medium
+     - Their present rows go into signoff/pending with the first Liberty.
+     - Not built yet (build step 5).
+   * - S7
+     - A cell description inside the layout plan stops the build, since the plan runs in a safe
+       interpreter with layout commands only.
+     - medium
+     - Each cell's function, pins and arcs go in a file of their own.
+     - Not built yet (build step 5).
+   * - S8
+     - CI runs with an empty HOME, so an ngspice run that relies on a user's spiceinit loads no
+       PSP model.
+     - medium
+     - The project's own spiceinit, with paths from $PDK_ROOT.
+     - Not built yet (build step 3).

@@ -9,12 +9,12 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ## Using it
 
 ```
-make        # draws every cell and writes build/mag, build/gds and build/lef
+make        # draws every cell, writes build/mag, build/gds and build/lef, and the cell report
 make test   # make, then sign-off, then our own tests
 ```
 
-`make views` copies the built LEF into `lef/` for a commit. GDS and extraction output are never
-committed.
+`make views` copies the built LEF into `lef/` and the cell report into `doc/` for a commit. GDS
+and extraction output are never committed.
 
 Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
@@ -25,11 +25,18 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | Cell | Function | Width (sites) |
 |---|---|---|
 | hv_inv_1 | Y = !A | 4 |
+| hv_nand2_1 | Y = !(A & B) | 6 |
+| hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
+| hv_buf_2 | X = A, drive 2 | 8 |
+| hv_tiehi | L_HI = 1 | 4 |
+| hv_tielo | L_LO = 0 | 4 |
 | hv_tap | well and substrate ties | 4 |
 | hv_fill_1 | rails and bands | 1 |
 | hv_fill_2 | rails and bands | 2 |
 
-The rest of the cells of the specification are rows of `signoff/pending`.
+`doc/cells.md` gives each cell's area, transistor count and gate width beside the kit's 1.2 V
+cell of the same function. The rest of the cells of the specification are rows of
+`signoff/pending`.
 
 ## Tools
 
@@ -40,7 +47,7 @@ The rest of the cells of the specification are rows of `signoff/pending`.
 | ngspice | the benches |
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
-| Tcl 8.6 with tcltest | generator and tests |
+| Tcl 8.6 with tcltest | generator, cell report and tests |
 
 `.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync), checks that the other
 tools are on the machine, and runs `make test` with an empty HOME.
@@ -53,6 +60,7 @@ tools are on the machine, and runs `make test` with an empty HOME.
 | cells/ | one CDL and one layout plan per cell |
 | lef/ | committed LEF views and the hand-written SITE |
 | char/benches/ | SPICE benches |
+| views/ | the cell report's writer |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
-| doc/ | template.md and design_review.rst |
+| doc/ | template.md, cells.md and design_review.rst |

@@ -46,6 +46,45 @@ a column line up in x.
 | ThickGateOx | the whole outline, as a Magic mask hint | keeps the band unbroken from cell to cell; TGO.e and TGO.f (0.86 um) hold once a row has more than one cell |
 | Side keep-outs | GatPoly 0.125 um, Activ 0.105 um, gates 0.34 um | Gat.b and Act.b across an abutment, TGO.c at a row's end |
 
+## Wiring inside a cell
+
+The plan gives every net other than the rails one Metal1 track, a port with `pin NET J` and an
+internal net with `route NET J`, both on tracks 2 to 10. Each diffusion contact strip of the net
+runs up or down until it meets that track, and a bar on the track joins every strip and gate
+contact of the net. In hv_nand2_1, for example, Y has its NMOS contact at the right end and its
+PMOS contact between the two gates, and both strips meet a bar on track 5.
+
+A gate contact sits on its net's own track, so a gate net takes track 4 or 5. Neighbouring
+columns on one gate net, such as the two output fingers of hv_buf_2, share a single contact on
+the column nearest the net's diffusion, and a poly strap joins them between the zones. That
+keeps the Metal1 between those columns free, and the output of hv_buf_2 runs down between its
+fingers. The strap reaches y = 1.89 um, where the columns narrow from 0.60 to 0.50 um, because
+a strap that ends short of that step leaves a notch below Gat.b (0.18 um).
+
+A rail contact gives way to the metal of any other net that crosses its column. Its cuts stop
+M1.b (0.18 um) plus the 0.05 um end cap short of that metal. In hv_aoi21_1 the route of n1 on
+track 6 passes under the middle VDD contact of the PMOS row, which keeps five cuts where the
+uncrossed VDD contact of hv_inv_1 has six. The generator refuses a crossing that leaves a rail contact no cut.
+
+Each pin's bar grows along its track to a Via1 landing on a Metal2 track. The generator takes
+the nearest Metal2 track whose landing keeps its space from other nets, and prefers one that no
+other pin of the cell has taken, so the router reaches every pin from a track of its own. A net
+made of gate contacts alone has no strip to give it area, so its bar is at least 0.375 um long
+(M1.d, 0.09 um2 on a 0.24 um bar).
+
+The generator draws the rows as the plan writes them. Each finger's gate, W and L come from the
+CDL, and the diffusion nets beside it come from the plan. Comparing the drawn circuit with the
+schematic is left to sign-off's lvs, so a plan that puts a finger between the wrong nets
+builds, and then fails lvs. The planted fault that swaps A1 and B1 in hv_aoi21_1 works that way.
+
+## Tie cells
+
+hv_tiehi and hv_tielo have two devices each, at the drive-1 sizes. In hv_tiehi a diode-connected
+NMOS (gate and drain on n0, source on VSS) holds n0 low, and the PMOS whose gate is n0 drives
+L_HI to VDD. hv_tielo is the mirror image, with a diode-connected PMOS holding n0 high and an
+NMOS driving L_LO to VSS. No gate sits on a rail, and the generator refuses a CDL that puts one
+there.
+
 ## Tap and fill cells
 
 `hv_tap` is four sites (1.92 um) wide. The ntap is Activ from x = 0.62 um to 1.30 um in the PMOS
@@ -54,6 +93,9 @@ cell (NW.e1, section 5.1), so a tap can end a row without any NWell past its out
 has a window over the ntap, 0.03 um wider than it in y (pSD.d1, section 5.10). The ptap is Activ
 from x = 0.305 um to 1.615 um in the NMOS zone (y = 0.34 to 1.14 um), strapped to VSS, with the
 pSD island that Magic grows around it.
+
+The tap's plan names the ties it draws (`tie ntap1`, `tie ptap1`), and its CDL says which rail
+each one takes.
 
 The fill cells `hv_fill_1` and `hv_fill_2` carry the rails and the three bands only.
 

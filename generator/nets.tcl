@@ -205,8 +205,7 @@ proc zeox::land_pins {cell order pins trunks metals width} {
                 continue
             }
 
-            # A net of gate contacts alone has no strip to give it area, so
-            # its bar grows to M1.d, away from the landing where it can
+            # a net of gate contacts alone has no strip to give it area
             set grown [bar_area $net $grown $pads_only $others]
             if {[llength $grown]} {
                 dict set trunks $net [list $net {*}$grown]
@@ -224,7 +223,8 @@ proc zeox::land_pins {cell order pins trunks metals width} {
 }
 
 # A bar of a net with only gate contacts grows to the least Metal1 area
-# (M1.d), first to the right, then to the left; none where neither is clear
+# (M1.d), to the right where that is clear, else to the left; none where
+# neither is clear
 proc zeox::bar_area {net rect pads_only others} {
     variable tpl
     lassign $rect x0 y0 x1 y1

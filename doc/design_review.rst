@@ -120,14 +120,15 @@ Later readings of the plan and of the first work items added these cases.
      - medium
      - The tap and fill rows claim only an added device or a short; the block's standby-leakage
        report adds the well junctions from the kit's diode models.
-     - The row's text is mended with the flip-flop (build step 3); the report comes in build
-       step 9.
+     - The tap_leakage row of signoff/zeox.toml and doc/template.md, "Tap and fill cells", say
+       so; the report comes in build step 9.
    * - S4
      - ngspice knows the kit's devices only as subcircuits, so a bench that includes the CDL's
        M cards stops with "could not find a valid modelname".
      - medium
      - make writes a copy of the CDL with X instances for benches; the CDL keeps its M cards.
-     - Not built yet (the flip-flop's function bench, build step 3).
+     - tests/function.test copy-cards, copy-fingers-current (m = 2 carries twice the current of
+       m = 1) and function-schematic, which runs the flip-flop's bench on the copy.
    * - S5
      - The wrong-rail array case run in cell mode, which drops every body, can never fail.
      - medium
@@ -149,5 +150,6 @@ Later readings of the plan and of the first work items added these cases.
      - CI runs with an empty HOME, so an ngspice run that relies on a user's spiceinit loads no
        PSP model.
      - medium
-     - The project's own spiceinit, with paths from $PDK_ROOT.
-     - Not built yet (build step 3).
+     - The project's own spiceinit, with paths from $PDK_ROOT, copied as .spiceinit into each
+       run folder under build/.
+     - tests/function.test under .ci/run, which sets an empty HOME; runner-nokit.

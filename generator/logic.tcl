@@ -1,6 +1,8 @@
-# Logic cell: two rows of fingers on shared gate columns. The rows of the
-# plan give each finger's diffusion nets and the CDL its gate, W and L;
-# LVS, not the generator, holds the drawn circuit to the schematic.
+# Logic cell: two rows of fingers on gate columns. The rows of the plan
+# give each finger's diffusion nets and the CDL its gate, W and L; LVS,
+# not the generator, holds the drawn circuit to the schematic. A plan
+# either gives each internal net a track, which the generator wires, or
+# places its gate contacts and wires itself.
 
 proc zeox::logic_layout {cell cdl plan} {
     variable tpl
@@ -9,6 +11,13 @@ proc zeox::logic_layout {cell cdl plan} {
     set pins [dict get $plan pins]
     set routes [dict get $plan routes]
     set tracks [dict merge $pins $routes]
+    set drawn [expr {[llength [dict get $plan wires]] > 0}]
+    if {$drawn && [dict size $routes]} {
+        refuse $cell plan "a plan that draws its own wires takes no route"
+    }
+    if {!$drawn && [llength [concat [dict get $plan gates] [dict get $plan jumpers]]]} {
+        refuse $cell plan "gate contacts and jumpers come with the plan's own wires"
+    }
 
     foreach rail {VDD VSS} {
         if {$rail ni $ports} {
@@ -75,16 +84,16 @@ proc zeox::logic_layout {cell cdl plan} {
         }
     }
 
-    # columns share one gate net
+    # a column carries two gate nets only where the plan places its contacts
     set ngates [row_gates $nrow]
     set pgates [row_gates $prow]
     if {[llength $ngates] != [llength $pgates]} {
-        refuse $cell plan "the rows have [llength $ngates] and [llength $pgates] gate columns; split columns are not drawn yet"
+        refuse $cell plan "the rows have [llength $ngates] and [llength $pgates] gate columns"
     }
     set columns [llength $ngates]
     foreach n $ngates p $pgates {
-        if {[dict get $devices $n gate] ne [dict get $devices $p gate]} {
-            refuse $cell plan "$n and $p share a column but not a gate net; split columns are not drawn yet"
+        if {!$drawn && [dict get $devices $n gate] ne [dict get $devices $p gate]} {
+            refuse $cell plan "$n and $p share a column but not a gate net, which needs a plan that places its gate contacts"
         }
     }
 
@@ -130,6 +139,15 @@ proc zeox::logic_layout {cell cdl plan} {
             set need [expr {max($need, [gap_width [lindex $gaps $k] $left $right $wired])}]
         }
         lappend needs $need
+    }
+    foreach jumper [dict get $plan jumpers] {
+        set k [string trimright [lindex $jumper 1] +]
+        if {$k >= $columns - 1} {
+            refuse $cell plan "jumper [lindex $jumper 0] stands after column $k, the last"
+        }
+        set need [jumper_gap [column_length $devices $ngates $pgates $k] \
+            [column_length $devices $ngates $pgates [expr {$k + 1}]]]
+        lset needs $k [expr {max([lindex $needs $k], $need)}]
     }
     set left_need 0.0
     set right_need 0.0
@@ -193,17 +211,36 @@ proc zeox::logic_layout {cell cdl plan} {
     set places [concat [lmap place $nplaces {list nmos {*}$place}] [lmap place $pplaces {list pmos {*}$place}]]
 
     # poly, gate contacts and Metal1
-    lassign [gate_contacts $cell $devices $ngates $pgates $xs $tracks $places] polys pads
-    lassign [wire_nets $cell $places $pads $tracks] cuts metals trunks
-    set metals [concat [rails $width] $metals]
-    lassign [land_pins $cell $ports $pins $trunks $metals $width] trunks landings
+    if {$drawn} {
+        set activ [lsearch -all -inline -regexp [concat $nshapes $pshapes] {^hv[np](diff|fet) }]
+        lassign [plan_gate_contacts $cell $devices $ngates $pgates $xs [dict get $plan gates]] polys contacts
+        lassign [jumpers $cell [dict get $plan jumpers] $xs $halves $activ $polys] jumper_polys jumper_contacts
+        set contacts [concat $contacts $jumper_contacts]
+        check_poly_cuts $cell $contacts $activ
+        set polys [concat $polys $jumper_polys [lmap contact $contacts {poly_cut {*}[lrange $contact 1 2]}]]
+        set bars [wire_bars $cell [dict get $plan wires] $xs $halves]
+        lassign [plan_metal $cell $places $contacts [concat [rails $width] $bars]] cuts metals
+        set trunks [pin_bars $cell $pins $bars]
+        set strip_nets [lsort -unique [lmap place $places {lindex $place 1}]]
+    } else {
+        lassign [gate_contacts $cell $devices $ngates $pgates $xs $tracks $places] polys pads
+        lassign [wire_nets $cell $places $pads $tracks] cuts metals trunks
+        set metals [concat [rails $width] $metals]
+        set strip_nets ""
+    }
+    lassign [land_pins $cell $ports $pins $trunks $metals $width $strip_nets] trunks landings
 
-    # pins: gate nets are inputs, the others outputs
-    set gate_nets [lmap pad $pads {lindex $pad 0}]
+    # pins: gate nets are inputs, the others outputs, unless the plan says
+    set gate_nets [lmap device [dict values $devices] {dict get $device gate}]
+    set classes [dict get $plan classes]
     set port_list [rail_ports $width]
     foreach landing $landings {
         set net [lindex $landing 0]
-        set class [expr {$net in $gate_nets ? "input" : "output"}]
+        if {[dict exists $classes $net]} {
+            set class [dict get $classes $net]
+        } else {
+            set class [expr {$net in $gate_nets ? "input" : "output"}]
+        }
         lappend port_list [list {*}$landing $class signal]
     }
 

@@ -158,8 +158,10 @@ proc zeox::wire_nets {cell places pads tracks} {
 }
 
 # Each pin's bar grows to a Via1 landing on a Metal2 track inside the cell,
-# the nearest one clear of other nets, preferring tracks no other pin has taken
-proc zeox::land_pins {cell order pins trunks metals width} {
+# the nearest one clear of other nets, preferring tracks no other pin has
+# taken. Strip nets are those with diffusion contacts; by default, the nets
+# with Metal1 of their own besides the bar.
+proc zeox::land_pins {cell order pins trunks metals width {strip_nets ""}} {
     variable tpl
     set half_land [expr {$tpl(via1) / 2.0 + $tpl(m1_endcap)}]
     set edge [expr {$tpl(m1_bar) / 2.0}]
@@ -175,7 +177,11 @@ proc zeox::land_pins {cell order pins trunks metals width} {
         }
         lassign [dict get $trunks $net] - x0 y0 x1 y1
         set centre [expr {($x0 + $x1) / 2.0}]
-        set pads_only [expr {[lsearch -exact -index 0 $metals $net] < 0}]
+        if {$strip_nets eq ""} {
+            set pads_only [expr {[lsearch -exact -index 0 $metals $net] < 0}]
+        } else {
+            set pads_only [expr {$net ni $strip_nets}]
+        }
         set others [concat $metals [dict values [dict remove $trunks $net]]]
 
         set candidates {}

@@ -5,9 +5,10 @@ proc zeox::read_plan {cell path} {
     if {![file readable $path]} {
         refuse $cell plan "no layout plan at $path"
     }
-    set plan [dict create kind logic nmos {} pmos {} pins {} routes {} ties {} sites 0 columns {}]
+    set plan [dict create kind logic nmos {} pmos {} pins {} classes {} routes {} ties {} sites 0 columns {} \
+        gates {} wires {} jumpers {}]
     set sandbox [interp create -safe]
-    foreach command {kind nmos pmos pin route tie sites columns} {
+    foreach command {kind nmos pmos pin route tie sites columns gate wire jumper} {
         $sandbox alias $command zeox::plan_$command $cell
     }
     set handle [open $path]
@@ -52,11 +53,18 @@ proc zeox::plan_track {what net track} {
     }
 }
 
-# pin NET TRACK: the port's Metal1 track, where it meets a Via1 landing
-proc zeox::plan_pin {cell net track} {
+# pin NET TRACK ?CLASS?: the port's Metal1 track, where it meets a Via1
+# landing, and its class where the port's devices do not tell it
+proc zeox::plan_pin {cell net track {class ""}} {
     variable plan_now
     plan_track pin $net $track
+    if {$class ni {"" input output}} {
+        error "pin $net: class '$class' is neither input nor output"
+    }
     dict set plan_now pins $net $track
+    if {$class ne ""} {
+        dict set plan_now classes $net $class
+    }
 }
 
 # route NET TRACK: the Metal1 track that joins an internal net
@@ -81,6 +89,54 @@ proc zeox::plan_sites {cell count} {
         error "sites '$count' is not a whole number of sites"
     }
     dict set plan_now sites $count
+}
+
+# Tracks of gate contacts, wires and jumpers may fall halfway between two
+# Metal1 tracks
+proc zeox::plan_half_track {what track} {
+    if {![string is double -strict $track] || abs($track * 2 - round($track * 2)) > 1e-9} {
+        error "$what: track '$track' is not a whole or half track"
+    }
+    return $track
+}
+
+# a column of the rows: K is the gate of column K, K+ the middle of the
+# gap after it, K< and K> the end contacts on its left and right
+proc zeox::plan_place {what place} {
+    if {![regexp {^\d+[<>+]?$} $place]} {
+        error "$what: '$place' is no column place such as 3, 3+, 3< or 3>"
+    }
+    return $place
+}
+
+# gate DEVICE TRACK: a gate contact on the column part that holds DEVICE
+proc zeox::plan_gate {cell device track} {
+    variable plan_now
+    dict lappend plan_now gates [list $device [plan_half_track "gate $device" $track]]
+}
+
+# wire NET TRACK FROM TO: a Metal1 bar of NET on TRACK between two places
+proc zeox::plan_wire {cell net track from to} {
+    variable plan_now
+    set what "wire $net"
+    dict lappend plan_now wires [list $net [plan_half_track $what $track] \
+        [plan_place $what $from] [plan_place $what $to]]
+}
+
+# jumper NET K+ TRACK TRACK: poly from one gate contact to another in the
+# gap after column K, which carries NET under the Metal1 that crosses it
+proc zeox::plan_jumper {cell net place low high} {
+    variable plan_now
+    set what "jumper $net"
+    if {![regexp {^\d+\+$} $place]} {
+        error "$what: a jumper stands in the gap after a column, such as 3+, not at '$place'"
+    }
+    set low [plan_half_track $what $low]
+    set high [plan_half_track $what $high]
+    if {$high <= $low} {
+        error "$what: its second track must lie above its first"
+    }
+    dict lappend plan_now jumpers [list $net $place $low $high]
 }
 
 proc zeox::plan_columns {cell args} {

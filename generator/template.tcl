@@ -41,6 +41,9 @@ namespace eval zeox {
     set tpl(cont_activ)    0.07
     set tpl(cont_gate)     0.11
     set tpl(cont_poly)     0.07
+    set tpl(cont_gate_activ) 0.14
+    set tpl(poly_space)    0.18
+    set tpl(poly_activ)    0.07
     set tpl(m1_endcap)     0.05
     set tpl(m1_width)      0.26
     set tpl(m1_bar)        0.24

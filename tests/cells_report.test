@@ -66,4 +66,34 @@ test kit-cell-absent {a kit cell the kit LEF lacks} -body {
     report::table hv_nand2_1 [file join $root lef] [file join $root cells] [file join $cases kit_two.lef]
 } -returnCodes error -match glob -result {*no macro sg13g2_nand2_1}
 
+# hv_dfrbp_1 by hand from its CDL: nine NMOS of 0.80 um and five of 0.50 um,
+# nine PMOS of 2.00 um and five of 0.80 um: 7.20 + 2.50 + 18.00 + 4.00
+test dfrbp-transistors {transistors of the undrawn flip-flop} -body {
+    dict get [report::schematic_figures hv_dfrbp_1 [file join $root cells hv_dfrbp_1.cdl]] transistors
+} -result 28
+
+test dfrbp-gate-width {gate width of the undrawn flip-flop} -body {
+    format %.2f [dict get [report::schematic_figures hv_dfrbp_1 [file join $root cells hv_dfrbp_1.cdl]] gate_width]
+} -result 31.70
+
+test bench-figure-typ {a figure at typ, not the same figure at slow} -body {
+    report::bench_figure [file join $cases function_figures.txt] typ_3p30V_25C clock_to_q_rise
+} -result {0.5182 ns}
+
+test bench-figure-slow {the same figure at slow} -body {
+    report::bench_figure [file join $cases function_figures.txt] slow_3p00V_125C clock_to_q_rise
+} -result {0.7844 ns}
+
+test bench-figure-absent {a figure the file lacks} -body {
+    report::bench_figure [file join $cases function_figures.txt] slow_3p00V_125C clock_to_q_fall
+} -returnCodes error -match glob -result {*no clock_to_q_fall at slow_3p00V_125C}
+
+test bench-figure-garbled {a value that is no number} -body {
+    report::bench_figure [file join $cases function_garbled.txt] typ_3p30V_25C clock_to_q_rise
+} -returnCodes error -match glob -result {*cannot read the line*}
+
+test bench-figure-missing {no figures file} -body {
+    report::bench_figure [file join $cases absent.txt] typ_3p30V_25C clock_to_q_rise
+} -returnCodes error -match glob -result {*no function bench figures}
+
 cleanupTests

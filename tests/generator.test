@@ -127,4 +127,102 @@ test tap-tie-not-in-cdl {tap plan drawing a ptap the CDL lacks} -body {
     refusal tap_tie_not_in_cdl
 } -result {1 {{zeox: tap_tie_not_in_cdl: plan:}}}
 
+# plans that place their own gate contacts, wires and jumpers
+
+test split-column {a column with one gate net in each row is drawn} -body {
+    refusal split_column
+} -result {0 {}}
+
+test split-automatic {split column in a plan that leaves the wiring to the generator} -body {
+    lindex [draw_case tests/cases/generator split_automatic] 1
+} -match glob -result {*plan: MN0 and MP0 share a column but not a gate net*}
+
+test split-gat-b {split column with its gate contacts one track apart (Gat.b)} -body {
+    refusal split_gat_b
+} -result {1 {{zeox: split_gat_b: Gat.b:}}}
+
+test split-gat-b-half {split column with its gate contacts a track and a half apart} -body {
+    refusal split_gat_b_half
+} -result {0 {}}
+
+test split-no-gate {split column whose PMOS part has no gate contact} -body {
+    refusal split_no_gate
+} -result {1 {{zeox: split_no_gate: plan:}}}
+
+test gate-cnt-e {gate contact 0.135 um from an NMOS 0.705 um wide (Cnt.e)} -body {
+    refusal gate_cnt_e
+} -result {1 {{zeox: gate_cnt_e: Cnt.e:}}}
+
+test gate-cnt-e-inside {gate contact 0.14 um from an NMOS 0.70 um wide} -body {
+    refusal gate_cnt_e_inside
+} -result {0 {}}
+
+test gate-no-device {gate contact for a device no column holds} -body {
+    refusal gate_no_device
+} -result {1 {{zeox: gate_no_device: plan:}}}
+
+test gate-track-garbled {gate contact on track 4.3} -body {
+    refusal gate_track_garbled
+} -result {1 {{zeox: gate_track_garbled: plan:}}}
+
+test wire-track-1-5 {wire halfway between tracks 1 and 2} -body {
+    refusal wire_track_1_5
+} -result {1 {{zeox: wire_track_1_5: wire:}}}
+
+test wire-track-2 {wire on track 2 is drawn} -body {
+    refusal wire_track_2
+} -result {0 {}}
+
+test wire-past-end {wire to a column the rows lack} -body {
+    refusal wire_past_end
+} -result {1 {{zeox: wire_past_end: plan:}}}
+
+test wire-place-garbled {wire to a place that is no column place} -body {
+    refusal wire_place_garbled
+} -result {1 {{zeox: wire_place_garbled: plan:}}}
+
+test contact-unwired {diffusion whose net has no wire} -body {
+    lindex [draw_case tests/cases/generator contact_unwired] 1
+} -match glob -result {*plan: the Y diffusion at x = * reaches no wire of Y}
+
+test gate-unwired {gate contact whose net has no wire} -body {
+    lindex [draw_case tests/cases/generator gate_unwired] 1
+} -match glob -result {*plan: the gate contact of A at x = * reaches no wire of A}
+
+test pin-off-wire {pin on a track where its net has no wire} -body {
+    refusal pin_off_wire
+} -result {1 {{zeox: pin_off_wire: pin:}}}
+
+test pin-class-garbled {pin with the class inout} -body {
+    refusal pin_class_garbled
+} -result {1 {{zeox: pin_class_garbled: plan:}}}
+
+test wired-with-route {plan with its own wires and a route} -body {
+    lindex [draw_case tests/cases/generator wired_with_route] 1
+} -match glob -result {*plan: a plan that draws its own wires takes no route}
+
+test gate-without-wires {gate contact in a plan the generator wires} -body {
+    lindex [draw_case tests/cases/generator gate_without_wires] 1
+} -match glob -result {*plan: gate contacts and jumpers come with the plan's own wires}
+
+test jumper {inner net carried across the rails by a jumper} -body {
+    refusal jumper
+} -result {0 {}}
+
+test jumper-gat-d {jumper foot on track 2.5, 0.06 um from the NMOS Activ (Gat.d)} -body {
+    refusal jumper_gat_d
+} -result {1 {{zeox: jumper_gat_d: Gat.d:}}}
+
+test jumper-place {jumper at a gate instead of a gap} -body {
+    refusal jumper_place
+} -result {1 {{zeox: jumper_place: plan:}}}
+
+test jumper-gap-short {columns 0.005 um closer than a jumper needs} -body {
+    refusal jumper_gap_short
+} -result {1 {{zeox: jumper_gap_short: spacing:}}}
+
+test jumper-gap-exact {columns exactly as far apart as a jumper needs} -body {
+    refusal jumper_gap_exact
+} -result {0 {}}
+
 cleanupTests

@@ -59,7 +59,8 @@ test cut-room-two {room of two cuts and their space} -body {
 } -result 2
 
 # the real cells: each pin on a Metal2 track of its own
-foreach path [lsort [glob -directory [file join $root cells] hv_*.cdl]] {
+foreach plan [lsort [glob -directory [file join $root cells] hv_*.tcl]] {
+    set path [file rootname $plan].cdl
     set cell [file rootname [file tail $path]]
     test pin-tracks-$cell "$cell lands each pin on a Metal2 track of its own" -body {
         set drawing [zeox::layout $cell $path [file rootname $path].tcl]

@@ -1,5 +1,6 @@
-# Writes doc/cells.md's table from the built LEF and the CDL of each cell
-# Usage: tclsh views/cells_report.tcl OUTPUT CELL...
+# Writes doc/cells.md's tables from the built LEF and the CDL of each cell,
+# and from the function bench's figures for a cell that is not drawn yet
+# Usage: tclsh views/cells_report.tcl OUTPUT CELL... ?-- UNDRAWN...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cell.tcl]
@@ -91,7 +92,66 @@ proc report::table {cells lef_dir cdl_dir kit_lef} {
     return [join $lines \n]
 }
 
-proc report::write {output cells} {
+# Transistor count and total gate width from a CDL alone
+proc report::schematic_figures {cell cdl_path} {
+    set cdl [zeox::read_cdl $cell $cdl_path]
+    set count 0
+    set gate_width 0.0
+    dict for {name device} [dict get $cdl devices] {
+        set m [dict get $device m]
+        incr count $m
+        set gate_width [expr {$gate_width + $m * [dict get $device w]}]
+    }
+    return [dict create transistors $count gate_width $gate_width]
+}
+
+# One figure of a function bench's file: lines of corner, figure, value, unit
+proc report::bench_figure {path corner figure} {
+    if {![file readable $path]} {
+        error "$path: no function bench figures"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set found ""
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string match #* [string trim $line]]} {
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 2]]} {
+            error "$path: cannot read the line '$line'"
+        }
+        if {[lindex $line 0] eq $corner && [lindex $line 1] eq $figure} {
+            set found [lrange $line 2 3]
+        }
+    }
+    if {$found eq ""} {
+        error "$path: no $figure at $corner"
+    }
+    return $found
+}
+
+proc report::undrawn_table {cells cdl_dir char_dir} {
+    set lines {}
+    lappend lines "| Cell | Transistors | Gate width (um) | Clock to Q, rise (ns) | Clock to Q, fall (ns) |"
+    lappend lines "|---|---|---|---|---|"
+    foreach cell $cells {
+        set figures [schematic_figures $cell [file join $cdl_dir $cell.cdl]]
+        set path [file join $char_dir ${cell}_function.txt]
+        set rise [bench_figure $path typ_3p30V_25C clock_to_q_rise]
+        set fall [bench_figure $path typ_3p30V_25C clock_to_q_fall]
+        foreach value [list $rise $fall] {
+            if {[lindex $value 1] ne "ns"} {
+                error "$path: clock to Q in [lindex $value 1], not ns"
+            }
+        }
+        lappend lines [format "| %s | %d | %.2f | %.3f | %.3f |" $cell \
+            [dict get $figures transistors] [dict get $figures gate_width] [lindex $rise 0] [lindex $fall 0]]
+    }
+    return [join $lines \n]
+}
+
+proc report::write {output cells {undrawn {}}} {
     global root env
     set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
@@ -110,6 +170,19 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
 "
+    if {[llength $undrawn]} {
+        set others [undrawn_table $undrawn [file join $root cells] [file join $root build char]]
+        append text "
+## Not drawn yet
+
+These cells have a schematic and a function bench but no layout, so their figures come from the
+CDL and from `make function`, which runs the bench at typ_3p30V_25C on the CDL's ngspice copy
+with 5 fF on Q and Q_N and 0.2 ns input ramps. Clock to Q is measured from CLK at 50 % to Q at
+50 %. The figure after extraction comes with the layout.
+
+$others
+"
+    }
     file mkdir [file dirname $output]
     set handle [open $output w]
     puts -nonewline $handle $text
@@ -118,10 +191,17 @@ cell of its own.
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh views/cells_report.tcl OUTPUT CELL..."
+        puts stderr "usage: tclsh views/cells_report.tcl OUTPUT CELL... ?-- UNDRAWN...?"
         exit 2
     }
-    if {[catch {report::write [lindex $argv 0] [lrange $argv 1 end]} message]} {
+    set cells [lrange $argv 1 end]
+    set undrawn {}
+    set split [lsearch -exact $cells --]
+    if {$split >= 0} {
+        set undrawn [lrange $cells [expr {$split + 1}] end]
+        set cells [lrange $cells 0 [expr {$split - 1}]]
+    }
+    if {[catch {report::write [lindex $argv 0] $cells $undrawn} message]} {
         puts stderr "cells_report: $message"
         exit 1
     }

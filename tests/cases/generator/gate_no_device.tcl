@@ -1,0 +1,13 @@
+# gate_no_device: gate contact for a device the rows lack
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+gate MN0 4
+gate MP0 6
+gate MN7 4
+pin A 4
+pin B 6
+pin Y 5
+wire A 4 0 0
+wire B 6 0 0
+wire Y 5 0> 0>
+sites 5

@@ -1,0 +1,12 @@
+# pin_class_garbled: pin with a class that is neither input nor output
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+gate MN0 4
+gate MP0 6
+pin A 4
+pin B 6
+pin Y 5 inout
+wire A 4 0 0
+wire B 6 0 0
+wire Y 5 0> 0>
+sites 5

@@ -1,0 +1,12 @@
+# pin_off_wire: pin on a track where its net has no wire
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+gate MN0 4
+gate MP0 6
+pin A 4
+pin B 6
+pin Y 5
+wire A 4 0 0
+wire B 6 0 0
+wire Y 7 0> 0>
+sites 5

@@ -1,0 +1,5 @@
+* split_gat_b_half: split column with its gate contacts one and a half tracks apart
+.SUBCKT split_gat_b_half A B Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0.50u l=0.60u m=1
+MP0 Y B VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
+.ENDS

@@ -1,0 +1,12 @@
+# wire_past_end: wire to a column the rows lack
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+gate MN0 4
+gate MP0 6
+pin A 4
+pin B 6
+pin Y 5
+wire A 4 0 0
+wire B 6 0 0
+wire Y 5 0> 1>
+sites 5

@@ -1,0 +1,12 @@
+# wire_track_2: wire on track 2
+nmos VSS MN0 Y
+pmos VDD MP0 Y
+gate MN0 4
+gate MP0 6
+pin A 4
+pin B 6
+pin Y 2
+wire A 4 0 0
+wire B 6 0 0
+wire Y 2 0> 0>
+sites 5

@@ -11,6 +11,8 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ```
 make        # draws every cell, writes build/mag, build/gds and build/lef, and the cell report
 make test   # make, then sign-off, then our own tests
+make function            # hv_dfrbp_1's function bench at both corners on its CDL
+make function-extracted  # the same bench on sign-off's extraction of its layout
 ```
 
 `make views` copies the built LEF into `lef/` and the cell report into `doc/` for a commit. GDS
@@ -59,6 +61,7 @@ tools are on the machine, and runs `make test` with an empty HOME.
 | generator/ | Magic Tcl procedures and the row template |
 | cells/ | one CDL and one layout plan per cell |
 | lef/ | committed LEF views and the hand-written SITE |
+| char/ | the ngspice set-up, the CDL copy for ngspice and the function runner |
 | char/benches/ | SPICE benches |
 | views/ | the cell report's writer |
 | signoff/ | sign-off configuration, the locked limits and the pending list |

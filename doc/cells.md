@@ -22,3 +22,14 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
+
+## Not drawn yet
+
+These cells have a schematic and a function bench but no layout, so their figures come from the
+CDL and from `make function`, which runs the bench at typ_3p30V_25C on the CDL's ngspice copy
+with 5 fF on Q and Q_N and 0.2 ns input ramps. Clock to Q is measured from CLK at 50 % to Q at
+50 %. The figure after extraction comes with the layout.
+
+| Cell | Transistors | Gate width (um) | Clock to Q, rise (ns) | Clock to Q, fall (ns) |
+|---|---|---|---|---|
+| hv_dfrbp_1 | 28 | 31.70 | 0.518 | 0.458 |

@@ -77,6 +77,29 @@ CDL, and the diffusion nets beside it come from the plan. Comparing the drawn ci
 schematic is left to sign-off's lvs, so a plan that puts a finger between the wrong nets
 builds, and then fails lvs. The planted fault that swaps A1 and B1 in hv_aoi21_1 works that way.
 
+## Plans that draw their own wires
+
+A cell whose nets cross, such as the flip-flop, cannot give every net one track. Its plan places
+the gate contacts and the Metal1 itself, and the generator only turns places into shapes.
+
+| Command | Draws |
+|---|---|
+| `gate DEVICE J` | a gate contact on track J of the column part that holds DEVICE |
+| `wire NET J FROM TO` | a Metal1 bar of NET on track J between two column places |
+| `jumper NET K+ J1 J2` | poly in the gap after column K, with gate contacts on tracks J1 and J2 |
+| `pin NET J CLASS` | as before, with the class given where the devices do not tell it (a transmission gate's input) |
+
+Tracks may be whole or half tracks. A column place is `K` (the gate of column K, counted from 0),
+`K+` (the middle of the gap after it), or `K<` and `K>` (the end contacts on its left and right).
+Every diffusion contact and gate contact runs a strip to the nearest bar of its net that covers
+it, and every contact gives up the cuts that other nets' metal crosses. A column may then carry
+one gate net in the NMOS row and another in the PMOS row. Each part ends above or below its own
+contact, and the two contacts must lie at least a track and a half apart so that the parts keep
+Gat.b. A jumper carries a net under the bars that cross its gap, which widens the gap to 1.26 um
+for 0.60 um gates. Contacts on poly keep Cnt.e (0.14 um) from every Activ, so they sit on track 4
+or 5 beside drive-1 devices, and anywhere from track 3 to 8 beside 0.50 um NMOS and 1.00 um
+PMOS devices.
+
 ## Tie cells
 
 hv_tiehi and hv_tielo have two devices each, at the drive-1 sizes. In hv_tiehi a diode-connected
@@ -98,6 +121,11 @@ The tap's plan names the ties it draws (`tie ntap1`, `tie ptap1`), and its CDL s
 each one takes.
 
 The fill cells `hv_fill_1` and `hv_fill_2` carry the rails and the three bands only.
+
+Each of these cells has a bench in place of a logic check (`char/benches/`), which measures the DC
+current between the rails of the extracted netlist. Magic extracts no well junction, so the
+tap's bench reads the same 0 pA whatever its wells leak. The row catches an added device or a
+short between the rails, and nothing about the wells themselves.
 
 The tap pitch is 36 um at most in every row, with a tap at each end. LU.a and LU.b (section 7.2)
 allow 20 um from any diffusion to a tie of its own well, and a device midway between two taps

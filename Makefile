@@ -5,8 +5,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 
-CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
-UNDRAWN   := hv_dfrbp_1
+CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
 GENERATOR := $(wildcard generator/*.tcl)
 
 MAG := $(CELLS:%=build/mag/%.mag)
@@ -35,32 +34,35 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag
 report: build/doc/cells.md
 
 build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl \
-        $(UNDRAWN:%=cells/%.cdl) $(UNDRAWN:%=build/char/%_function.txt)
-	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS) -- $(UNDRAWN)
+        build/char/hv_dfrbp_1_function_extracted.txt
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
 
 build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
 	@mkdir -p build/lef
 	cp $< $@
 
-# ngspice copies of the CDL, and the flip-flop's function bench on its copy or its extraction
-SPICE := $(patsubst cells/%.cdl,build/spice/%.spice,$(wildcard cells/*.cdl))
+# ngspice copies of the CDL, and the flip-flop's function bench on its copy and on its extraction
+SPICE    := $(patsubst cells/%.cdl,build/spice/%.spice,$(wildcard cells/*.cdl))
+FUNCTION := char/function.tcl char/spice.tcl char/spiceinit char/benches/hv_dfrbp_1_function.sp \
+            signoff/zeox.limits.toml
 .PHONY: spice function function-extracted
 
 spice: $(SPICE)
+function: build/char/hv_dfrbp_1_function.txt
+function-extracted: build/char/hv_dfrbp_1_function_extracted.txt
 
 build/spice/%.spice: cells/%.cdl char/cdl_spice.tcl
 	$(TCLSH) char/cdl_spice.tcl $< $@
 
-function: build/char/hv_dfrbp_1_function.txt
-
-build/char/hv_dfrbp_1_function.txt: build/spice/hv_dfrbp_1.spice char/function.tcl char/spice.tcl \
-        char/spiceinit char/benches/hv_dfrbp_1_function.sp signoff/zeox.limits.toml
+build/char/hv_dfrbp_1_function.txt: build/spice/hv_dfrbp_1.spice $(FUNCTION)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl $< $@
 
-function-extracted:
+# sign-off's own extraction, the netlist that its checks simulate
+build/extracted/hv_dfrbp_1.spice: build/gds/hv_dfrbp_1.gds cells/hv_dfrbp_1.cdl signoff/zeox.toml
 	signoff extract signoff/zeox.toml hv_dfrbp_1
-	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl build/extracted/hv_dfrbp_1.spice \
-	    build/char/hv_dfrbp_1_function_extracted.txt
+
+build/char/hv_dfrbp_1_function_extracted.txt: build/extracted/hv_dfrbp_1.spice $(FUNCTION)
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl $< $@
 
 # Copy the built views into the committed folders
 views: lef report

@@ -147,8 +147,16 @@ proc zeox::row_shapes {type islands devices xs halves wired} {
             # Activ of this finger reaches halfway to its neighbours
             set left [expr {$i == 1 ? [end_reach [lindex $island 0 1] $wired] : 0}]
             set right [expr {$i == $last - 1 ? [end_reach [lindex $island end 1] $wired] : 0}]
-            set x0 [expr {$i == 1 ? $x - $reach_half - $left : ([lindex $xs [expr {$column - 1}]] + $x) / 2.0}]
-            set x1 [expr {$i == $last - 1 ? $x + $reach_half + $right : ($x + [lindex $xs [expr {$column + 1}]]) / 2.0}]
+            if {$i == 1} {
+                set x0 [expr {$x - $reach_half - $left}]
+            } else {
+                set x0 [activ_step [lindex $xs [expr {$column - 1}]] [lindex $island [expr {$i - 2}] 1] $x $name $devices]
+            }
+            if {$i == $last - 1} {
+                set x1 [expr {$x + $reach_half + $right}]
+            } else {
+                set x1 [activ_step $x $name [lindex $xs [expr {$column + 1}]] [lindex $island [expr {$i + 2}] 1] $devices]
+            }
             lappend shapes [list $diff [snap $x0] $y0 [snap $x1] $y1]
             lappend shapes [list $fet [snap [expr {$x - $half}]] $y0 [snap [expr {$x + $half}]] $y1]
             incr column
@@ -180,6 +188,23 @@ proc zeox::row_shapes {type islands devices xs halves wired} {
         }
     }
     return [list $shapes $places]
+}
+
+# Where a shared diffusion steps from one finger's width to the other's:
+# halfway, or Act.c (0.23 um) past the wider finger's gate where that is
+# farther, so the wider finger keeps its whole drain extension
+proc zeox::activ_step {xleft left xright right devices} {
+    variable tpl
+    set middle [expr {($xleft + $xright) / 2.0}]
+    set wleft [dict get $devices $left w]
+    set wright [dict get $devices $right w]
+    if {$wleft > $wright + 1e-9} {
+        return [expr {max($middle, $xleft + [dict get $devices $left l] / 2.0 + $tpl(activ_ext))}]
+    }
+    if {$wright > $wleft + 1e-9} {
+        return [expr {min($middle, $xright - [dict get $devices $right l] / 2.0 - $tpl(activ_ext))}]
+    }
+    return $middle
 }
 
 proc zeox::end_reach {net wired} {

@@ -141,12 +141,13 @@ proc zeox::logic_layout {cell cdl plan} {
         lappend needs $need
     }
     foreach jumper [dict get $plan jumpers] {
-        set k [string trimright [lindex $jumper 1] +]
+        regexp {^(\d+)\+([lr]?)$} [lindex $jumper 1] -> k side
         if {$k >= $columns - 1} {
             refuse $cell plan "jumper [lindex $jumper 0] stands after column $k, the last"
         }
+        set count [expr {$side eq "" ? 1 : 2}]
         set need [jumper_gap [column_length $devices $ngates $pgates $k] \
-            [column_length $devices $ngates $pgates [expr {$k + 1}]]]
+            [column_length $devices $ngates $pgates [expr {$k + 1}]] $count]
         lset needs $k [expr {max([lindex $needs $k], $need)}]
     }
     set left_need 0.0

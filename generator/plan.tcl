@@ -101,10 +101,11 @@ proc zeox::plan_half_track {what track} {
 }
 
 # a column of the rows: K is the gate of column K, K+ the middle of the
-# gap after it, K< and K> the end contacts on its left and right
+# gap after it, K+l and K+r the two jumpers of a gap that holds two, and
+# K< and K> the end contacts on its left and right
 proc zeox::plan_place {what place} {
-    if {![regexp {^\d+[<>+]?$} $place]} {
-        error "$what: '$place' is no column place such as 3, 3+, 3< or 3>"
+    if {![regexp {^\d+([<>]|\+[lr]?)?$} $place]} {
+        error "$what: '$place' is no column place such as 3, 3+, 3+l, 3< or 3>"
     }
     return $place
 }
@@ -123,20 +124,22 @@ proc zeox::plan_wire {cell net track from to} {
         [plan_place $what $from] [plan_place $what $to]]
 }
 
-# jumper NET K+ TRACK TRACK: poly from one gate contact to another in the
-# gap after column K, which carries NET under the Metal1 that crosses it
-proc zeox::plan_jumper {cell net place low high} {
+# jumper NET K+ TRACK TRACK...: poly in the gap after column K with a gate
+# contact on each track, which carries NET under the Metal1 that crosses it
+proc zeox::plan_jumper {cell net place args} {
     variable plan_now
     set what "jumper $net"
-    if {![regexp {^\d+\+$} $place]} {
-        error "$what: a jumper stands in the gap after a column, such as 3+, not at '$place'"
+    if {![regexp {^\d+\+[lr]?$} $place]} {
+        error "$what: a jumper stands in the gap after a column, such as 3+ or 3+l, not at '$place'"
     }
-    set low [plan_half_track $what $low]
-    set high [plan_half_track $what $high]
-    if {$high <= $low} {
-        error "$what: its second track must lie above its first"
+    if {[llength $args] < 2} {
+        error "$what: a jumper joins two tracks or more"
     }
-    dict lappend plan_now jumpers [list $net $place $low $high]
+    set tracks [lmap track $args {plan_half_track $what $track}]
+    if {[lsort -real -unique $tracks] ne $tracks} {
+        error "$what: its tracks must rise from the first to the last"
+    }
+    dict lappend plan_now jumpers [list $net $place {*}$tracks]
 }
 
 proc zeox::plan_columns {cell args} {

@@ -6,26 +6,35 @@
 # after it, K< and K> the end contacts on its left and right
 proc zeox::place_x {cell place xs halves} {
     variable tpl
-    regexp {^(\d+)([<>+]?)$} $place -> k side
+    regexp {^(\d+)([<>]|\+[lr]?)?$} $place -> k side
     set count [llength $xs]
-    if {$k >= $count || ($side eq "+" && $k + 1 >= $count)} {
+    if {$k >= $count || ([string match +* $side] && $k + 1 >= $count)} {
         refuse $cell plan "place $place lies past the last of the $count columns"
     }
     set x [lindex $xs $k]
     set offset [expr {[lindex $halves $k] + $tpl(cont_gate) + $tpl(cont) / 2.0}]
+    set middle [expr {($x + [lindex $xs [expr {min($k + 1, $count - 1)}]]) / 2.0}]
     switch -- $side {
-        + {return [snap [expr {($x + [lindex $xs [expr {$k + 1}]]) / 2.0}]]}
+        + {return [snap $middle]}
+        +l {return [snap [expr {$middle - [jumper_pitch] / 2.0}]]}
+        +r {return [snap [expr {$middle + [jumper_pitch] / 2.0}]]}
         > {return [snap [expr {$x + $offset}]]}
         < {return [snap [expr {$x - $offset}]]}
     }
     return $x
 }
 
-# Least gap between columns K and K+1 that holds a jumper
-proc zeox::jumper_gap {lleft lright} {
+# Centre to centre of the two jumpers of a gap: their poly keeps Gat.b
+proc zeox::jumper_pitch {} {
+    variable tpl
+    return [expr {$tpl(cont) + 2 * $tpl(cont_poly) + $tpl(poly_space)}]
+}
+
+# Least gap between columns K and K+1 that holds one jumper, or two
+proc zeox::jumper_gap {lleft lright {count 1}} {
     variable tpl
     set pad [expr {$tpl(cont) + 2 * $tpl(cont_poly)}]
-    return [expr {($lleft + $lright) / 2.0 + 2 * $tpl(poly_space) + $pad}]
+    return [expr {($lleft + $lright) / 2.0 + 2 * $tpl(poly_space) + $pad + ($count - 1) * [jumper_pitch]}]
 }
 
 proc zeox::jumpers {cell jumpers xs halves activ polys} {
@@ -34,22 +43,24 @@ proc zeox::jumpers {cell jumpers xs halves activ polys} {
     set shapes {}
     set contacts {}
     foreach jumper $jumpers {
-        lassign $jumper net place low high
+        set tracks [lassign $jumper net place]
         set x [place_x $cell $place $xs $halves]
-        set rect [list [snap [expr {$x - $half_pad}]] [snap [expr {[track_y $low] - $half_pad}]] \
-            [snap [expr {$x + $half_pad}]] [snap [expr {[track_y $high] + $half_pad}]]]
+        set rect [list [snap [expr {$x - $half_pad}]] [snap [expr {[track_y [lindex $tracks 0]] - $half_pad}]] \
+            [snap [expr {$x + $half_pad}]] [snap [expr {[track_y [lindex $tracks end]] + $half_pad}]]]
         foreach shape $activ {
             if {[rect_space $rect [lrange $shape 1 4]] < $tpl(poly_activ) - 1e-6} {
                 refuse $cell Gat.d "the jumper of $net at $place comes closer than $tpl(poly_activ) um to Activ"
             }
         }
-        foreach shape $polys {
+        foreach shape [concat $polys $shapes] {
             if {[rect_space $rect [lrange $shape 1 4]] < $tpl(poly_space) - 1e-6} {
-                refuse $cell Gat.b "the jumper of $net at $place comes closer than $tpl(poly_space) um to a gate"
+                refuse $cell Gat.b "the jumper of $net at $place comes closer than $tpl(poly_space) um to other poly"
             }
         }
         lappend shapes [list poly {*}$rect]
-        lappend contacts [list $net $x $low] [list $net $x $high]
+        foreach track $tracks {
+            lappend contacts [list $net $x $track]
+        }
     }
     return [list $shapes $contacts]
 }

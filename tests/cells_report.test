@@ -66,15 +66,16 @@ test kit-cell-absent {a kit cell the kit LEF lacks} -body {
     report::table hv_nand2_1 [file join $root lef] [file join $root cells] [file join $cases kit_two.lef]
 } -returnCodes error -match glob -result {*no macro sg13g2_nand2_1}
 
-# hv_dfrbp_1 by hand from its CDL: nine NMOS of 0.80 um and five of 0.50 um,
-# nine PMOS of 2.00 um and five of 0.80 um: 7.20 + 2.50 + 18.00 + 4.00
-test dfrbp-transistors {transistors of the undrawn flip-flop} -body {
-    dict get [report::schematic_figures hv_dfrbp_1 [file join $root cells hv_dfrbp_1.cdl]] transistors
-} -result 28
+# hv_dfrbp_1 by hand from its CDL: 24 devices of 0.50/1.00 um inside the
+# cell, twelve NMOS and twelve PMOS, and the two output inverters at
+# 0.80/2.00 um: 12 x 0.50 + 12 x 1.00 + 2 x 0.80 + 2 x 2.00
+test dfrbp-transistors {transistors of the flip-flop} -body {
+    figure hv_dfrbp_1 transistors
+} -result 28.0000
 
-test dfrbp-gate-width {gate width of the undrawn flip-flop} -body {
-    format %.2f [dict get [report::schematic_figures hv_dfrbp_1 [file join $root cells hv_dfrbp_1.cdl]] gate_width]
-} -result 31.70
+test dfrbp-gate-width {gate width of the flip-flop} -body {
+    figure hv_dfrbp_1 gate_width
+} -result 23.6000
 
 test bench-figure-typ {a figure at typ, not the same figure at slow} -body {
     report::bench_figure [file join $cases function_figures.txt] typ_3p30V_25C clock_to_q_rise
@@ -92,8 +93,20 @@ test bench-figure-garbled {a value that is no number} -body {
     report::bench_figure [file join $cases function_garbled.txt] typ_3p30V_25C clock_to_q_rise
 } -returnCodes error -match glob -result {*cannot read the line*}
 
+test timing-unit {a clock to Q in a unit other than ns} -body {
+    report::timing_table hv_dfrbp_1 [file join $cases function_ps.txt]
+} -returnCodes error -match glob -result {*clock_to_q_rise in ps, not ns}
+
 test bench-figure-missing {no figures file} -body {
     report::bench_figure [file join $cases absent.txt] typ_3p30V_25C clock_to_q_rise
 } -returnCodes error -match glob -result {*no function bench figures}
+
+test ff-area-over {the flip-flop's area above the aim of 85 um2} -body {
+    report::flip_flop_area hv_dfrbp_1 [file join $root lef hv_dfrbp_1.lef] [file join $root cells hv_dfrbp_1.cdl]
+} -match glob -result {hv_dfrbp_1 is 38 sites, 18.24 um by 5.04 um, or 91.93 um2. The aim*says what holds it larger.}
+
+test ff-area-under {a cell within the aim} -body {
+    report::flip_flop_area hv_nand2_1 [file join $root lef hv_nand2_1.lef] [file join $root cells hv_nand2_1.cdl]
+} -match glob -result {hv_nand2_1 is 6 sites, *or 14.52 um2. The aim was 85 um2 or less.}
 
 cleanupTests

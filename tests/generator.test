@@ -225,4 +225,20 @@ test jumper-gap-exact {columns exactly as far apart as a jumper needs} -body {
     refusal jumper_gap_exact
 } -result {0 {}}
 
+test jumper-pair-short {two jumpers in one gap 0.005 um closer than they need} -body {
+    refusal jumper_pair_short
+} -result {1 {{zeox: jumper_pair_short: spacing:}}}
+
+test jumper-pair-exact {two jumpers in one gap at their least width} -body {
+    refusal jumper_pair_exact
+} -result {0 {}}
+
+test jumper-order {jumper whose tracks fall} -body {
+    refusal jumper_order
+} -result {1 {{zeox: jumper_order: plan:}}}
+
+test jumper-three {jumper with gate contacts on three tracks} -body {
+    refusal jumper_three
+} -result {0 {}}
+
 cleanupTests

@@ -58,6 +58,47 @@ test cut-room-two {room of two cuts and their space} -body {
     llength [lindex [zeox::contact_column hvpdiffc 1.0 2.70 4.70 4.13 4.63] 0]
 } -result 2
 
+# a shared diffusion steps Act.c (0.23 um) past the wider finger's gate
+set step_devices {
+    WIDE {w 0.80 l 0.60} NARROW {w 0.50 l 0.60} SAME {w 0.50 l 0.60}
+}
+
+test activ-step-wider-left {wider finger on the left: the step moves right} -body {
+    format %.3f [zeox::activ_step 1.0 WIDE 1.98 NARROW $step_devices]
+} -result 1.530
+
+test activ-step-wider-right {wider finger on the right: the step moves left} -body {
+    format %.3f [zeox::activ_step 1.0 NARROW 1.98 WIDE $step_devices]
+} -result 1.450
+
+test activ-step-equal {equal fingers step halfway} -body {
+    format %.3f [zeox::activ_step 1.0 NARROW 1.98 SAME $step_devices]
+} -result 1.490
+
+test activ-step-wide-gap {in a gap wider than the extension needs, halfway} -body {
+    format %.3f [zeox::activ_step 1.0 WIDE 3.0 NARROW $step_devices]
+} -result 2.000
+
+# a contact runs to the nearest bar of its net that covers it
+set near {n 0.87 1.56 1.13 1.80}
+set far {n 0.87 2.82 1.13 3.06}
+
+test nearest-bar-first {the nearer bar listed first} -body {
+    zeox::nearest_bar n 1.0 1.26 [list $near $far]
+} -result $near
+
+test nearest-bar-second {the nearer bar listed second} -body {
+    zeox::nearest_bar n 1.0 1.26 [list $far $near]
+} -result $near
+
+test nearest-bar-uncovered {a bar that stops 0.005 um short of the strip} -body {
+    zeox::nearest_bar n 1.0 1.26 [list {n 0.875 1.56 1.13 1.80}]
+} -result {}
+
+test nearest-bar-other-net {a bar of another net} -body {
+    zeox::nearest_bar n 1.0 1.26 [list {m 0.87 1.56 1.13 1.80}]
+} -result {}
+
 # the real cells: each pin on a Metal2 track of its own
 foreach plan [lsort [glob -directory [file join $root cells] hv_*.tcl]] {
     set path [file rootname $plan].cdl

@@ -1,6 +1,6 @@
-# Writes doc/cells.md's tables from the built LEF and the CDL of each cell,
-# and from the function bench's figures for a cell that is not drawn yet
-# Usage: tclsh views/cells_report.tcl OUTPUT CELL... ?-- UNDRAWN...?
+# Writes doc/cells.md from the built LEF and the CDL of each cell, and the
+# flip-flop's function bench on sign-off's extraction
+# Usage: tclsh views/cells_report.tcl OUTPUT CELL...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cell.tcl]
@@ -12,6 +12,7 @@ namespace eval report {
         hv_inv_1   sg13g2_inv_1
         hv_nand2_1 sg13g2_nand2_1
         hv_aoi21_1 sg13g2_a21oi_1
+        hv_dfrbp_1 sg13g2_dfrbp_1
         hv_buf_2   sg13g2_buf_2
         hv_tiehi   sg13g2_tiehi
         hv_tielo   sg13g2_tielo
@@ -92,19 +93,6 @@ proc report::table {cells lef_dir cdl_dir kit_lef} {
     return [join $lines \n]
 }
 
-# Transistor count and total gate width from a CDL alone
-proc report::schematic_figures {cell cdl_path} {
-    set cdl [zeox::read_cdl $cell $cdl_path]
-    set count 0
-    set gate_width 0.0
-    dict for {name device} [dict get $cdl devices] {
-        set m [dict get $device m]
-        incr count $m
-        set gate_width [expr {$gate_width + $m * [dict get $device w]}]
-    }
-    return [dict create transistors $count gate_width $gate_width]
-}
-
 # One figure of a function bench's file: lines of corner, figure, value, unit
 proc report::bench_figure {path corner figure} {
     if {![file readable $path]} {
@@ -131,27 +119,41 @@ proc report::bench_figure {path corner figure} {
     return $found
 }
 
-proc report::undrawn_table {cells cdl_dir char_dir} {
+# Clock to Q and RESET_B to Q of a function bench's figures at typ
+proc report::timing_table {cell path} {
     set lines {}
-    lappend lines "| Cell | Transistors | Gate width (um) | Clock to Q, rise (ns) | Clock to Q, fall (ns) |"
-    lappend lines "|---|---|---|---|---|"
-    foreach cell $cells {
-        set figures [schematic_figures $cell [file join $cdl_dir $cell.cdl]]
-        set path [file join $char_dir ${cell}_function.txt]
-        set rise [bench_figure $path typ_3p30V_25C clock_to_q_rise]
-        set fall [bench_figure $path typ_3p30V_25C clock_to_q_fall]
-        foreach value [list $rise $fall] {
-            if {[lindex $value 1] ne "ns"} {
-                error "$path: clock to Q in [lindex $value 1], not ns"
-            }
+    lappend lines "| Figure | Value (ns) |"
+    lappend lines "|---|---|"
+    foreach {figure words} {
+        clock_to_q_rise "Clock to Q, Q rising"
+        clock_to_q_fall "Clock to Q, Q falling"
+        reset_to_q_clock_high "RESET_B to Q, CLK high"
+        reset_to_q_clock_low "RESET_B to Q, CLK low"
+    } {
+        lassign [bench_figure $path typ_3p30V_25C $figure] value unit
+        if {$unit ne "ns"} {
+            error "$path: $figure in $unit, not ns"
         }
-        lappend lines [format "| %s | %d | %.2f | %.3f | %.3f |" $cell \
-            [dict get $figures transistors] [dict get $figures gate_width] [lindex $rise 0] [lindex $fall 0]]
+        lappend lines [format "| %s | %.3f |" $words $value]
     }
     return [join $lines \n]
 }
 
-proc report::write {output cells {undrawn {}}} {
+# The flip-flop's size against the aim of 85 um2
+proc report::flip_flop_area {cell lef_path cdl_path} {
+    set figures [figures $cell $lef_path $cdl_path]
+    set area [dict get $figures area]
+    set text [format "%s is %d sites, %.2f um by 5.04 um, or %.2f um2." \
+        $cell [dict get $figures sites] [dict get $figures width] $area]
+    if {$area > 85.0} {
+        append text " The aim was 85 um2 or less; doc/dfrbp_layout.md, \"Area\", says what holds it larger."
+    } else {
+        append text " The aim was 85 um2 or less."
+    }
+    return $text
+}
+
+proc report::write {output cells} {
     global root env
     set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
@@ -169,20 +171,18 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
-"
-    if {[llength $undrawn]} {
-        set others [undrawn_table $undrawn [file join $root cells] [file join $root build char]]
-        append text "
-## Not drawn yet
 
-These cells have a schematic and a function bench but no layout, so their figures come from the
-CDL and from `make function`, which runs the bench at typ_3p30V_25C on the CDL's ngspice copy
-with 5 fF on Q and Q_N and 0.2 ns input ramps. Clock to Q is measured from CLK at 50 % to Q at
-50 %. The figure after extraction comes with the layout.
+## Flip-flop
 
-$others
+[flip_flop_area hv_dfrbp_1 [file join $root build lef hv_dfrbp_1.lef] [file join $root cells hv_dfrbp_1.cdl]]
+
+Its function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of captures,
+holds and resets through the netlist that `signoff extract` writes from the layout. The figures
+below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and Q_N and 0.2 ns
+input ramps, measured between the 50 % points of the two edges.
+
+[timing_table hv_dfrbp_1 [file join $root build char hv_dfrbp_1_function_extracted.txt]]
 "
-    }
     file mkdir [file dirname $output]
     set handle [open $output w]
     puts -nonewline $handle $text
@@ -191,17 +191,10 @@ $others
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh views/cells_report.tcl OUTPUT CELL... ?-- UNDRAWN...?"
+        puts stderr "usage: tclsh views/cells_report.tcl OUTPUT CELL..."
         exit 2
     }
-    set cells [lrange $argv 1 end]
-    set undrawn {}
-    set split [lsearch -exact $cells --]
-    if {$split >= 0} {
-        set undrawn [lrange $cells [expr {$split + 1}] end]
-        set cells [lrange $cells 0 [expr {$split - 1}]]
-    }
-    if {[catch {report::write [lindex $argv 0] $cells $undrawn} message]} {
+    if {[catch {report::write [lindex $argv 0] [lrange $argv 1 end]} message]} {
         puts stderr "cells_report: $message"
         exit 1
     }

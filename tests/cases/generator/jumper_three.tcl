@@ -1,0 +1,13 @@
+# jumper_three: jumper with a gate contact on three tracks
+nmos n0 MN0 VSS MN1 X
+pmos n0 MP0 VDD MP1 X
+gate MN0 5
+gate MN1 5
+pin A 5
+pin X 7
+wire A 5 0 0
+wire X 7 1> 1>
+wire n0 3 0< 0+
+wire n0 7 0< 0+
+wire n0 5 0+ 1
+jumper n0 0+ 3 5 7

@@ -11,9 +11,11 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ```
 make        # draws every cell, writes build/mag, build/gds and build/lef, and the cell report
 make test   # make, then sign-off, then our own tests
-make function            # hv_dfrbp_1's function bench at both corners on its CDL
-make function-extracted  # the same bench on sign-off's extraction of its layout
 ```
+
+`make` also runs the flip-flop's function bench at both corners on sign-off's extraction of its
+layout (`make function-extracted`), whose clock-to-Q goes into the cell report. `make function`
+runs the same bench on an ngspice copy of its CDL.
 
 `make views` copies the built LEF into `lef/` and the cell report into `doc/` for a commit. GDS
 and extraction output are never committed.
@@ -29,6 +31,7 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_inv_1 | Y = !A | 4 |
 | hv_nand2_1 | Y = !(A & B) | 6 |
 | hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
+| hv_dfrbp_1 | rising-edge D flip-flop, active-low reset, Q and Q_N | 38 |
 | hv_buf_2 | X = A, drive 2 | 8 |
 | hv_tiehi | L_HI = 1 | 4 |
 | hv_tielo | L_LO = 0 | 4 |
@@ -37,7 +40,8 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_fill_2 | rails and bands | 2 |
 
 `doc/cells.md` gives each cell's area, transistor count and gate width beside the kit's 1.2 V
-cell of the same function. The rest of the cells of the specification are rows of
+cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
+flip-flop's plan. The rest of the cells of the specification are rows of
 `signoff/pending`.
 
 ## Tools

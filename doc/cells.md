@@ -11,6 +11,7 @@ finger.
 | hv_inv_1 | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_inv_1 | 5.44 |
 | hv_nand2_1 | 6 | 2.88 | 14.52 | 4 | 5.60 | sg13g2_nand2_1 | 7.26 |
 | hv_aoi21_1 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_a21oi_1 | 9.07 |
+| hv_dfrbp_1 | 38 | 18.24 | 91.93 | 28 | 23.60 | sg13g2_dfrbp_1 | 52.62 |
 | hv_buf_2 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_buf_2 | 9.07 |
 | hv_tiehi | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_tiehi | 7.26 |
 | hv_tielo | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_tielo | 7.26 |
@@ -23,13 +24,18 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
 
-## Not drawn yet
+## Flip-flop
 
-These cells have a schematic and a function bench but no layout, so their figures come from the
-CDL and from `make function`, which runs the bench at typ_3p30V_25C on the CDL's ngspice copy
-with 5 fF on Q and Q_N and 0.2 ns input ramps. Clock to Q is measured from CLK at 50 % to Q at
-50 %. The figure after extraction comes with the layout.
+hv_dfrbp_1 is 38 sites, 18.24 um by 5.04 um, or 91.93 um2. The aim was 85 um2 or less; doc/dfrbp_layout.md, "Area", says what holds it larger.
 
-| Cell | Transistors | Gate width (um) | Clock to Q, rise (ns) | Clock to Q, fall (ns) |
-|---|---|---|---|---|
-| hv_dfrbp_1 | 28 | 31.70 | 0.518 | 0.458 |
+Its function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of captures,
+holds and resets through the netlist that `signoff extract` writes from the layout. The figures
+below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and Q_N and 0.2 ns
+input ramps, measured between the 50 % points of the two edges.
+
+| Figure | Value (ns) |
+|---|---|
+| Clock to Q, Q rising | 0.752 |
+| Clock to Q, Q falling | 0.631 |
+| RESET_B to Q, CLK high | 0.541 |
+| RESET_B to Q, CLK low | 0.537 |

@@ -1,52 +1,75 @@
-# Flip-flop layout study
+# Flip-flop layout
 
-hv_dfrbp_1 is not drawn yet. Its schematic (cells/hv_dfrbp_1.cdl) has 28 devices: two clock
-inverters (CLK to cn, cn to cp), a master latch with a transmission gate, a NAND with RESET_B and
-a clocked feedback inverter, a slave latch with a transmission gate, an inverter and a clocked
-feedback NAND with RESET_B, and two output inverters. This note records what the hand layout
-work found, so that the plan can be finished from here. The generator already draws what the
-plan needs (doc/template.md, "Plans that draw their own wires").
+hv_dfrbp_1 is a master-slave flip-flop with transmission gates. Two inverters make the clock
+phases (cn = not CLK, cp = not cn). The master passes D to node a while CLK is low, a NAND of a
+and RESET_B drives b, and a clocked inverter holds a from b while CLK is high. The slave passes b
+to c while CLK is high, an inverter drives dn from c, and a clocked NAND of dn and RESET_B holds
+c while CLK is low. Q is c inverted and Q_N is Q inverted. RESET_B low forces b and c high, so Q
+falls and Q_N rises whatever CLK does.
 
-## Where the wiring runs out
+## Device sizes
 
-Each latch has one clocked pair that conducts while CLK is low (NMOS gate on cn, PMOS gate on
-cp) and one that conducts while CLK is high (the reverse). In a column that holds such a pair,
-the NMOS part's gate contact must lie at least a track and a half below the PMOS part's
-contact (Gat.b). With a single Metal1 bar for each clock net, one kind of column needs cn below
-cp and the other needs cp below cn, so the two clock nets must cross between them. Metal1
-cannot cross Metal1, so the crossing takes poly: a jumper in a gap that no contact uses, an
-unsplit column of one clock net (the second clock inverter is one), or a poly bridge between the
-two parts of neighbouring columns.
+The two output inverters are at the drive-1 sizes (NMOS 0.80 um, PMOS 2.00 um). Every other
+device is 0.50 um NMOS and 1.00 um PMOS. They drive only gates inside the cell, and the narrower
+Activ leaves the tracks between the rows free: beside a 2.00 um PMOS a gate contact must sit
+below y = 2.48 um (Cnt.e), and its contacts block tracks 6 to 10, while beside the narrow devices
+tracks 3 to 8 are free and a gate contact can sit on any of them. The architecture sizes drive-1
+cells at 0.80/2.00 um and the work item allowed narrower feedback devices only, so the narrow
+forward devices (the clock inverters, both transmission gates, the master NAND and the slave
+inverter) are a departure from it. The function bench passes at both corners on the schematic
+and on the extracted layout.
 
-The same holds for every net that has contacts in both rows at one gap (the master node after
-the input gate, the NAND output, the slave node). Joining its two contacts with a Metal1 strip
-cuts every track at that gap, so any net that must pass it has to do so in poly. The other way
-is to give the net one bar below the crossing nets and one above, joined through its own gate
-column or a jumper.
+## Columns
 
-Drive-1 devices leave little room for either. A 2.00 um PMOS puts Activ down to y = 2.70 um, so
-a gate contact beside it must sit between y = 1.36 and 2.48 um (tracks 3.5 to 5.5), and its
-contacts block tracks 6 to 10 for every other net unless they give up cuts. With 0.50 um NMOS
-and 1.00 um PMOS devices, tracks 3 to 8 are free over both rows and a gate contact can sit on
-any of them.
+The cell has 14 gate columns on 38 sites (18.24 um, 91.93 um2 in the LEF of `make`).
 
-## Orders tried by hand
+| Column | NMOS | PMOS | Stage |
+|---|---|---|---|
+| 0 | MN2 (cn) | MP2 (cp) | master transmission gate |
+| 1 | MN6 (b) | MP6 (b) | master feedback, data |
+| 2 | MN5 (cp) | MP5 (cn) | master feedback, clock |
+| 3, 4 | MN4, MN3 | MP4, MP3 | master NAND (RESET_B, a) |
+| 5, 6 | MN0, MN1 | MP0, MP1 | clock inverters (CLK, cn) |
+| 7 | MN7 (cp) | MP7 (cn) | slave transmission gate |
+| 8 | MN9 (cn) | MP9 (cp) | slave feedback, clock |
+| 9, 10 | MN10, MN11 | MP10, MP11 | slave feedback, data (dn, RESET_B) |
+| 11, 12, 13 | MN8, MN12, MN13 | MP8, MP12, MP13 | slave inverter, Q, Q_N |
 
-The order TG1, feedback inverter of the master, NAND, TG2, feedback NAND of the slave, slave
-inverter and output inverters (columns left to right) was worked through track by track with
-0.50/1.00 um devices inside the cell. The master fits: CLK on track 6, the local inverted clock
-on tracks 4 and 8 joined by a jumper at its own output, and the master node on tracks 3 and 7
-joined by a jumper in the uncontacted gap of the feedback stack. It runs out at the gap between
-the NAND and TG2, where the NAND output's PMOS contact must reach a bar above the upper clock
-bar, and a jumper over that PMOS diffusion cannot carry a contact above track 8 (Cnt.e).
+D enters at the left edge and Q_N leaves at the right edge, where a contact column joining the
+two rows blocks no other net.
 
-Three ways on remain to be tried:
+## Wiring
 
-- pair the clocked devices of the slave crosswise (TG2's NMOS with the feedback PMOS, and the
-  reverse), which gives unsplit clock columns and a slave whose two rows share every diffusion,
-- drive each latch from its own inverter of CLK, which keeps each inverted clock inside its latch,
-- leave a break between the NAND and TG2, so that the jumper stands where no Activ limits it.
+Long nets run on tracks 4 to 7: RESET_B on 4, cp on 5, a, b and c one after another on 6, and
+cn on 7. A net whose
+contacts lie in both rows at one gap would cut every track there if a Metal1 strip joined them.
+Instead each such contact stops on track 3 or 8, and poly carries the net across the tracks
+between: either the net's own gate column (b through column 1, dn through column 9) or a jumper
+in the gap.
 
-The devices inside the cell would also have to be narrower than drive 1, which the
-architecture allows for the feedback devices only. That is a change to agree before the plan
-relies on it.
+Columns 0, 2, 7 and 8 carry a different clock in each row. In columns 0 and 8 the NMOS part is
+on cn and the PMOS part on cp, in columns 2 and 7 the other way round, and a column's NMOS
+contact must lie at least a track and a half below its PMOS contact (Gat.b). cn therefore
+changes sides twice, through jumpers in gaps 1 and 8, while cp stays on track 5.
+
+| Gap after column | Net | Tracks | Why |
+|---|---|---|---|
+| 0 | a | 3, 6, 8 | a's contacts in both rows, to its bar on 6 |
+| 1 | cn | 4, 7 | cn moves above cp between columns 0 and 2 |
+| 4 (left) | b | 3, 6 | the NAND output, to its bar on 6 |
+| 4 (right) | cn | 3, 7, 8 | the first clock inverter's output |
+| 6 (left) | cp | 3, 5, 8 | the second clock inverter's output |
+| 6 (right) | b | 3, 6, 8 | the slave transmission gate's input |
+| 7 | c | 3, 6, 8 | c's contacts in both rows, to its bar on 6 |
+| 8 | cn | 3, 7 | cn moves below cp between columns 7 and 8 |
+
+## Area
+
+The aim was 85 um2 or less (35 sites). The cell is 38 sites, and two things hold it there. The
+jumpers widen their gaps by 1.75 um in all: a gap with one jumper is at least 1.26 um between
+gate centres, and a gap with two is at least 1.74 um. The four breaks in the rows, two around the
+clock inverters and two among the inverters at the right end, cost 0.51 um each over a shared
+contact. Fed from CLK directly, with one clock inverter, the cell would by our count lose a
+column and a jumper and fit 35 sites,
+but then a slow CLK edge keeps both transmission gates partly open for longer, which we have
+not simulated.

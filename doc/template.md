@@ -86,19 +86,27 @@ the gate contacts and the Metal1 itself, and the generator only turns places int
 |---|---|
 | `gate DEVICE J` | a gate contact on track J of the column part that holds DEVICE |
 | `wire NET J FROM TO` | a Metal1 bar of NET on track J between two column places |
-| `jumper NET K+ J1 J2` | poly in the gap after column K, with gate contacts on tracks J1 and J2 |
+| `jumper NET K+ J1 J2...` | poly in the gap after column K, with a gate contact on each track |
 | `pin NET J CLASS` | as before, with the class given where the devices do not tell it (a transmission gate's input) |
 
 Tracks may be whole or half tracks. A column place is `K` (the gate of column K, counted from 0),
-`K+` (the middle of the gap after it), or `K<` and `K>` (the end contacts on its left and right).
+`K+` (the middle of the gap after it), `K+l` and `K+r` (the two jumpers of a gap that holds two),
+or `K<` and `K>` (the end contacts on its left and right).
 Every diffusion contact and gate contact runs a strip to the nearest bar of its net that covers
 it, and every contact gives up the cuts that other nets' metal crosses. A column may then carry
 one gate net in the NMOS row and another in the PMOS row. Each part ends above or below its own
 contact, and the two contacts must lie at least a track and a half apart so that the parts keep
 Gat.b. A jumper carries a net under the bars that cross its gap, which widens the gap to 1.26 um
-for 0.60 um gates. Contacts on poly keep Cnt.e (0.14 um) from every Activ, so they sit on track 4
+for 0.60 um gates, or 1.74 um for two jumpers 0.48 um apart. Contacts on poly keep Cnt.e (0.14 um) from every Activ, so they sit on track 4
 or 5 beside drive-1 devices, and anywhere from track 3 to 8 beside 0.50 um NMOS and 1.00 um
 PMOS devices.
+
+Where two fingers of different widths share a diffusion, the Activ steps from one width to the
+other halfway between the gates, or 0.23 um past the wider finger's gate where that is farther,
+so that the wider finger keeps its drain extension (Act.c). hv_dfrbp_1 has such a step between
+its slave inverter and its Q inverter.
+
+The flip-flop's plan is described in doc/dfrbp_layout.md.
 
 ## Tie cells
 

@@ -1,4 +1,4 @@
-* hv_dfrbp_1: D flip-flop, rising edge, active-low reset, drive 1 at Q and Q_N; the devices inside the cell are 0.50/1.00 um, because they drive only gates of the cell and the narrower Activ leaves tracks 3 to 8 free for its wiring
+* hv_dfrbp_1: D flip-flop, rising edge, active-low reset, drive 1 at Q and Q_N; the devices that drive only gates of the cell are 0.50/1.00 um, because the narrower Activ leaves tracks 3 to 8 free for its wiring
 .SUBCKT hv_dfrbp_1 D CLK RESET_B Q Q_N VDD VSS
 MN0 cn CLK VSS VSS sg13_hv_nmos w=0.50u l=0.60u m=1
 MP0 cn CLK VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
@@ -16,8 +16,8 @@ MP5 p2 cn VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
 MP6 a b p2 VDD sg13_hv_pmos w=1.00u l=0.50u m=1
 MN7 c cp b VSS sg13_hv_nmos w=0.50u l=0.60u m=1
 MP7 c cn b VDD sg13_hv_pmos w=1.00u l=0.50u m=1
-MN8 dn c VSS VSS sg13_hv_nmos w=0.50u l=0.60u m=1
-MP8 dn c VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
+MN8 dn c VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
+MP8 dn c VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
 MN9 c cn n3 VSS sg13_hv_nmos w=0.50u l=0.60u m=1
 MN10 n3 dn n4 VSS sg13_hv_nmos w=0.50u l=0.60u m=1
 MN11 n4 RESET_B VSS VSS sg13_hv_nmos w=0.50u l=0.60u m=1
@@ -26,6 +26,6 @@ MP10 p3 dn VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
 MP11 p3 RESET_B VDD VDD sg13_hv_pmos w=1.00u l=0.50u m=1
 MN12 Q c VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
 MP12 Q c VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
-MN13 Q_N Q VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
-MP13 Q_N Q VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
+MN13 Q_N dn VSS VSS sg13_hv_nmos w=0.80u l=0.60u m=1
+MP13 Q_N dn VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
 .ENDS

@@ -2,6 +2,7 @@
 nmos D MN2 a MN6 n2 MN5 VSS MN4 n1 MN3 b | cn MN0 VSS MN1 cp | b MN7 c MN9 n3 MN10 n4 MN11 VSS | dn MN8 VSS MN12 Q | VSS MN13 Q_N
 pmos D MP2 a MP6 p2 MP5 VDD MP4 b MP3 VDD | cn MP0 VDD MP1 cp | b MP7 c MP9 p3 MP10 VDD MP11 p3 | dn MP8 VDD MP12 Q | VDD MP13 Q_N
 
+# gate contacts, column by column
 gate MN2 4
 gate MP2 5.5
 gate MN6 3
@@ -19,10 +20,11 @@ gate MP9 5
 gate MN10 3
 gate MN10 8
 gate MN11 4
-gate MN8 6
+gate MN8 5.5
 gate MN12 5.5
-gate MN13 4
+gate MN13 4.5
 
+# poly under the bars that cross a gap
 jumper a 0+ 3 6 8
 jumper cn 1+ 4 7
 jumper b 4+l 3 6
@@ -31,13 +33,15 @@ jumper cp 6+l 3 5 8
 jumper b 6+r 3 6 8
 jumper c 7+ 3 6 8
 jumper cn 8+ 3 7
+jumper Q 12+ 3.5 5.5
 
 pin D 7 input
 pin CLK 3
 pin RESET_B 4
-pin Q 4 output
-pin Q_N 5
+pin Q 3
+pin Q_N 7
 
+# Metal1
 wire D 7 0< 0<
 wire a 3 0+ 0+
 wire a 8 0+ 0+
@@ -63,5 +67,8 @@ wire c 6 7+ 12
 wire dn 3 9 11<
 wire dn 8 9 11<
 wire p3 9 8+ 10>
-wire Q 4 12> 13
-wire Q_N 5 13> 13>
+wire Q 3 12> 12+
+wire Q 5.5 12> 12+
+wire dn 4.5 11< 13
+drop dn 11< 3 4.5
+wire Q_N 7 13> 13>

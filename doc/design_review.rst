@@ -153,3 +153,41 @@ Later readings of the plan and of the first work items added these cases.
      - The project's own spiceinit, with paths from $PDK_ROOT, copied as .spiceinit into each
        run folder under build/.
      - tests/function.test under .ci/run, which sets an empty HOME; runner-nokit.
+
+The flip-flop's device sizes
+----------------------------
+
+The flip-flop's devices inside the cell are narrower than drive 1 (doc/dfrbp_layout.md, "Device
+sizes"), which the architecture's device table does not provide for. A reader with no part in
+the design simulated the extracted cell at both corners and at five more (ff, sf and fs at
+-40 C and 3.3 V, sf and fs at 125 C and 3.0 V) with CLK ramps up to 4 ns, 50 fF loads, holds of
+10 us, resets near both clock edges and power-up. It found no functional fault, and these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - T1
+     - Q_N was Q inverted, so the delay from CLK to Q_N rose with the load on Q: at typ with
+       5 fF on Q_N, 789, 882 and 1152 ps for 0, 10 and 50 fF on Q, beyond the 5 % that the
+       Liberty must hold.
+     - medium
+     - Q_N is dn inverted, and the slave inverter that drives dn is at drive 1.
+     - The same cases on the extraction of the commit that made the change: 895, 883 and
+       880 ps at typ, 1385, 1366 and 1362 ps at slow. That run is not part of CI.
+   * - T2
+     - D's capacitance is about eleven times larger while CLK is low (13.9 fF at typ, through
+       the open transmission gate) than while it is high (1.2 fF).
+     - low
+     - The characteriser measures D with CLK low.
+     - Not built yet; a row of signoff/pending holds it for build step 6.
+   * - T3
+     - The narrow devices departed from the architecture with no entry here.
+     - low
+     - This section, and doc/dfrbp_layout.md, which states the departure.
+     - This document.

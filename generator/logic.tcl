@@ -15,8 +15,8 @@ proc zeox::logic_layout {cell cdl plan} {
     if {$drawn && [dict size $routes]} {
         refuse $cell plan "a plan that draws its own wires takes no route"
     }
-    if {!$drawn && [llength [concat [dict get $plan gates] [dict get $plan jumpers]]]} {
-        refuse $cell plan "gate contacts and jumpers come with the plan's own wires"
+    if {!$drawn && [llength [concat [dict get $plan gates] [dict get $plan drops] [dict get $plan jumpers]]]} {
+        refuse $cell plan "gate contacts, drops and jumpers come with the plan's own wires"
     }
 
     foreach rail {VDD VSS} {
@@ -220,7 +220,8 @@ proc zeox::logic_layout {cell cdl plan} {
         check_poly_cuts $cell $contacts $activ
         set polys [concat $polys $jumper_polys [lmap contact $contacts {poly_cut {*}[lrange $contact 1 2]}]]
         set bars [wire_bars $cell [dict get $plan wires] $xs $halves]
-        lassign [plan_metal $cell $places $contacts [concat [rails $width] $bars]] cuts metals
+        set drops [drop_strips $cell [dict get $plan drops] $xs $halves]
+        lassign [plan_metal $cell $places $contacts [concat [rails $width] $bars] $drops] cuts metals
         set trunks [pin_bars $cell $pins $bars]
         set strip_nets [lsort -unique [lmap place $places {lindex $place 1}]]
     } else {

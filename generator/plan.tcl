@@ -6,9 +6,9 @@ proc zeox::read_plan {cell path} {
         refuse $cell plan "no layout plan at $path"
     }
     set plan [dict create kind logic nmos {} pmos {} pins {} classes {} routes {} ties {} sites 0 columns {} \
-        gates {} wires {} jumpers {}]
+        gates {} wires {} drops {} jumpers {}]
     set sandbox [interp create -safe]
-    foreach command {kind nmos pmos pin route tie sites columns gate wire jumper} {
+    foreach command {kind nmos pmos pin route tie sites columns gate wire drop jumper} {
         $sandbox alias $command zeox::plan_$command $cell
     }
     set handle [open $path]
@@ -122,6 +122,19 @@ proc zeox::plan_wire {cell net track from to} {
     set what "wire $net"
     dict lappend plan_now wires [list $net [plan_half_track $what $track] \
         [plan_place $what $from] [plan_place $what $to]]
+}
+
+# drop NET PLACE TRACK TRACK: a Metal1 strip of NET at a column place,
+# which joins its bars on two tracks where nothing crosses between them
+proc zeox::plan_drop {cell net place low high} {
+    variable plan_now
+    set what "drop $net"
+    set low [plan_half_track $what $low]
+    set high [plan_half_track $what $high]
+    if {$high <= $low} {
+        error "$what: its second track must lie above its first"
+    }
+    dict lappend plan_now drops [list $net [plan_place $what $place] $low $high]
 }
 
 # jumper NET K+ TRACK TRACK...: poly in the gap after column K with a gate

@@ -82,6 +82,24 @@ proc zeox::wire_bars {cell wires xs halves} {
     return $bars
 }
 
+# The strips of the plan's drops
+proc zeox::drop_strips {cell drops xs halves} {
+    variable tpl
+    set half_bar [expr {$tpl(m1_bar) / 2.0}]
+    set strips {}
+    foreach drop $drops {
+        lassign $drop net place low high
+        foreach track [list $low $high] {
+            if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
+                refuse $cell wire "drop $net reaches Metal1 track $track, but wires use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
+            }
+        }
+        set x [place_x $cell $place $xs $halves]
+        lappend strips [strip $net $x [expr {[track_y $low] - $half_bar}] [expr {[track_y $high] + $half_bar}]]
+    }
+    return $strips
+}
+
 # The bar of a net nearest to y among those that cover a strip at x
 proc zeox::nearest_bar {net x y bars} {
     variable tpl
@@ -103,13 +121,13 @@ proc zeox::nearest_bar {net x y bars} {
 }
 
 # Metal1 for every contact of a plan with wires. A place is {row net x y0
-# y1}, a gate contact {net x track}.
-proc zeox::plan_metal {cell places contacts bars} {
+# y1}, a gate contact {net x track}; drops are strips that no contact runs to.
+proc zeox::plan_metal {cell places contacts bars {drops {}}} {
     variable tpl
     set half_strip [expr {$tpl(m1_width) / 2.0}]
     set half_bar [expr {$tpl(m1_bar) / 2.0}]
     set top $tpl(height)
-    set metals $bars
+    set metals [concat $bars $drops]
 
     # gate contacts: a pad, and a stub to the nearest bar
     foreach contact $contacts {

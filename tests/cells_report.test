@@ -66,16 +66,16 @@ test kit-cell-absent {a kit cell the kit LEF lacks} -body {
     report::table hv_nand2_1 [file join $root lef] [file join $root cells] [file join $cases kit_two.lef]
 } -returnCodes error -match glob -result {*no macro sg13g2_nand2_1}
 
-# hv_dfrbp_1 by hand from its CDL: 24 devices of 0.50/1.00 um inside the
-# cell, twelve NMOS and twelve PMOS, and the two output inverters at
-# 0.80/2.00 um: 12 x 0.50 + 12 x 1.00 + 2 x 0.80 + 2 x 2.00
+# hv_dfrbp_1 by hand from its CDL: 22 devices of 0.50/1.00 um, eleven NMOS
+# and eleven PMOS, and the slave inverter and both output inverters at
+# 0.80/2.00 um: 11 x 0.50 + 11 x 1.00 + 3 x 0.80 + 3 x 2.00
 test dfrbp-transistors {transistors of the flip-flop} -body {
     figure hv_dfrbp_1 transistors
 } -result 28.0000
 
 test dfrbp-gate-width {gate width of the flip-flop} -body {
     figure hv_dfrbp_1 gate_width
-} -result 23.6000
+} -result 24.9000
 
 test bench-figure-typ {a figure at typ, not the same figure at slow} -body {
     report::bench_figure [file join $cases function_figures.txt] typ_3p30V_25C clock_to_q_rise

@@ -203,7 +203,7 @@ test wired-with-route {plan with its own wires and a route} -body {
 
 test gate-without-wires {gate contact in a plan the generator wires} -body {
     lindex [draw_case tests/cases/generator gate_without_wires] 1
-} -match glob -result {*plan: gate contacts and jumpers come with the plan's own wires}
+} -match glob -result {*plan: gate contacts, drops and jumpers come with the plan's own wires}
 
 test jumper {inner net carried across the rails by a jumper} -body {
     refusal jumper
@@ -240,5 +240,13 @@ test jumper-order {jumper whose tracks fall} -body {
 test jumper-three {jumper with gate contacts on three tracks} -body {
     refusal jumper_three
 } -result {0 {}}
+
+test drop {a vertical strip joining two bars of one net is drawn} -body {
+    refusal drop
+} -result {0 {}}
+
+test drop-track-1-5 {a vertical strip reaching halfway between tracks 1 and 2} -body {
+    refusal drop_track_1_5
+} -result {1 {{zeox: drop_track_1_5: wire:}}}
 
 cleanupTests

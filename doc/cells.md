@@ -11,7 +11,7 @@ finger.
 | hv_inv_1 | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_inv_1 | 5.44 |
 | hv_nand2_1 | 6 | 2.88 | 14.52 | 4 | 5.60 | sg13g2_nand2_1 | 7.26 |
 | hv_aoi21_1 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_a21oi_1 | 9.07 |
-| hv_dfrbp_1 | 38 | 18.24 | 91.93 | 28 | 23.60 | sg13g2_dfrbp_1 | 52.62 |
+| hv_dfrbp_1 | 38 | 18.24 | 91.93 | 28 | 24.90 | sg13g2_dfrbp_1 | 52.62 |
 | hv_buf_2 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_buf_2 | 9.07 |
 | hv_tiehi | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_tiehi | 7.26 |
 | hv_tielo | 4 | 1.92 | 9.68 | 2 | 2.80 | sg13g2_tielo | 7.26 |
@@ -35,7 +35,7 @@ input ramps, measured between the 50 % points of the two edges.
 
 | Figure | Value (ns) |
 |---|---|
-| Clock to Q, Q rising | 0.752 |
-| Clock to Q, Q falling | 0.631 |
-| RESET_B to Q, CLK high | 0.541 |
-| RESET_B to Q, CLK low | 0.537 |
+| Clock to Q, Q rising | 0.741 |
+| Clock to Q, Q falling | 0.634 |
+| RESET_B to Q, CLK high | 0.532 |
+| RESET_B to Q, CLK low | 0.544 |

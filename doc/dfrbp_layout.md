@@ -4,20 +4,21 @@ hv_dfrbp_1 is a master-slave flip-flop with transmission gates. Two inverters ma
 phases (cn = not CLK, cp = not cn). The master passes D to node a while CLK is low, a NAND of a
 and RESET_B drives b, and a clocked inverter holds a from b while CLK is high. The slave passes b
 to c while CLK is high, an inverter drives dn from c, and a clocked NAND of dn and RESET_B holds
-c while CLK is low. Q is c inverted and Q_N is Q inverted. RESET_B low forces b and c high, so Q
-falls and Q_N rises whatever CLK does.
+c while CLK is low. Q is c inverted and Q_N is dn inverted, so a load on Q does not slow Q_N.
+RESET_B low forces b and c high, so Q falls and Q_N rises whatever CLK does.
 
 ## Device sizes
 
-The two output inverters are at the drive-1 sizes (NMOS 0.80 um, PMOS 2.00 um). Every other
-device is 0.50 um NMOS and 1.00 um PMOS. They drive only gates inside the cell, and the narrower
+The two output inverters and the slave inverter, which drives Q_N's inverter, are at the drive-1
+sizes (NMOS 0.80 um, PMOS 2.00 um). Every other device is 0.50 um NMOS and 1.00 um PMOS. They
+drive only small gates inside the cell, and the narrower
 Activ leaves the tracks between the rows free: beside a 2.00 um PMOS a gate contact must sit
 below y = 2.48 um (Cnt.e), and its contacts block tracks 6 to 10, while beside the narrow devices
 tracks 3 to 8 are free and a gate contact can sit on any of them. The architecture sizes drive-1
 cells at 0.80/2.00 um and the work item allowed narrower feedback devices only, so the narrow
-forward devices (the clock inverters, both transmission gates, the master NAND and the slave
-inverter) are a departure from it. The function bench passes at both corners on the schematic
-and on the extracted layout.
+forward devices (the clock inverters, both transmission gates and the master NAND) are a
+departure from it. The function bench passes at both corners on the schematic and on the
+extracted layout, and doc/design_review.rst records the review of the change.
 
 ## Columns
 
@@ -36,7 +37,8 @@ The cell has 14 gate columns on 38 sites (18.24 um, 91.93 um2 in the LEF of `mak
 | 11, 12, 13 | MN8, MN12, MN13 | MP8, MP12, MP13 | slave inverter, Q, Q_N |
 
 D enters at the left edge and Q_N leaves at the right edge, where a contact column joining the
-two rows blocks no other net.
+two rows blocks no other net. Q leaves through a jumper, so that dn passes on its way to column
+13.
 
 ## Wiring
 
@@ -62,11 +64,12 @@ changes sides twice, through jumpers in gaps 1 and 8, while cp stays on track 5.
 | 6 (right) | b | 3, 6, 8 | the slave transmission gate's input |
 | 7 | c | 3, 6, 8 | c's contacts in both rows, to its bar on 6 |
 | 8 | cn | 3, 7 | cn moves below cp between columns 7 and 8 |
+| 12 | Q | 3.5, 5.5 | Q's contacts in both rows; dn passes between on track 4.5 |
 
 ## Area
 
 The aim was 85 um2 or less (35 sites). The cell is 38 sites, and two things hold it there. The
-jumpers widen their gaps by 1.75 um in all: a gap with one jumper is at least 1.26 um between
+jumpers of columns 0 to 8 widen their gaps by 1.75 um in all: a gap with one jumper is at least 1.26 um between
 gate centres, and a gap with two is at least 1.74 um. The four breaks in the rows, two around the
 clock inverters and two among the inverters at the right end, cost 0.51 um each over a shared
 contact. Fed from CLK directly, with one clock inverter, the cell would by our count lose a

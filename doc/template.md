@@ -86,6 +86,7 @@ the gate contacts and the Metal1 itself, and the generator only turns places int
 |---|---|
 | `gate DEVICE J` | a gate contact on track J of the column part that holds DEVICE |
 | `wire NET J FROM TO` | a Metal1 bar of NET on track J between two column places |
+| `drop NET PLACE J1 J2` | a Metal1 strip of NET at a column place from track J1 to J2 |
 | `jumper NET K+ J1 J2...` | poly in the gap after column K, with a gate contact on each track |
 | `pin NET J CLASS` | as before, with the class given where the devices do not tell it (a transmission gate's input) |
 

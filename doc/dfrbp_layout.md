@@ -11,10 +11,10 @@ RESET_B low forces b and c high, so Q falls and Q_N rises whatever CLK does.
 
 The two output inverters and the slave inverter, which drives Q_N's inverter, are at the drive-1
 sizes (NMOS 0.80 um, PMOS 2.00 um). Every other device is 0.50 um NMOS and 1.00 um PMOS. They
-drive only small gates inside the cell, and the narrower
-Activ leaves the tracks between the rows free: beside a 2.00 um PMOS a gate contact must sit
-below y = 2.48 um (Cnt.e), and its contacts block tracks 6 to 10, while beside the narrow devices
-tracks 3 to 8 are free and a gate contact can sit on any of them. The architecture sizes drive-1
+drive only small gates inside the cell, and the narrower Activ leaves the tracks between the rows
+free: beside a 2.00 um PMOS a gate contact must sit below y = 2.48 um (Cnt.e), and its contacts
+block tracks 6 to 10, while beside the narrow devices tracks 3 to 8 are free and a gate contact
+can sit on any of them. The architecture sizes drive-1
 cells at 0.80/2.00 um and the work item allowed narrower feedback devices only, so the narrow
 forward devices (the clock inverters, both transmission gates and the master NAND) are a
 departure from it. The function bench passes at both corners on the schematic and on the

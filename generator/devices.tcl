@@ -248,3 +248,12 @@ proc zeox::contact_column {type x y0 y1 {lo -1e9} {hi 1e9}} {
     set strip [list [snap [expr {$bottom - $tpl(m1_endcap)}]] [snap [expr {$bottom + $height + $tpl(m1_endcap)}]]]
     return [list $shapes $strip]
 }
+
+# The contact type of a diffusion in a row; a rail contact must sit in the
+# row whose rail it reaches
+proc zeox::diffusion_contact {cell row net x} {
+    if {($net eq "VSS" && $row eq "pmos") || ($net eq "VDD" && $row eq "nmos")} {
+        refuse $cell rail "a $net contact in the $row row at x = $x cannot reach its rail"
+    }
+    return [expr {$row eq "nmos" ? "hvndiffc" : "hvpdiffc"}]
+}

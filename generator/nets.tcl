@@ -82,10 +82,7 @@ proc zeox::wire_nets {cell places pads tracks} {
     set rail_places {}
     foreach place $places {
         lassign $place row net x y0 y1
-        set type [expr {$row eq "nmos" ? "hvndiffc" : "hvpdiffc"}]
-        if {($net eq "VSS" && $row eq "pmos") || ($net eq "VDD" && $row eq "nmos")} {
-            refuse $cell rail "a $net contact in the $row row at x = $x cannot reach its rail"
-        }
+        set type [diffusion_contact $cell $row $net $x]
         if {$net in {VDD VSS}} {
             lappend rail_places [list $type {*}$place]
             continue

@@ -65,6 +65,14 @@ proc zeox::jumpers {cell jumpers xs halves activ polys} {
     return [list $shapes $contacts]
 }
 
+# Wires keep off tracks 1 and 11, beside the rails
+proc zeox::check_wire_track {cell what track} {
+    variable tpl
+    if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
+        refuse $cell wire "$what Metal1 track $track, but wires use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
+    }
+}
+
 # The bars of the plan's wires
 proc zeox::wire_bars {cell wires xs halves} {
     variable tpl
@@ -72,9 +80,7 @@ proc zeox::wire_bars {cell wires xs halves} {
     set bars {}
     foreach wire $wires {
         lassign $wire net track from to
-        if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
-            refuse $cell wire "wire $net is on Metal1 track $track, but wires use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
-        }
+        check_wire_track $cell "wire $net is on" $track
         set a [place_x $cell $from $xs $halves]
         set b [place_x $cell $to $xs $halves]
         lappend bars [bar $net $track [expr {min($a, $b) - $half_strip}] [expr {max($a, $b) + $half_strip}]]
@@ -90,9 +96,7 @@ proc zeox::drop_strips {cell drops xs halves} {
     foreach drop $drops {
         lassign $drop net place low high
         foreach track [list $low $high] {
-            if {$track < $tpl(pin_track_lo) || $track > $tpl(pin_track_hi)} {
-                refuse $cell wire "drop $net reaches Metal1 track $track, but wires use tracks $tpl(pin_track_lo) to $tpl(pin_track_hi) only (M1.b and M1.e beside the rails)"
-            }
+            check_wire_track $cell "drop $net reaches" $track
         }
         set x [place_x $cell $place $xs $halves]
         lappend strips [strip $net $x [expr {[track_y $low] - $half_bar}] [expr {[track_y $high] + $half_bar}]]
@@ -152,10 +156,7 @@ proc zeox::plan_metal {cell places contacts bars {drops {}}} {
     set strips {}
     foreach place $places {
         lassign $place row net x y0 y1
-        set type [expr {$row eq "nmos" ? "hvndiffc" : "hvpdiffc"}]
-        if {($net eq "VSS" && $row eq "pmos") || ($net eq "VDD" && $row eq "nmos")} {
-            refuse $cell rail "a $net contact in the $row row at x = $x cannot reach its rail"
-        }
+        set type [diffusion_contact $cell $row $net $x]
         switch -- $net {
             VSS {set target [list VSS 0 0 0 0]}
             VDD {set target [list VDD 0 $top 0 $top]}

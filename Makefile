@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
+PYTHON_EXE ?= python3
 
 CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
 GENERATOR := $(wildcard generator/*.tcl)
@@ -63,6 +64,44 @@ build/extracted/hv_dfrbp_1.spice: build/gds/hv_dfrbp_1.gds cells/hv_dfrbp_1.cdl 
 
 build/char/hv_dfrbp_1_function_extracted.txt: build/extracted/hv_dfrbp_1.spice $(FUNCTION)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl $< $@
+
+# KLayout LVS with the reader delegate: each tapless cell against its CDL (MOS3), and the
+# tap-flanked array against the netlist written from its placement (MOS4)
+TAPLESS  := $(filter-out hv_tap,$(CELLS))
+LVS_DECK := lvs/zeox.lvs lvs/mos_reader.rb lvs/report.rb lvs/ties.rb lvs/bodies.rb lvs/run.tcl
+.PHONY: array array-own lvs lvs-cell lvs-array
+
+array: build/array/array.gds
+
+build/array/array.gds: lvs/array.py $(GDS) $(CELLS:%=cells/%.cdl)
+	$(PYTHON_EXE) lvs/array.py build/array hv_tap $(TAPLESS)
+
+build/array/array.spice: build/array/array.gds
+	@test -f $@
+
+lvs: $(TAPLESS:%=build/lvs/%.txt) build/lvs/array.txt
+
+build/lvs/%.txt: build/gds/%.gds cells/%.cdl $(LVS_DECK)
+	$(TCLSH) lvs/run.tcl cell build/gds/$*.gds $* cells/$*.cdl $@
+
+build/lvs/array.txt: build/array/array.gds build/array/array.spice $(LVS_DECK)
+	$(TCLSH) lvs/run.tcl array build/array/array.gds array build/array/array.spice $@
+
+# one comparison against a reference of one's own: make lvs-cell CELL=NAME REF=FILE
+lvs-cell: build/gds/$(CELL).gds
+	@test -n "$(CELL)" -a -n "$(REF)" || { echo "lvs-cell: give CELL=NAME and REF=FILE" >&2; exit 1; }
+	$(TCLSH) lvs/run.tcl cell build/gds/$(CELL).gds $(CELL) $(REF) build/lvs/own/$(CELL).txt
+
+# an array of one's own in OUT, with one cell's CDL or GDS taken from another file:
+#   make array-own OUT=DIR [CDL=CELL=FILE] [LAYOUT=CELL=FILE]
+array-own: $(GDS)
+	@test -n "$(OUT)" || { echo "array-own: give OUT=DIR" >&2; exit 1; }
+	$(PYTHON_EXE) lvs/array.py $(if $(CDL),--cdl $(CDL)) $(if $(LAYOUT),--gds $(LAYOUT)) $(OUT) hv_tap $(TAPLESS)
+
+# the array against an array netlist of one's own: make lvs-array [REF=FILE]
+REF_ARRAY = $(if $(REF),$(REF),build/array/array.spice)
+lvs-array: build/array/array.gds
+	$(TCLSH) lvs/run.tcl array build/array/array.gds array $(REF_ARRAY) build/lvs/own/array.txt
 
 # Copy the built views into the committed folders
 views: lef report

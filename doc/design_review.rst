@@ -51,7 +51,9 @@ test or run that shows it, or the build step that will bring that test.
      - Tap cards read as two-terminal devices leave wells as nets of their own in MOS4 LVS.
      - medium
      - The reader delegate joins the two nets of each tap card.
-     - Not built yet (build step 4).
+     - tests/lvs.test: reader-array reads well ties named before the PMOS bodies on their
+       nets and shows those bodies on VDD in four terminals, and clean-array matches the
+       tap-flanked array with 48 NMOS bodies on VSS and 48 PMOS bodies on VDD.
    * - R7
      - Removing the tap's substrate contact with fails = lvs cannot fail.
      - medium
@@ -60,8 +62,11 @@ test or run that shows it, or the build step that will bring that test.
      - The drc entry tap_substrate_contact_removed in signoff/zeox.toml. Sign-off's faults
        check does not count it, because a drc item is renamed when it fails (the 'tool:' row
        of signoff/pending), so the entry tap_substrate_contact_drc, which runs sign-off's drc
-       on the patched copy and expects LU.b, stands in. The array LVS entry comes in build
-       step 4.
+       on the patched copy and expects LU.b, stands in. The entry tap_substrate_contact_lvs
+       runs make lvs-array in the patched copy, and sign-off's faults check counts it as
+       caught by the tie count of every tap. tests/lvs.test shows the same fault with the
+       ptap1 card removed too (tap-fault-card-removed), where the NMOS bodies on a floating
+       substrate fail the comparison.
    * - R8
      - One pass test for every constraint leaves removal and reset pulse width undefined.
      - high

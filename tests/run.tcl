@@ -1,4 +1,4 @@
-# make test: sign-off, then our own tests, then the open items and a closing count
+# make test: sign-off, our LVS, then our own tests, then the open items and a closing count
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -48,6 +48,20 @@ if {[auto_execok signoff] eq ""} {
         puts "FAIL signoff: [expr {$verdict eq {} ? {no verdict} : $verdict}]"
         incr failed
     }
+}
+
+# our KLayout LVS on every tapless cell and the array, every comparison run again so that
+# the time is that of the whole (its budget is 2 minutes)
+file delete -force build/lvs
+set start [clock milliseconds]
+set status [catch {exec make -s lvs >@ stdout 2>@ stderr}]
+puts [format "make lvs took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+if {$status} {
+    puts "FAIL make lvs"
+    incr failed
+} else {
+    puts "PASS make lvs"
+    incr passed
 }
 
 # own tests, one tclsh per file

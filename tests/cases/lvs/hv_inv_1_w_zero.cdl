@@ -1,0 +1,5 @@
+* hv_inv_1 with MN0's w at zero (must fail to read)
+.SUBCKT hv_inv_1 A Y VDD VSS
+MN0 Y A VSS VSS sg13_hv_nmos w=0 l=0.60u m=1
+MP0 Y A VDD VDD sg13_hv_pmos w=2.00u l=0.50u m=1
+.ENDS

@@ -10,12 +10,17 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 
 ```
 make        # draws every cell, writes build/mag, build/gds and build/lef, and the cell report
-make test   # make, then sign-off, then our own tests
+make test   # make, then sign-off, our LVS and our own tests
 ```
 
 `make` also runs the flip-flop's function bench at both corners on sign-off's extraction of its
 layout (`make function-extracted`), whose clock-to-Q goes into the cell report. `make function`
 runs the same bench on an ngspice copy of its CDL.
+
+`make lvs` runs our KLayout LVS deck on every tapless cell and on a tap-flanked array of every
+row cell, which `make array` writes with its reference netlist. `make lvs-cell CELL=NAME REF=FILE`
+and `make lvs-array REF=FILE` compare against a reference of one's own. `doc/lvs.md` describes
+the deck, its tolerances and its cases.
 
 `make views` copies the built LEF into `lef/` and the cell report into `doc/` for a commit. GDS
 and extraction output are never committed.
@@ -50,13 +55,15 @@ flip-flop's plan. The rest of the cells of the specification are rows of
 |---|---|
 | Magic 8.3 | drawing, GDS and LEF, with the kit's `ihp-sg13g2.magicrc` |
 | Netgen, KLayout | LVS and DRC inside sign-off |
+| KLayout 0.30 | our LVS deck (`klayout -b`), and the array writer through the `klayout` Python module of `$PYTHON_EXE` |
 | ngspice | the benches |
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
 | Tcl 8.6 with tcltest | generator, cell report and tests |
 
 `.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync), checks that the other
-tools are on the machine, and runs `make test` with an empty HOME.
+tools are on the machine, that `$PYTHON_EXE` (python3 when unset) imports `klayout.db`, and runs
+`make test` with an empty HOME.
 
 ## Layout of the repository
 
@@ -65,9 +72,10 @@ tools are on the machine, and runs `make test` with an empty HOME.
 | generator/ | Magic Tcl procedures and the row template |
 | cells/ | one CDL and one layout plan per cell |
 | lef/ | committed LEF views and the hand-written SITE |
+| lvs/ | the KLayout LVS deck, its reader delegate and the array writer |
 | char/ | the ngspice set-up, the CDL copy for ngspice and the function runner |
 | char/benches/ | SPICE benches |
 | views/ | the cell report's writer |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
-| doc/ | template.md, cells.md and design_review.rst |
+| doc/ | template.md, cells.md, lvs.md and design_review.rst |

@@ -7,16 +7,20 @@ TCLSH    ?= tclsh
 PYTHON_EXE ?= python3
 
 CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
+LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo
+# in the Liberty so far: every cell but the flip-flop, which is characterised in build step 6
+LIBERTY   := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
+CORNERS   := typ_3p30V_25C slow_3p00V_125C
 GENERATOR := $(wildcard generator/*.tcl)
 
 MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all mag gds lef report views test clean
+.PHONY: all mag gds lef lib verilog report views test clean
 .DELETE_ON_ERROR:
 
-all: mag gds lef report
+all: mag gds lef lib verilog report
 
 mag: $(MAG)
 gds: $(GDS)
@@ -35,7 +39,7 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag
 report: build/doc/cells.md
 
 build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl \
-        build/char/hv_dfrbp_1_function_extracted.txt
+        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
 
 build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
@@ -59,11 +63,28 @@ build/char/hv_dfrbp_1_function.txt: build/spice/hv_dfrbp_1.spice $(FUNCTION)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl $< $@
 
 # sign-off's own extraction, the netlist that its checks simulate
-build/extracted/hv_dfrbp_1.spice: build/gds/hv_dfrbp_1.gds cells/hv_dfrbp_1.cdl signoff/zeox.toml
-	signoff extract signoff/zeox.toml hv_dfrbp_1
+EXTRACTED := $(LOGIC:%=build/extracted/%.spice)
+$(EXTRACTED) &: $(LOGIC:%=build/gds/%.gds) $(LOGIC:%=cells/%.cdl) signoff/zeox.toml
+	signoff extract signoff/zeox.toml $(LOGIC)
 
 build/char/hv_dfrbp_1_function_extracted.txt: build/extracted/hv_dfrbp_1.spice $(FUNCTION)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/function.tcl $< $@
+
+# Liberty at every corner from one characterisation run, and Verilog from the typical Liberty
+LIB     := $(CORNERS:%=build/lib/zeox_hv_%.lib)
+VERILOG := $(LIBERTY:%=build/verilog/%.v)
+CHAR    := char/characterise.tcl char/config.tcl char/describe.tcl char/benches.tcl char/liberty.tcl \
+           char/spice.tcl char/function.tcl char/spiceinit signoff/zeox.limits.toml
+
+lib: $(LIB)
+verilog: $(VERILOG)
+
+$(LIB) &: $(patsubst %,build/extracted/%.spice,$(filter $(LOGIC),$(LIBERTY))) $(LIBERTY:%=cells/%.char) \
+        $(LIBERTY:%=build/lef/%.lef) $(CHAR) generator/lef_sites.tcl
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/characterise.tcl build/lib $(LIBERTY)
+
+$(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl
+	$(TCLSH) views/verilog.tcl $< build/verilog $(LIBERTY)
 
 # KLayout LVS with the reader delegate: each tapless cell against its CDL (MOS3), and the
 # tap-flanked array against the netlist written from its placement (MOS4)
@@ -104,8 +125,11 @@ lvs-array: build/array/array.gds
 	$(TCLSH) lvs/run.tcl array build/array/array.gds array $(REF_ARRAY) build/lvs/own/array.txt
 
 # Copy the built views into the committed folders
-views: lef report
+views: lef lib verilog report
 	cp $(LEF) lef/
+	@mkdir -p lib verilog
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 	cp build/doc/cells.md doc/cells.md
 
 test: all

@@ -46,27 +46,26 @@ proc spice::folder {path} {
     return $path
 }
 
-# Starts ngspice in batch mode inside its run folder
+# Starts ngspice in batch mode inside its run folder. Its output goes straight to
+# ngspice.log, as runs are waited for one after another and a run writing to a pipe that
+# nobody reads yet would stall once the pipe is full. The pipe is its stdin, which batch mode
+# never reads.
 proc spice::start {folder deck} {
     check_ngspice
     # ngspice reads .spiceinit from its working folder, so the child starts there
     set here [pwd]
     cd $folder
     try {
-        set pipe [open |[list ngspice -b $deck < /dev/null 2>@1] r]
+        set pipe [open |[list ngspice -b $deck >& ngspice.log] w]
     } finally {
         cd $here
     }
     return $pipe
 }
 
-# Waits for a started run, keeps its output as ngspice.log and returns it
+# Waits for a started run and returns its output, kept as ngspice.log
 proc spice::finish {pipe folder} {
-    set text [read $pipe]
     set log [file join $folder ngspice.log]
-    set handle [open $log w]
-    puts -nonewline $handle $text
-    close $handle
     try {
         close $pipe
     } trap CHILDSTATUS {message options} {
@@ -74,6 +73,9 @@ proc spice::finish {pipe folder} {
     } trap CHILDKILLED {message options} {
         error "ngspice was killed by [lindex [dict get $options -errorcode] 2]; see $log"
     }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
     return $text
 }
 

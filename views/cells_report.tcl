@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cell.tcl]
 source [file join $root generator lef_sites.tcl]
+source [file join $root views verilog.tcl]
 
 namespace eval report {
     # nearest cell of the kit's 1.2 V library, shown as context only
@@ -139,6 +140,43 @@ proc report::timing_table {cell path} {
     return [join $lines \n]
 }
 
+# Delay at the reference point, pin capacitance and leakage by state of each cell that the
+# Liberty characterises
+proc report::liberty_tables {cells path} {
+    set library [verilog::read_liberty $path]
+    set delays [list "| Cell | Arc | Rise (ns) | Fall (ns) |" "|---|---|---|---|"]
+    set capacitances [list "| Cell | Pin | Capacitance (fF) |" "|---|---|---|"]
+    set leakages [list "| Cell | State | Leakage (pW) |" "|---|---|---|"]
+    foreach cell $cells {
+        if {![dict exists $library cells $cell]} {
+            continue
+        }
+        set body [dict get $library cells $cell]
+        foreach path [dict get [verilog::cell_view $library $cell] paths] {
+            lassign $path input output rise fall
+            lappend delays "| $cell | $input to $output | $rise | $fall |"
+        }
+        foreach pin [verilog::groups $body pin] {
+            set pin_body [lindex $pin 3]
+            if {[verilog::attribute $pin_body direction] eq "input"} {
+                set value [verilog::attribute $pin_body capacitance]
+                lappend capacitances [format "| %s | %s | %.2f |" $cell [lindex $pin 2] [expr {$value * 1000}]]
+            }
+        }
+        foreach group [verilog::groups $body leakage_power] {
+            set group_body [lindex $group 3]
+            set when [verilog::attribute $group_body when]
+            set value [verilog::attribute $group_body value]
+            lappend leakages [format "| %s | %s | %.4g |" $cell [expr {$when eq "" ? "any" : $when}] $value]
+        }
+        set mean [verilog::attribute $body cell_leakage_power]
+        if {$mean ne "" && [llength [verilog::groups $body leakage_power]] > 1} {
+            lappend leakages [format "| %s | mean | %.4g |" $cell $mean]
+        }
+    }
+    return [list [join $delays \n] [join $capacitances \n] [join $leakages \n]]
+}
+
 # The flip-flop's size against the aim of 85 um2
 proc report::flip_flop_area {cell lef_path cdl_path} {
     set figures [figures $cell $lef_path $cdl_path]
@@ -157,7 +195,8 @@ proc report::write {output cells} {
     global root env
     set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
-    set text "<!-- Written by views/cells_report.tcl in `make` from build/lef and cells/*.cdl; `make views` copies it here. -->
+    lassign [liberty_tables $cells [file join $root build lib zeox_hv_typ_3p30V_25C.lib]] delays capacitances leakages
+    set text "<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
 # zeox cells
 
 Each figure below comes from the cell's LEF outline and its CDL, as `make` builds them. The
@@ -171,6 +210,30 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
+
+## Timing and leakage at typ_3p30V_25C
+
+These figures are read from build/lib/zeox_hv_typ_3p30V_25C.lib, which `make` writes with
+char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists that `signoff
+extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
+point of the Verilog specify delays, between the 50 % points of input and output. Rise and
+fall name the output's edge. Each arc is the slowest of the states of the other inputs that
+let it through.
+
+$delays
+
+Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
+mean of rise and fall, with the other inputs set so that the input's first arc passes and
+10 fF on the output.
+
+$capacitances
+
+Leakage is the supply current times VDD with the inputs held and the output open. The
+Liberty's cell_leakage_power is the mean of the states.
+
+$leakages
+
+The flip-flop is not in the Liberty yet; it is characterised together with its constraints.
 
 ## Flip-flop
 

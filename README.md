@@ -9,7 +9,7 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ## Using it
 
 ```
-make        # draws every cell, writes build/mag, build/gds and build/lef, and the cell report
+make        # draws every cell, characterises it, and writes build/gds, build/lef, build/lib, build/verilog and the cell report
 make test   # make, then sign-off, our LVS and our own tests
 ```
 
@@ -22,7 +22,9 @@ row cell, which `make array` writes with its reference netlist. `make lvs-cell C
 and `make lvs-array REF=FILE` compare against a reference of one's own. `doc/lvs.md` describes
 the deck, its tolerances and its cases.
 
-`make views` copies the built LEF into `lef/` and the cell report into `doc/` for a commit. GDS
+`make lib` characterises the cells at both corners into build/lib (doc/characterisation.md), and
+`make verilog` writes build/verilog from the typical Liberty. `make views` copies the built LEF,
+Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the cell report into `doc/`, for a commit. GDS
 and extraction output are never committed.
 
 Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
@@ -59,7 +61,8 @@ flip-flop's plan. The rest of the cells of the specification are rows of
 | ngspice | the benches |
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
-| Tcl 8.6 with tcltest | generator, cell report and tests |
+| Tcl 8.6 with tcltest | generator, characteriser, views and tests |
+| Yosys | reads the written Verilog back in a test |
 
 `.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync), checks that the other
 tools are on the machine, that `$PYTHON_EXE` (python3 when unset) imports `klayout.db`, and runs
@@ -70,12 +73,13 @@ tools are on the machine, that `$PYTHON_EXE` (python3 when unset) imports `klayo
 | Folder | Holds |
 |---|---|
 | generator/ | Magic Tcl procedures and the row template |
-| cells/ | one CDL and one layout plan per cell |
+| cells/ | one CDL, one layout plan and one description (pins, function, arcs, leakage states) per cell |
 | lef/ | committed LEF views and the hand-written SITE |
 | lvs/ | the KLayout LVS deck, its reader delegate and the array writer |
-| char/ | the ngspice set-up, the CDL copy for ngspice and the function runner |
+| char/ | the ngspice set-up, the characteriser, the CDL copy for ngspice and the function runner |
 | char/benches/ | SPICE benches |
-| views/ | the cell report's writer |
+| views/ | the cell report's and the Verilog's writers |
+| lib/, verilog/ | committed Liberty and Verilog views |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tcltest files, cases/, fixtures/ and faults/ |
-| doc/ | template.md, cells.md, lvs.md and design_review.rst |
+| doc/ | template.md, cells.md, characterisation.md, lvs.md and design_review.rst |

@@ -1,4 +1,4 @@
-<!-- Written by views/cells_report.tcl in `make` from build/lef and cells/*.cdl; `make views` copies it here. -->
+<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
 # zeox cells
 
 Each figure below comes from the cell's LEF outline and its CDL, as `make` builds them. The
@@ -23,6 +23,69 @@ The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same func
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
 0.13 um and are shown only to place our cells, never as a mark to pass. The kit has no tap
 cell of its own.
+
+## Timing and leakage at typ_3p30V_25C
+
+These figures are read from build/lib/zeox_hv_typ_3p30V_25C.lib, which `make` writes with
+char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists that `signoff
+extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
+point of the Verilog specify delays, between the 50 % points of input and output. Rise and
+fall name the output's edge. Each arc is the slowest of the states of the other inputs that
+let it through.
+
+| Cell | Arc | Rise (ns) | Fall (ns) |
+|---|---|---|---|
+| hv_inv_1 | A to Y | 0.1293 | 0.1267 |
+| hv_nand2_1 | A to Y | 0.1334 | 0.1742 |
+| hv_nand2_1 | B to Y | 0.1439 | 0.1637 |
+| hv_aoi21_1 | A1 to Y | 0.1971 | 0.2148 |
+| hv_aoi21_1 | A2 to Y | 0.2167 | 0.2070 |
+| hv_aoi21_1 | B1 to Y | 0.2116 | 0.1365 |
+| hv_buf_2 | A to X | 0.2057 | 0.2140 |
+
+Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
+mean of rise and fall, with the other inputs set so that the input's first arc passes and
+10 fF on the output.
+
+| Cell | Pin | Capacitance (fF) |
+|---|---|---|
+| hv_inv_1 | A | 6.25 |
+| hv_nand2_1 | A | 6.52 |
+| hv_nand2_1 | B | 6.08 |
+| hv_aoi21_1 | A1 | 6.27 |
+| hv_aoi21_1 | A2 | 6.11 |
+| hv_aoi21_1 | B1 | 6.51 |
+| hv_buf_2 | A | 6.58 |
+
+Leakage is the supply current times VDD with the inputs held and the output open. The
+Liberty's cell_leakage_power is the mean of the states.
+
+| Cell | State | Leakage (pW) |
+|---|---|---|
+| hv_inv_1 | !A | 0.06275 |
+| hv_inv_1 | A | 0.6249 |
+| hv_inv_1 | mean | 0.3438 |
+| hv_nand2_1 | !A&!B | 0.02276 |
+| hv_nand2_1 | !A&B | 0.06275 |
+| hv_nand2_1 | A&!B | 0.05661 |
+| hv_nand2_1 | A&B | 1.248 |
+| hv_nand2_1 | mean | 0.3475 |
+| hv_aoi21_1 | !A1&!A2&!B1 | 0.07338 |
+| hv_aoi21_1 | !A1&!A2&B1 | 0.6249 |
+| hv_aoi21_1 | !A1&A2&!B1 | 0.1133 |
+| hv_aoi21_1 | !A1&A2&B1 | 0.6249 |
+| hv_aoi21_1 | A1&!A2&!B1 | 0.1072 |
+| hv_aoi21_1 | A1&!A2&B1 | 0.6249 |
+| hv_aoi21_1 | A1&A2&!B1 | 0.5499 |
+| hv_aoi21_1 | A1&A2&B1 | 0.5104 |
+| hv_aoi21_1 | mean | 0.4036 |
+| hv_buf_2 | !A | 1.311 |
+| hv_buf_2 | A | 0.7382 |
+| hv_buf_2 | mean | 1.024 |
+| hv_tiehi | any | 0 |
+| hv_tielo | any | 0 |
+
+The flip-flop is not in the Liberty yet; it is characterised together with its constraints.
 
 ## Flip-flop
 

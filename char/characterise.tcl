@@ -294,31 +294,14 @@ proc characterise::run {out_dir cells} {
         set corners [function::corners $limits]
         set gathered [gather $cells]
 
-        # every corner at once, one single-threaded ngspice each
-        set started [dict create]
+        set folders [dict create]
         set maps [dict create]
-        try {
-            dict for {corner setting} $corners {
-                set folder [file join $runs $corner]
-                dict set maps $corner [prepare $folder $corner $setting $gathered]
-                dict set started $corner [list [spice::start $folder control.sp] $folder]
-            }
-        } on error {message options} {
-            dict for {corner run} $started {
-                catch {close [lindex $run 0]}
-            }
-            return -options $options $message
+        dict for {corner setting} $corners {
+            set folder [file join $runs $corner]
+            dict set maps $corner [prepare $folder $corner $setting $gathered]
+            dict set folders $corner $folder
         }
-
-        set failures {}
-        set logs [dict create]
-        dict for {corner run} $started {
-            if {[catch {spice::finish {*}$run} text]} {
-                lappend failures "$corner: $text"
-            } else {
-                dict set logs $corner $text
-            }
-        }
+        lassign [spice::run_all $folders control.sp] logs failures
         file mkdir $out_dir
         dict for {corner text} $logs {
             set vdd [dict get $corners $corner vdd]

@@ -225,30 +225,13 @@ proc function::run {netlist output} {
         file delete $output
         set base [file rootname $output]
 
-        # every corner at once, one single-threaded ngspice each
-        set runs [dict create]
-        try {
-            dict for {corner setting} $corners {
-                set folder [file join $base $corner]
-                prepare $folder $netlist $corner $setting
-                dict set runs $corner [list [spice::start $folder bench.sp] $folder]
-            }
-        } on error {message options} {
-            dict for {corner run} $runs {
-                catch {close [lindex $run 0]}
-            }
-            return -options $options $message
+        set folders [dict create]
+        dict for {corner setting} $corners {
+            set folder [file join $base $corner]
+            prepare $folder $netlist $corner $setting
+            dict set folders $corner $folder
         }
-
-        set logs [dict create]
-        set failures {}
-        dict for {corner run} $runs {
-            if {[catch {spice::finish {*}$run} text]} {
-                lappend failures "$corner: $text"
-            } else {
-                dict set logs $corner $text
-            }
-        }
+        lassign [spice::run_all $folders bench.sp] logs failures
 
         puts "hv_dfrbp_1 function bench on $netlist"
         set lines [list "# hv_dfrbp_1 function bench on $netlist: corner, figure, value, unit"]

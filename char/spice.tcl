@@ -79,6 +79,33 @@ proc spice::finish {pipe folder} {
     return $text
 }
 
+# Runs a deck in every folder at once, one single-threaded ngspice each. Returns the logs by
+# name and the failures, each "NAME: message".
+proc spice::run_all {folders deck} {
+    set started [dict create]
+    try {
+        dict for {name folder} $folders {
+            dict set started $name [list [start $folder $deck] $folder]
+        }
+    } on error {message options} {
+        dict for {name run} $started {
+            catch {close [lindex $run 0]}
+        }
+        return -options $options $message
+    }
+
+    set logs [dict create]
+    set failures {}
+    dict for {name run} $started {
+        if {[catch {finish {*}$run} text]} {
+            lappend failures "$name: $text"
+        } else {
+            dict set logs $name $text
+        }
+    }
+    return [list $logs $failures]
+}
+
 # The .meas results of a log: a dict of name and value, a dict of the measurements that
 # failed with ngspice's reason, and ngspice's other error lines. A log with no results, a line
 # in the results that is no measurement, or a name given twice is an error of its own.

@@ -63,6 +63,10 @@ that let it through (hv_aoi21_1's B1 has three).
 
 Internal energy per arc and edge is the energy that the arc's supply delivers over the edge's
 window, less its static current over the window and, where the output rises, the load's CV².
+Part of the input's gate charge flows through the supply, through the PMOS gate-to-source
+capacitance, so it returns to VDD on the input's rise and is drawn again on its fall. One
+edge's energy can therefore be below zero (hv_inv_1's fall_power is about -0.02 pJ at 20 ps);
+the sum of the two edges is what sign-off compares with its own simulation.
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, with 10 fF
 on the output and the other inputs in the first state that lets the input's first arc through.

@@ -8,8 +8,7 @@ PYTHON_EXE ?= python3
 
 CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
 LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo
-# in the Liberty so far: every cell but the flip-flop, which is characterised in build step 6
-LIBERTY   := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
+LIBERTY   := $(CELLS)
 CORNERS   := typ_3p30V_25C slow_3p00V_125C
 GENERATOR := $(wildcard generator/*.tcl)
 
@@ -38,8 +37,11 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag
 
 report: build/doc/cells.md
 
+KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
 build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl \
-        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl
+        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl \
+        $(KIT_LIBERTY)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
 
 build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
@@ -74,7 +76,9 @@ build/char/hv_dfrbp_1_function_extracted.txt: build/extracted/hv_dfrbp_1.spice $
 LIB     := $(CORNERS:%=build/lib/zeox_hv_%.lib)
 VERILOG := $(LIBERTY:%=build/verilog/%.v)
 CHAR    := char/characterise.tcl char/config.tcl char/describe.tcl char/benches.tcl char/liberty.tcl \
-           char/spice.tcl char/function.tcl char/spiceinit signoff/zeox.limits.toml
+           char/liberty_flop.tcl char/session.tcl char/search.tcl char/flop_benches.tcl \
+           char/flop_constraints.tcl char/flop_tables.tcl char/spice.tcl char/function.tcl char/spiceinit \
+           signoff/zeox.limits.toml
 
 lib: $(LIB)
 verilog: $(VERILOG)

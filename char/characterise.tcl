@@ -8,6 +8,12 @@ source [file join $char_dir config.tcl]
 source [file join $char_dir describe.tcl]
 source [file join $char_dir benches.tcl]
 source [file join $char_dir liberty.tcl]
+source [file join $char_dir liberty_flop.tcl]
+source [file join $char_dir session.tcl]
+source [file join $char_dir search.tcl]
+source [file join $char_dir flop_benches.tcl]
+source [file join $char_dir flop_constraints.tcl]
+source [file join $char_dir flop_tables.tcl]
 source [file join $spice::root generator cell.tcl]
 source [file join $spice::root generator lef_sites.tcl]
 
@@ -29,7 +35,7 @@ proc characterise::gather {cells} {
         set description [describe::read $cell [file join $root cells $cell.char]]
         set lef [zeox::lef_sites [file join $lefs $cell.lef]]
         dict set description area [expr {[dict get $lef width] * [dict get $lef height]}]
-        if {[dict get $description kind] eq "logic"} {
+        if {[dict get $description kind] in {logic flop}} {
             set netlist [file join $netlists $cell.spice]
             set ports [benches::ports $cell $netlist]
             benches::check_ports $cell $description $ports
@@ -52,7 +58,7 @@ proc characterise::write_lines {path lines} {
 }
 
 # Writes a corner's folder: benches, netlists and the control script. Returns the
-# measurement map: id -> {cell what ...}.
+# measurement map (id -> {cell what ...}) and the benches' constants as {cell what ... value}.
 proc characterise::prepare {folder corner_name corner cells} {
     spice::folder $folder
     write_lines [file join $folder corner.spice] [list "* $corner_name" \
@@ -60,13 +66,38 @@ proc characterise::prepare {folder corner_name corner cells} {
     # each bench's circuit and plot are dropped after its measurements, or memory grows with every bench
     set control [list "* zeox characterisation at $corner_name, written by char/characterise.tcl" ".control"]
     set map [dict create]
+    set constants {}
     set count 0
     dict for {cell description} $cells {
-        if {[dict get $description kind] ne "logic"} {
+        if {[dict get $description kind] ni {logic flop}} {
             continue
         }
         file copy [dict get $description netlist] [file join $folder $cell.spice]
         set ports [dict get $description ports]
+
+        # a flop's fixed benches, each a deck of its own; its constraints are searched later
+        if {[dict get $description kind] eq "flop"} {
+            set context [flop::context $cell $description $corner]
+            foreach bench [flop::fixed_benches $context $description] {
+                lassign $bench name lines stop measures
+                set file ${cell}_$name.sp
+                write_lines [file join $folder $file] [concat $lines [list .end]]
+                lappend control "source $file" [flop::tran $stop]
+                foreach measure $measures {
+                    set command [lindex $measure end]
+                    set key [lrange $measure 0 end-1]
+                    if {[string is double -strict $command]} {
+                        lappend constants [list $cell {*}$key $command]
+                        continue
+                    }
+                    set id m[incr count]
+                    lappend control "meas tran $id $command"
+                    dict set map $id [list $cell {*}$key]
+                }
+                lappend control "remcirc" "destroy all"
+            }
+            continue
+        }
 
         # arcs at each side state
         foreach arc [dict get $description arcs] {
@@ -116,9 +147,9 @@ proc characterise::prepare {folder corner_name corner cells} {
         }
         lappend control "remcirc" "destroy all"
     }
-    lappend control "quit" ".endc" ".end"
+    lappend control ".endc" ".end"
     write_lines [file join $folder control.sp] $control
-    return $map
+    return [list $map $constants]
 }
 
 # Values of the measurement lines "mN = number ..." of a log. Every id of the map must be
@@ -254,10 +285,13 @@ proc characterise::leakage_power {current vdd} {
 # Cell figures for the Liberty writer
 proc characterise::cell_figures {cell description figures vdd} {
     set result [dict create]
-    if {[dict get $description kind] ne "logic"} {
+    if {[dict get $description kind] ni {logic flop}} {
         return $result
     }
     set mine [dict get $figures $cell]
+    if {[dict get $description kind] eq "flop"} {
+        return [flop::figures [dict get $description context] $description $mine [dict get $description found]]
+    }
     foreach arc [dict get $description arcs] {
         lassign $arc from to sense
         set max [max_capacitance [dict get $description outputs $to]]
@@ -284,6 +318,29 @@ proc characterise::cell_figures {cell description figures vdd} {
     return $result
 }
 
+# One corner's session: the fixed benches from the control script, then each flop's
+# constraint searches. Returns the figures by cell and the found constraints by flop.
+proc characterise::corner_job {folder corner map constants cells session} {
+    set text [session::send $session [list "source control.sp"]]
+    set values [read_values $text $map]
+    set figures [sort_values $values $map]
+    foreach constant $constants {
+        dict set figures {*}$constant
+    }
+    set found [dict create]
+    dict for {cell description} $cells {
+        if {[dict get $description kind] ne "flop"} {
+            continue
+        }
+        set start [clock milliseconds]
+        set context [flop::context $cell $description $corner]
+        dict set found $cell [flop::constraints $session $folder $context $description]
+        puts [format "%s: %s constraints from %d simulations in %.0f s" [file tail $folder] $cell \
+            [dict get $found $cell simulations] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    }
+    return [list [dict size $values] $figures $found]
+}
+
 proc characterise::run {out_dir cells} {
     variable limits
     variable runs
@@ -295,26 +352,31 @@ proc characterise::run {out_dir cells} {
         set gathered [gather $cells]
 
         set folders [dict create]
-        set maps [dict create]
+        set jobs [dict create]
         dict for {corner setting} $corners {
             set folder [file join $runs $corner]
-            dict set maps $corner [prepare $folder $corner $setting $gathered]
+            lassign [prepare $folder $corner $setting $gathered] map constants
             dict set folders $corner $folder
+            dict set jobs $corner [list characterise::corner_job $folder $setting $map $constants $gathered]
         }
-        lassign [spice::run_all $folders control.sp] logs failures
+        lassign [session::run_all $folders $jobs] outcomes failures
         file mkdir $out_dir
-        dict for {corner text} $logs {
-            set vdd [dict get $corners $corner vdd]
+        dict for {corner outcome} $outcomes {
+            set setting [dict get $corners $corner]
+            set vdd [dict get $setting vdd]
             if {[catch {
-                set values [read_values $text [dict get $maps $corner]]
-                set figures [sort_values $values [dict get $maps $corner]]
+                lassign $outcome count figures found
                 set results [dict create]
                 dict for {cell description} $gathered {
+                    if {[dict get $description kind] eq "flop"} {
+                        dict set description context [flop::context $cell $description $setting]
+                        dict set description found [dict get $found $cell]
+                    }
                     dict set results $cell [cell_figures $cell $description $figures $vdd]
                 }
                 set path [file join $out_dir zeox_hv_$corner.lib]
-                liberty::write $path $corner [dict get $corners $corner] $gathered $results
-                puts "$corner: [dict size $values] measurements, written to $path"
+                liberty::write $path $corner $setting $gathered $results
+                puts "$corner: $count measurements, written to $path"
             } message]} {
                 lappend failures "$corner: $message"
             }

@@ -36,3 +36,49 @@ namespace eval config {
     # static current is read this long before each edge (ns)
     variable settle 0.05
 }
+
+# Flip-flop benches (ns). A 20 ps largest step kept clock to Q within 0.1 ps of a 5 ps run
+# at a third of its time; edges of the set-up sequences take fast_transition.
+namespace eval config {
+    variable flop_max_step 0.02
+    variable fast_transition 0.02
+    variable reset_release 0.2
+    variable flop_start 1.0
+
+    # time an output takes to settle after a clock or reset ramp, at the slow corner with
+    # the largest load
+    variable flop_settle 6.0
+
+    # a constraint candidate at the reference load: the time its set-up steps are given, and
+    # the time the output is given after the last edge
+    variable candidate_gap 2.0
+    variable candidate_settle 3.0
+
+    # constraint and pulse-width axis (related and constrained transition)
+    variable constraint_transitions {0.02 0.2 2.0}
+
+    # a captured value may arrive at most this much later than with a wide margin, and a
+    # level must lie within this share of the swing from its rail
+    variable pushout 0.10
+    variable level_margin 0.10
+    variable wide_margin 4.0
+
+    # bracket search: half width, resolution, widenings, and each kind's first seed
+    variable search_half 0.032
+    variable search_resolution 0.001
+    variable search_widenings 8
+    variable search_seeds {
+        setup_rising 0.0
+        hold_rising 0.2
+        recovery_rising -0.1
+        removal_rising 0.25
+        pulse_high 0.5
+        pulse_low 0.45
+        pulse_reset 0.5
+    }
+
+    # a flop's leakage state is held this long (s) before its supply current is read; with CLK
+    # high and Q high at typ, node p3 floats, and the current still moved 1.4 % from 1 to 10 ms
+    # and 0.01 % from 10 to 100 ms
+    variable leakage_hold 1e-2
+}

@@ -68,6 +68,16 @@ proc liberty::header {name corner} {
             "    index_2 ([index [lmap share $config::load_shares {expr {$share * $config::unit_capacitance}}]]);" \
             "  \}"
     }
+
+    # flip-flop constraints and pulse widths, and the energy of an input that moves no output
+    set axis $config::constraint_transitions
+    lappend lines "  lu_table_template (constraint_[llength $axis]x[llength $axis]) \{" \
+        "    variable_1 : related_pin_transition;" "    variable_2 : constrained_pin_transition;" \
+        "    index_1 ([index $axis]);" "    index_2 ([index $axis]);" "  \}"
+    lappend lines "  lu_table_template (pulse_[llength $axis]) \{" "    variable_1 : related_pin_transition;" \
+        "    index_1 ([index $axis]);" "  \}"
+    lappend lines "  power_lut_template (passive_[llength $config::transitions]) \{" \
+        "    variable_1 : input_transition_time;" "    index_1 ([index $config::transitions]);" "  \}"
     return $lines
 }
 
@@ -84,24 +94,11 @@ proc liberty::cell {cell description results} {
                 "    cell_leakage_power : 0;" "  \}"
             return $lines
         }
-    }
-
-    # leakage, each state with its when, and their mean
-    set states [dict get $results leakage]
-    set total 0.0
-    dict for {state power} $states {
-        set total [expr {$total + $power}]
-    }
-    lappend lines "    cell_leakage_power : [number [expr {$total / [dict size $states]}]];"
-    dict for {state power} $states {
-        set when [describe::when $description [describe::values $description $state]]
-        lappend lines "    leakage_power () \{"
-        lappend lines "      value : [number $power];"
-        if {$when ne ""} {
-            lappend lines "      when : \"$when\";"
+        flop {
+            return [flop_cell $cell $description $results]
         }
-        lappend lines "    \}"
     }
+    lappend lines {*}[leakage_lines $description $results]
 
     # outputs with their arcs and energy
     dict for {pin output} [dict get $description outputs] {

@@ -70,13 +70,20 @@ test or run that shows it, or the build step that will bring that test.
    * - R8
      - One pass test for every constraint leaves removal and reset pulse width undefined.
      - high
-     - A pass test per constraint.
-     - Not built yet (build step 6).
+     - Each constraint has a pass test of its own.
+     - tests/flop.test constraint-edge-setup, constraint-edge-hold, constraint-edge-recovery,
+       constraint-edge-removal, constraint-edge-clock-pulse and constraint-edge-reset-pulse.
+       Each simulates one grid point at the typical corner at the found value plus 2 ps, where
+       the constraint must pass its own test, and at the found value less 2 ps, where it must
+       fail.
    * - R9
      - 7 by 7 constraint tables bisected to 1 ps take an hour per corner.
      - high
-     - 3 by 3 constraint tables, seeded bisection, a printed 15-minute budget.
-     - Not built yet (build step 6).
+     - 3 by 3 constraint tables and a bisection seeded from the neighbouring point, with a
+       budget of 15 minutes.
+     - The 3 by 3 constraint tables of the built Liberty, and the characterisation time of both
+       corners, which make prints as "characterisation took N s" and CI shows, against the
+       budget of 15 minutes.
    * - R10
      - A leakage hand check against the process specification's off-current cannot catch a
        factor of 2.
@@ -93,7 +100,7 @@ test or run that shows it, or the build step that will bring that test.
 Second review of the plan
 -------------------------
 
-Later readings of the plan and of the first work items added these cases.
+Later readings of the plan and of the work items filed after it added these cases.
 
 .. list-table::
    :header-rows: 1
@@ -117,8 +124,10 @@ Later readings of the plan and of the first work items added these cases.
      - high
      - Simulate both ends first and widen the bracket until one passes and one fails; stop with
        an error if none is found.
-     - Not built yet; the rule stands in signoff/pending until the characteriser and its test
-       exist (build step 6).
+     - tests/search.test bracket-inside, bracket-outside and bracket-never. In bracket-outside
+       the limit lies 100 ps outside the first 32 ps bracket and is still found to 1 ps. In
+       bracket-never a pass function that never passes must stop the search with an error that
+       names the constraint and the grid point.
    * - S3
      - Magic extracts no well junction, so the tap's VDD-to-VSS bench reads 0 pA whatever its
        wells leak.
@@ -137,20 +146,30 @@ Later readings of the plan and of the first work items added these cases.
    * - S5
      - The wrong-rail array case run in cell mode, which drops every body, can never fail.
      - medium
-     - A four-terminal target, make lvs-array REF=FILE.
-     - Not built yet (build step 4).
+     - make lvs-array REF=FILE compares the array with a netlist of one's own in four
+       terminals.
+     - tests/lvs.test wrong-rail-array, which runs make lvs-array REF=FILE on an array netlist
+       whose hv_inv_1 has its NMOS body on VDD (tests/cases/lvs/hv_inv_1_body_on_vdd.cdl) and
+       fails at B in both hv_inv_1 places. In cell mode the same body is dropped and passes
+       (wrong-rail-cell).
    * - S6
      - Once a Liberty exists, sign-off judges every listed cell in it, so cells not yet
        characterised fail as absent.
      - medium
-     - Their present rows go into signoff/pending with the first Liberty.
-     - Not built yet (build step 5).
+     - Rows of signoff/pending cover the liberty items of each cell not in the Liberty, and no
+       row covers the whole run.
+     - The zeox:liberty:CELL/* rows of signoff/pending, one for each undrawn cell, as there was
+       one for the flip-flop until it was characterised. Each covers the cell's CELL/CORNER/run items while it has no Verilog or no
+       schematic and its CELL/CORNER/present items once it has, and sign-off still runs and
+       prints them.
    * - S7
      - A cell description inside the layout plan stops the build, since the plan runs in a safe
        interpreter with layout commands only.
      - medium
-     - Each cell's function, pins and arcs go in a file of their own.
-     - Not built yet (build step 5).
+     - Each cell's pins, functions, arcs and leakage states go in a description of their own,
+       cells/NAME.char, which the characteriser reads in a safe interpreter.
+     - tests/char.test describe-aoi21, which reads hv_aoi21_1's description, and
+       describe-unknown-command, in which a command that descriptions do not have is refused.
    * - S8
      - CI runs with an empty HOME, so an ngspice run that relies on a user's spiceinit loads no
        PSP model.
@@ -158,6 +177,16 @@ Later readings of the plan and of the first work items added these cases.
      - The project's own spiceinit, with paths from $PDK_ROOT, copied as .spiceinit into each
        run folder under build/.
      - tests/function.test under .ci/run, which sets an empty HOME; runner-nokit.
+   * - S13
+     - Icarus Verilog 12 and 13 warn "Timing checks are not supported" and capture a D change
+       0.1 ns before the clock edge against a setup of 0.5 ns, so a bench that expects x can
+       never pass.
+     - medium
+     - The Icarus bench checks function only. A test compares the model's timing-check limits
+       with the Liberty, and the README says that the checks are not simulated.
+     - tests/verilog_flop.test limits-agree, which compares the model's $setuphold, $recrem and
+       $width limits with the Liberty at the reference point, and its wrong-limit case
+       limits-wrong, which must fail.
 
 The flip-flop's device sizes
 ----------------------------
@@ -190,7 +219,8 @@ the design simulated the extracted cell at both corners and at five more (ff, sf
        the open transmission gate) than while it is high (1.2 fF).
      - low
      - The characteriser measures D with CLK low.
-     - Not built yet; a row of signoff/pending holds it for build step 6.
+     - tests/flop.test d-capacitance-clock-low, in which D's capacitance with CLK low must be at
+       least five times that with CLK high at the same corner.
    * - T3
      - The narrow devices departed from the architecture with no entry here.
      - low

@@ -109,4 +109,85 @@ test ff-area-under {a cell within the aim} -body {
     report::flip_flop_area hv_nand2_1 [file join $root lef hv_nand2_1.lef] [file join $root cells hv_nand2_1.cdl]
 } -match glob -result {hv_nand2_1 is 6 sites, *or 14.52 um2. The aim was 85 um2 or less.}
 
+# Flip-flop figures
+
+set flop [report::read_liberty [file join $root tests cases verilog zeox_flop.lib] Liberty]
+set kit [report::read_liberty [file join $cases kit_flop.lib] "kit Liberty"]
+
+# One column of a report table, without its header
+proc column {table number} {
+    lmap line [lrange [split $table \n] 2 end] {
+        string trim [lindex [split $line |] $number]
+    }
+}
+
+# zeox_flop.lib by hand at its grid points: clock to Q at row 0.2 ns, column 10 fF of Q's
+# cell_rise and cell_fall, the constraints at 0.2 ns on both axes, the pulse widths at
+# 0.2 ns, and the mean, lowest and highest of its twelve leakage states
+test flop-ours {our flip-flop's column at grid points} -body {
+    column [report::flop_table $flop hv_dfrbp_1 $kit sg13g2_dfrbp_1] 2
+} -result {0.3412 0.3187 0.1312 0.1586 -0.0473 -0.0618 0.0921 -0.0389 0.2184 0.2461 0.1953 0.8447 0.6637 1.128}
+
+# kit_flop.lib by hand. At 0.2 ns the delay axis is t = (0.2 - 0.174) / (0.3294 - 0.174)
+# = 0.1673 of the way, and 10 fF is u = (0.01 - 0.001) / (0.0234 - 0.001) = 0.4018.
+# The tables add 0.10 (rise) and 0.08 (fall) along the load and 0.06 and 0.05 along the
+# transition, so rise = 0.30 + 0.10 u + 0.06 t = 0.3502 and fall = 0.20 + 0.08 u + 0.05 t
+# = 0.2405. On the constraint axis 0.2 ns is s = 0.1814 / 0.49776 = 0.3644, and setup rise
+# = 0.10 + (0.10 - 0.04) s = 0.1219, the CLK high pulse 0.15 + 0.10 s = 0.1864.
+test flop-kit-between {the kit read between its grid points} -body {
+    column [report::flop_table $flop hv_dfrbp_1 $kit sg13g2_dfrbp_1] 3
+} -result {0.3502 0.2405 0.1219 0.1273 -0.0573 -0.0546 0.1473 -0.1273 0.1864 0.2364 0.1829 600 400 900}
+
+test flop-kit-point {the point and grid the kit is read at} -body {
+    set table [report::flop_table $flop hv_dfrbp_1 $kit sg13g2_dfrbp_1]
+    list [lindex [column $table 4] 0] [lindex [column $table 5] 0] [lindex [column $table 5] 2]
+} -result {{CLK 0.2 ns, Q 10 fF} {CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF} {D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns}}
+
+# the kit's template names the constrained pin first: D at 0.51636 ns and CLK at
+# 0.0186 ns is the second row's first value
+test kit-axis-order {constraint axes taken in the template's order} -body {
+    set transitions {related_pin_transition 0.0186 constrained_pin_transition 0.51636}
+    format %.4f [dict get [report::constraint_reading $kit sg13g2_dfrbp_1 D setup_rising CLK rise_constraint $transitions 1] value]
+} -result 0.2000
+
+# 0.05 ns is below the kit's first point, 0.0966 ns: 0.26 + 0.10 u = 0.3002
+test kit-clamped {the kit read at the nearest end of its axis} -body {
+    set reading [report::delay_reading $kit sg13g2_dfrbp_1 Q CLK cell_rise 0.05 0.01 1]
+    list [format %.4f [dict get $reading value]] [dict get $reading point] [dict get $reading grid]
+} -result {0.3002 {CLK 0.0966 ns, Q 10 fF} {CLK on the grid, Q 1 to 23.4 fF}}
+
+test ours-past-grid {our own table is never read past its grid} -body {
+    report::delay_reading $flop hv_dfrbp_1 Q CLK cell_rise 3.0 0.01 0
+} -returnCodes error -match glob -result {*CLK to Q, cell_rise, index_1: 3.0 is outside 0.02 to 2}
+
+# the same three states, 0.4, 0.5 and 0.9 in nW against 400, 500 and 900 in pW
+test leakage-nw {leakage in nW converted to pW} -body {
+    set nw [report::read_liberty [file join $cases kit_leakage_nw.lib] "kit Liberty"]
+    list [dict get $nw leakage_scale] [lmap value [report::leakage_figures $nw sg13g2_dfrbp_1] {format %.1f $value}] \
+        [lmap value [report::leakage_figures $kit sg13g2_dfrbp_1] {format %.1f $value}]
+} -result {1000.0 {600.0 400.0 900.0} {600.0 400.0 900.0}}
+
+test leakage-unit-absent {a header with no leakage_power_unit} -body {
+    report::read_liberty [file join $cases kit_no_leakage_unit.lib] "kit Liberty"
+} -returnCodes error -match glob -result {*kit_no_leakage_unit.lib: cannot read leakage_power_unit ''}
+
+test kit-liberty-missing {no kit Liberty} -body {
+    report::read_liberty [file join $cases absent.lib] "kit Liberty"
+} -returnCodes error -match glob -result {*absent.lib: no kit Liberty}
+
+test kit-flop-missing {a kit Liberty without the kit's flip-flop} -body {
+    report::flop_table $flop hv_dfrbp_1 $flop sg13g2_dfrbp_1
+} -returnCodes error -match glob -result {*zeox_flop.lib: no cell sg13g2_dfrbp_1}
+
+test kit-arc-missing {a kit flip-flop without a removal table} -body {
+    report::constraint_reading $kit sg13g2_dfrbp_1 D removal_rising CLK rise_constraint \
+        {related_pin_transition 0.2 constrained_pin_transition 0.2} 1
+} -returnCodes error -match glob -result {*sg13g2_dfrbp_1, pin D: 0 removal_rising timing groups from CLK, not one}
+
+# the flip-flop has no combinational arc but its three inputs have a capacitance
+test flop-combinational-tables {the flip-flop in the delay and capacitance tables} -body {
+    lassign [report::liberty_tables hv_dfrbp_1 $flop] delays capacitances
+    list [llength [split $delays \n]] [column $capacitances 2] [column $capacitances 3]
+} -result {2 {D CLK RESET_B} {10.50 3.10 4.40}}
+
 cleanupTests

@@ -1,5 +1,5 @@
-# Writes doc/cells.md from the built LEF and the CDL of each cell, and the
-# flip-flop's function bench on sign-off's extraction
+# Writes doc/cells.md from the built LEF and the CDL of each cell, the typical Liberty,
+# the flip-flop's function bench on sign-off's extraction, and the kit's LEF and Liberty
 # Usage: tclsh views/cells_report.tcl OUTPUT CELL...
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -140,10 +140,45 @@ proc report::timing_table {cell path} {
     return [join $lines \n]
 }
 
+# One Liberty with its leakage unit as a factor to pW. verilog::read_liberty reads the kit's
+# whole file as well, but the library it returns drops the header and its leakage_power_unit.
+proc report::read_liberty {path what} {
+    if {![file readable $path]} {
+        error "$path: no $what"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set statements [verilog::parse $text $path]
+    set library [verilog::library $statements $path]
+    set header [lindex [verilog::groups $statements library] 0 3]
+    set unit [verilog::attribute $header leakage_power_unit]
+    dict set library leakage_unit $unit
+    dict set library leakage_scale [leakage_scale $unit $path]
+    return $library
+}
+
+# The factor from a leakage_power_unit such as 1nW to pW
+proc report::leakage_scale {unit source} {
+    set scales {m 1e9 u 1e6 n 1e3 p 1.0 f 1e-3}
+    if {![regexp {^\s*([0-9.]+)\s*([munpf])W\s*$} $unit -> number prefix]
+            || ![string is double -strict $number]} {
+        error "$source: cannot read leakage_power_unit '$unit'"
+    }
+    return [expr {$number * [dict get $scales $prefix]}]
+}
+
+proc report::cell_body {library cell} {
+    if {![dict exists $library cells $cell]} {
+        error "[dict get $library source]: no cell $cell"
+    }
+    return [dict get $library cells $cell]
+}
+
 # Delay at the reference point, pin capacitance and leakage by state of each cell that the
 # Liberty characterises
-proc report::liberty_tables {cells path} {
-    set library [verilog::read_liberty $path]
+proc report::liberty_tables {cells library} {
+    set scale [dict get $library leakage_scale]
     set delays [list "| Cell | Arc | Rise (ns) | Fall (ns) |" "|---|---|---|---|"]
     set capacitances [list "| Cell | Pin | Capacitance (fF) |" "|---|---|---|"]
     set leakages [list "| Cell | State | Leakage (pW) |" "|---|---|---|"]
@@ -152,9 +187,13 @@ proc report::liberty_tables {cells path} {
             continue
         }
         set body [dict get $library cells $cell]
-        foreach path [dict get [verilog::cell_view $library $cell] paths] {
-            lassign $path input output rise fall
-            lappend delays "| $cell | $input to $output | $rise | $fall |"
+
+        # a flip-flop's paths start at its clock; they go in its own table
+        if {![llength [verilog::groups $body ff]]} {
+            foreach path [dict get [verilog::cell_view $library $cell] paths] {
+                lassign $path input output rise fall
+                lappend delays "| $cell | $input to $output | $rise | $fall |"
+            }
         }
         foreach pin [verilog::groups $body pin] {
             set pin_body [lindex $pin 3]
@@ -166,15 +205,191 @@ proc report::liberty_tables {cells path} {
         foreach group [verilog::groups $body leakage_power] {
             set group_body [lindex $group 3]
             set when [verilog::attribute $group_body when]
-            set value [verilog::attribute $group_body value]
+            set value [expr {[verilog::attribute $group_body value] * $scale}]
             lappend leakages [format "| %s | %s | %.4g |" $cell [expr {$when eq "" ? "any" : $when}] $value]
         }
         set mean [verilog::attribute $body cell_leakage_power]
         if {$mean ne "" && [llength [verilog::groups $body leakage_power]] > 1} {
-            lappend leakages [format "| %s | mean | %.4g |" $cell $mean]
+            lappend leakages [format "| %s | mean | %.4g |" $cell [expr {$mean * $scale}]]
         }
     }
     return [list [join $delays \n] [join $capacitances \n] [join $leakages \n]]
+}
+
+# Flip-flop figures
+
+# The one timing group of a pin with this timing_type and related pin
+proc report::timing_body {library cell pin type related} {
+    set where "[dict get $library source]: $cell, pin $pin"
+    set pins [lmap group [verilog::groups [cell_body $library $cell] pin] {
+        if {[lindex $group 2 0] ne $pin} continue
+        lindex $group 3
+    }]
+    if {![llength $pins]} {
+        error "$where: no such pin"
+    }
+    set found {}
+    foreach timing [verilog::groups [lindex $pins 0] timing] {
+        set body [lindex $timing 3]
+        if {[verilog::attribute $body timing_type combinational] eq $type
+                && [verilog::attribute $body related_pin] eq $related} {
+            lappend found $body
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$where: [llength $found] $type timing groups from $related, not one"
+    }
+    return [lindex $found 0]
+}
+
+proc report::one_table {body name where} {
+    set tables [verilog::groups $body $name]
+    if {[llength $tables] != 1} {
+        error "$where: [llength $tables] $name tables, not one"
+    }
+    return [lindex $tables 0]
+}
+
+# Where x lies on an axis: the point read, moved to the axis's nearest end when the
+# table may be clamped, and the grid points on either side of it
+proc report::axis_point {points x clamp where} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    if {$x < $first || $x > $last} {
+        if {!$clamp} {
+            error "$where: $x is outside $first to $last"
+        }
+        set x [expr {$x < $first ? $first : $last}]
+    }
+    set low $first
+    set high $last
+    foreach point $points {
+        if {$point <= $x} {
+            set low $point
+        }
+        if {$point >= $x && $point < $high} {
+            set high $point
+        }
+    }
+    return [list $x $low $high]
+}
+
+# An axis for the table's last column: name, value and the grid around it
+proc report::axis_text {name unit scale point} {
+    lassign [lmap value $point {format %g [expr {$value * $scale}]}] x low high
+    if {$low == $high} {
+        return [list "$name $x $unit" "$name on the grid"]
+    }
+    return [list "$name $x $unit" "$name $low to $high $unit"]
+}
+
+# Clock to Q from a rising_edge table at a transition (ns) and a load (pF)
+proc report::delay_reading {library cell pin related name transition load clamp} {
+    set where "[dict get $library source]: $cell, $related to $pin, $name"
+    set body [timing_body $library $cell $pin rising_edge $related]
+    set table [verilog::table $library [one_table $body $name $where] $where]
+    set across [axis_point [dict get $table index_1] $transition $clamp "$where, index_1"]
+    set down [axis_point [dict get $table index_2] $load $clamp "$where, index_2"]
+    set value [verilog::interpolate $table [lindex $across 0] [lindex $down 0]]
+    set texts [list [axis_text $related ns 1 $across] [axis_text $pin fF 1000 $down]]
+    return [dict create value $value point [join [lmap text $texts {lindex $text 0}] ", "] \
+        grid [join [lmap text $texts {lindex $text 1}] ", "]]
+}
+
+# A constraint or pulse width at a transition of the related and of the constrained pin,
+# in whichever order the template names them
+proc report::constraint_reading {library cell pin type related name transitions clamp} {
+    set where "[dict get $library source]: $cell, pin $pin, $type from $related, $name"
+    set body [timing_body $library $cell $pin $type $related]
+    set table [verilog::constraint_table $library [one_table $body $name $where] $where]
+    set pins [dict create related_pin_transition $related constrained_pin_transition $pin]
+    set coordinates {}
+    set texts {}
+    set variables [dict get $table variables]
+    foreach variable $variables index [lrange {index_1 index_2} 0 [llength $variables]-1] {
+        set point [axis_point [dict get $table $index] [dict get $transitions $variable] $clamp "$where, $index"]
+        lappend coordinates [lindex $point 0]
+        set axis_pin [dict get $pins $variable]
+        if {$axis_pin ni [lmap text $texts {lindex $text 2}]} {
+            lappend texts [concat [axis_text $axis_pin ns 1 $point] $axis_pin]
+        }
+    }
+    if {[llength $coordinates] == 1} {
+        set value [verilog::constraint_value $table [lindex $coordinates 0]]
+    } else {
+        set value [verilog::interpolate $table {*}$coordinates]
+    }
+    return [dict create value $value point [join [lmap text $texts {lindex $text 0}] ", "] \
+        grid [join [lmap text $texts {lindex $text 1}] ", "]]
+}
+
+# Mean, lowest and highest of a cell's leakage states, in pW
+proc report::leakage_figures {library cell} {
+    set values [lmap group [verilog::groups [cell_body $library $cell] leakage_power] {
+        set value [verilog::attribute [lindex $group 3] value]
+        if {![string is double -strict $value]} {
+            error "[dict get $library source]: $cell: cannot read the leakage value '$value'"
+        }
+        expr {$value * [dict get $library leakage_scale]}
+    }]
+    if {![llength $values]} {
+        error "[dict get $library source]: $cell: no leakage_power group"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [list [expr {$sum / [llength $values]}] [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+# Every timing figure of the flip-flop as: words, kind, pin, type, related, table. Rise and
+# fall name Q's edge for clock to Q and the constrained pin's edge for the constraints.
+proc report::flop_figures {} {
+    return {
+        "Clock to Q, Q rising"     delay      Q       rising_edge     CLK     cell_rise
+        "Clock to Q, Q falling"    delay      Q       rising_edge     CLK     cell_fall
+        "Setup, D rising"          constraint D       setup_rising    CLK     rise_constraint
+        "Setup, D falling"         constraint D       setup_rising    CLK     fall_constraint
+        "Hold, D rising"           constraint D       hold_rising     CLK     rise_constraint
+        "Hold, D falling"          constraint D       hold_rising     CLK     fall_constraint
+        "Recovery, RESET_B rising" constraint RESET_B recovery_rising CLK     rise_constraint
+        "Removal, RESET_B rising"  constraint RESET_B removal_rising  CLK     rise_constraint
+        "Pulse width, CLK high"    constraint CLK     min_pulse_width CLK     rise_constraint
+        "Pulse width, CLK low"     constraint CLK     min_pulse_width CLK     fall_constraint
+        "Pulse width, RESET_B low" constraint RESET_B min_pulse_width RESET_B fall_constraint
+    }
+}
+
+# One figure of one Liberty at the reference point, or with clamp at the nearest point
+# its axes allow
+proc report::flop_reading {library cell kind pin type related name clamp} {
+    set transition $verilog::transition
+    if {$kind eq "delay"} {
+        return [delay_reading $library $cell $pin $related $name $transition $verilog::load $clamp]
+    }
+    set transitions [dict create related_pin_transition $transition constrained_pin_transition $transition]
+    return [constraint_reading $library $cell $pin $type $related $name $transitions $clamp]
+}
+
+# Our flip-flop beside the kit's, the kit read within its own axes
+proc report::flop_table {library cell kit kit_cell} {
+    set lines {}
+    lappend lines "| Figure | $cell | $kit_cell | Kit read at | Kit grid around it |"
+    lappend lines "|---|---|---|---|---|"
+    foreach {words kind pin type related name} [flop_figures] {
+        set ours [flop_reading $library $cell $kind $pin $type $related $name 0]
+        set theirs [flop_reading $kit $kit_cell $kind $pin $type $related $name 1]
+        lappend lines [format "| %s (ns) | %.4f | %.4f | %s | %s |" $words [dict get $ours value] \
+            [dict get $theirs value] [dict get $theirs point] [dict get $theirs grid]]
+    }
+
+    lassign [leakage_figures $library $cell] mean low high
+    lassign [leakage_figures $kit $kit_cell] kit_mean kit_low kit_high
+    set states [llength [verilog::groups [cell_body $kit $kit_cell] leakage_power]]
+    lappend lines [format "| Leakage, mean of the states (pW) | %.4g | %.4g | %d states | - |" $mean $kit_mean $states]
+    lappend lines [format "| Leakage, lowest state (pW) | %.4g | %.4g | - | - |" $low $kit_low]
+    lappend lines [format "| Leakage, highest state (pW) | %.4g | %.4g | - | - |" $high $kit_high]
+    return [join $lines \n]
 }
 
 # The flip-flop's size against the aim of 85 um2
@@ -193,9 +408,14 @@ proc report::flip_flop_area {cell lef_path cdl_path} {
 
 proc report::write {output cells} {
     global root env
+    variable kit_cells
     set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
-    lassign [liberty_tables $cells [file join $root build lib zeox_hv_typ_3p30V_25C.lib]] delays capacitances leakages
+    set library [read_liberty [file join $root build lib zeox_hv_typ_3p30V_25C.lib] Liberty]
+    set kit_liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set kit [read_liberty $kit_liberty "kit Liberty"]
+    lassign [liberty_tables $cells $library] delays capacitances leakages
+    set flop_table [flop_table $library hv_dfrbp_1 $kit [dict get $kit_cells hv_dfrbp_1]]
     set text "<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
 # zeox cells
 
@@ -218,31 +438,50 @@ char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists th
 extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
 point of the Verilog specify delays, between the 50 % points of input and output. Rise and
 fall name the output's edge. Each arc is the slowest of the states of the other inputs that
-let it through.
+let it through. The flip-flop's arcs start at its clock and are given in its own section.
 
 $delays
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
 mean of rise and fall, with the other inputs set so that the input's first arc passes and
-10 fF on the output.
+10 fF on the output. The flip-flop's inputs are measured with no output moving, and its D
+with CLK low, because the open input transmission gate then adds the master's node.
 
 $capacitances
 
 Leakage is the supply current times VDD with the inputs held and the output open. The
-Liberty's cell_leakage_power is the mean of the states.
+flip-flop's states also name the stored value Q. The Liberty's cell_leakage_power is the mean
+of the states.
 
 $leakages
-
-The flip-flop is not in the Liberty yet; it is characterised together with its constraints.
 
 ## Flip-flop
 
 [flip_flop_area hv_dfrbp_1 [file join $root build lef hv_dfrbp_1.lef] [file join $root cells hv_dfrbp_1.cdl]]
 
-Its function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of captures,
-holds and resets through the netlist that `signoff extract` writes from the layout. The figures
-below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and Q_N and 0.2 ns
-input ramps, measured between the 50 % points of the two edges.
+The table below reads hv_dfrbp_1 from the same typical Liberty, at 0.2 ns on every input
+transition and 10 fF on Q, which are grid points of its tables. Setup, hold, recovery and
+removal are read at 0.2 ns on both CLK and the constrained input, and each pulse width at
+0.2 ns on its own pin. Rise and fall name the edge of Q for clock to Q and the edge of the
+constrained input for the constraints. The leakage rows give the mean, lowest and highest
+of the flip-flop's states in the leakage table above.
+
+Beside it is the kit's [dict get $kit_cells hv_dfrbp_1] from [file tail $kit_liberty], the
+typical 1.2 V Liberty of `sg13g2_stdcell`. Its tables have axes of their own, so each kit
+figure is interpolated at the point in the column \"Kit read at\", between the kit's grid
+points in the column beside it. A point past the end of a kit axis would be read at that
+end, and that column would show it. The kit's leakage is converted to pW from its
+leakage_power_unit of [dict get $kit leakage_unit]. Like the kit areas, these figures only place our
+flip-flop and are never a mark to pass.
+
+$flop_table
+
+The flip-flop's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
+captures, holds and resets through the netlist that `signoff extract` writes from the layout.
+The figures below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and
+Q_N and 0.2 ns input ramps, measured between the 50 % points of the two edges. This bench is
+a second simulation, separate from the characterisation that writes the Liberty, so its
+clock to Q need not match the table above.
 
 [timing_table hv_dfrbp_1 [file join $root build char hv_dfrbp_1_function_extracted.txt]]
 "

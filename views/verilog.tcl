@@ -238,10 +238,7 @@ proc verilog::table {library group where} {
     lassign $group kind name arguments body
     set where "$where, $name"
     set template [lindex $arguments 0]
-    if {![dict exists $library templates $template]} {
-        error "$where: no lu_table_template '$template' in the library"
-    }
-    set template_body [dict get $library templates $template]
+    set template_body [template $library $template $where]
     foreach variable {variable_1 variable_2} wanted {input_net_transition total_output_net_capacitance} {
         set found [attribute $template_body $variable]
         if {$found ne $wanted} {
@@ -251,22 +248,39 @@ proc verilog::table {library group where} {
 
     set table [dict create]
     foreach index {index_1 index_2} {
-        set text [complex $body $index]
-        if {$text eq ""} {
-            set text [complex $template_body $index]
-        }
-        if {[llength $text] != 1} {
-            error "$where: cannot read $index"
-        }
-        set points [numbers [lindex $text 0] "$where, $index"]
-        foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
-            if {$high <= $low} {
-                error "$where: $index does not rise"
-            }
-        }
-        dict set table $index $points
+        dict set table $index [table_index $body $template_body $index $where]
     }
+    dict set table values [table_rows $body $table $where]
+    return $table
+}
 
+proc verilog::template {library template where} {
+    if {![dict exists $library templates $template]} {
+        error "$where: no lu_table_template '$template' in the library"
+    }
+    return [dict get $library templates $template]
+}
+
+# Points of one index, from the table or else from its template
+proc verilog::table_index {body template_body index where} {
+    set text [complex $body $index]
+    if {$text eq ""} {
+        set text [complex $template_body $index]
+    }
+    if {[llength $text] != 1} {
+        error "$where: cannot read $index"
+    }
+    set points [numbers [lindex $text 0] "$where, $index"]
+    foreach low [lrange $points 0 end-1] high [lrange $points 1 end] {
+        if {$high <= $low} {
+            error "$where: $index does not rise"
+        }
+    }
+    return $points
+}
+
+# Rows of values, one per point of index_1 and one value per point of index_2
+proc verilog::table_rows {body table where} {
     set rows [lmap row [complex $body values] {numbers $row "$where, values"}]
     set wanted [llength [dict get $table index_1]]
     if {[llength $rows] != $wanted} {
@@ -278,8 +292,7 @@ proc verilog::table {library group where} {
             error "$where: a row of [llength $row] values for $wanted points of index_2"
         }
     }
-    dict set table values $rows
-    return $table
+    return $rows
 }
 
 proc verilog::numbers {text where} {
@@ -325,10 +338,32 @@ proc verilog::bracket {points x what unit index} {
     return {0 0.0}
 }
 
+# One delay table of a timing group, read at the reference point
+proc verilog::delay {library body name where} {
+    variable transition
+    variable load
+    set tables [groups $body $name]
+    if {[llength $tables] == 0} {
+        error "$where: no $name table"
+    }
+    if {[llength $tables] > 1} {
+        error "$where: [llength $tables] $name tables"
+    }
+    set table [table $library [lindex $tables 0] $where]
+    if {[catch {interpolate $table $transition $load} value]} {
+        error "$where, $name: $value"
+    }
+    return $value
+}
+
 # Functions
 
 # Liberty function text as a Verilog expression over the given inputs
 proc verilog::function_text {text inputs} {
+    return [emit [function_tree $text $inputs]]
+}
+
+proc verilog::function_tree {text inputs} {
     variable function
     set tokens {}
     foreach token [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*|[0-9]+|\S} $text] {
@@ -348,7 +383,7 @@ proc verilog::function_text {text inputs} {
         }
     }
     unset function
-    return [emit $tree]
+    return $tree
 }
 
 proc verilog::function_peek {} {
@@ -466,21 +501,388 @@ proc verilog::emit {tree} {
     return [join $parts " $operator "]
 }
 
+# Constraint tables
+
+# One constraint table of a timing group, read at the reference transition on every axis
+proc verilog::constraint {library body name where} {
+    variable transition
+    set tables [groups $body $name]
+    if {[llength $tables] == 0} {
+        error "$where: no $name table"
+    }
+    if {[llength $tables] > 1} {
+        error "$where: [llength $tables] $name tables"
+    }
+    set table [constraint_table $library [lindex $tables 0] $where]
+    if {[catch {constraint_value $table $transition} value]} {
+        error "$where, $name: $value"
+    }
+    return $value
+}
+
+# A constraint or pulse-width table over one or two transitions, as variables,
+# index_1, index_2 when there are two, and rows of values
+proc verilog::constraint_table {library group where} {
+    lassign $group kind name arguments body
+    set where "$where, $name"
+    set template [lindex $arguments 0]
+    set template_body [template $library $template $where]
+    set accepted {related_pin_transition constrained_pin_transition}
+    set variables {}
+    foreach variable {variable_1 variable_2} {
+        set found [attribute $template_body $variable]
+        if {$found eq "" && $variable eq "variable_2"} {
+            break
+        }
+        if {$found ni $accepted || $found in $variables} {
+            error "$where: $variable of $template is '$found', not [join $accepted { or }]"
+        }
+        lappend variables $found
+    }
+
+    set table [dict create variables $variables]
+    foreach index [lrange {index_1 index_2} 0 [llength $variables]-1] {
+        dict set table $index [table_index $body $template_body $index $where]
+    }
+    if {[llength $variables] == 2} {
+        dict set table values [table_rows $body $table $where]
+        return $table
+    }
+    set rows [lmap row [complex $body values] {numbers $row "$where, values"}]
+    set wanted [llength [dict get $table index_1]]
+    if {[llength $rows] != 1 || [llength [lindex $rows 0]] != $wanted} {
+        error "$where: the values are not one row of $wanted, one per point of index_1"
+    }
+    dict set table values $rows
+    return $table
+}
+
+# Linear along one transition or bilinear along two, and never extrapolated
+proc verilog::constraint_value {table transition} {
+    set variables [dict get $table variables]
+    lassign [bracket [dict get $table index_1] $transition [lindex $variables 0] ns index_1] i t
+    set row [lindex [dict get $table values] 0]
+    if {[llength $variables] == 1} {
+        set i2 [expr {min($i + 1, [llength $row] - 1)}]
+        return [expr {(1 - $t) * [lindex $row $i] + $t * [lindex $row $i2]}]
+    }
+    lassign [bracket [dict get $table index_2] $transition [lindex $variables 1] ns index_2] j u
+    set values [dict get $table values]
+    set i2 [expr {min($i + 1, [llength $values] - 1)}]
+    set j2 [expr {min($j + 1, [llength [lindex $values 0]] - 1)}]
+    return [expr {(1 - $t) * (1 - $u) * [lindex $values $i $j]
+        + (1 - $t) * $u * [lindex $values $i $j2]
+        + $t * (1 - $u) * [lindex $values $i2 $j]
+        + $t * $u * [lindex $values $i2 $j2]}]
+}
+
+# Flip-flops
+
+# An event of the ff group (clocked_on, clear or preset) as an edge and one input
+proc verilog::flop_event {body name inputs where} {
+    set text [attribute $body $name]
+    if {[catch {function_tree $text $inputs} tree]} {
+        error "$where: $name: $tree"
+    }
+    if {[lindex $tree 0] eq "name"} {
+        return [list posedge [lindex $tree 1]]
+    }
+    if {[lindex $tree 0] eq "not" && [lindex $tree 1 0] eq "name"} {
+        return [list negedge [lindex $tree 1 1]]
+    }
+    error "$where: $name \"$text\" is not one input or its inverse"
+}
+
+# clear or preset, whichever the pin drives, or nothing
+proc verilog::control_of {controls pin} {
+    dict for {control event} $controls {
+        if {[lindex $event 1] eq $pin} {
+            return $control
+        }
+    }
+    return ""
+}
+
+proc verilog::flop_control {controls pin where} {
+    set control [control_of $controls $pin]
+    if {$control eq ""} {
+        error "$where: $pin is neither the clear nor the preset of the ff group"
+    }
+    return $control
+}
+
+# State, assignments, specify paths and timing checks of a cell with one ff group
+proc verilog::flop_view {library cell flops outputs inputs pins} {
+    set source [dict get $library source]
+    lassign [lindex $flops 0] kind name variables ff
+    set where "$source: $cell, ff ([join $variables ,])"
+    if {[llength $variables] != 2} {
+        error "$where: two state variables are written, and it names [llength $variables]"
+    }
+    lassign $variables state inverse
+    foreach attribute {clocked_on next_state} {
+        if {[attribute $ff $attribute] eq ""} {
+            error "$where: no $attribute"
+        }
+    }
+    set clock [flop_event $ff clocked_on $inputs $where]
+    if {[catch {function_text [attribute $ff next_state] $inputs} next]} {
+        error "$where: next_state: $next"
+    }
+    set controls [dict create]
+    foreach control {clear preset} {
+        if {[attribute $ff $control] ne ""} {
+            dict set controls $control [flop_event $ff $control $inputs $where]
+        }
+    }
+    if {[dict size $controls] == 2} {
+        error "$where: clear and preset together are not written"
+    }
+
+    # state with its asynchronous control
+    set storage [list "    reg $state;" "    reg notifier;" "    wire $inverse;" ""]
+    set events [list [join $clock]]
+    dict for {control event} $controls {
+        lappend events [join $event]
+    }
+    lappend storage "    always @([join $events { or }])"
+    if {[dict size $controls]} {
+        dict for {control event} $controls {
+            set level [expr {$control eq "clear" ? "1'b0" : "1'b1"}]
+            set condition [function_text [attribute $ff $control] $inputs]
+            lappend storage "        if ($condition)" "            $state <= $level;" "        else"
+        }
+        lappend storage "            $state <= $next;"
+    } else {
+        lappend storage "        $state <= $next;"
+    }
+    lappend storage "" "    always @(notifier)" "        $state <= 1'bx;"
+
+    # outputs, each the state or its inverse
+    set assignments [list $inverse "~$state"]
+    set inverted [dict create]
+    foreach output $outputs {
+        set text [attribute [dict get $pins $output] function]
+        if {$text eq ""} {
+            error "$source: $cell, pin $output: no function"
+        }
+        if {[catch {function_tree $text [concat $inputs $variables]} tree]} {
+            error "$source: $cell, pin $output: $tree"
+        }
+        set flip 0
+        while {[lindex $tree 0] eq "not"} {
+            set flip [expr {!$flip}]
+            set tree [lindex $tree 1]
+        }
+        if {[lindex $tree 0] ne "name" || [lindex $tree 1] ni $variables} {
+            error "$source: $cell, pin $output: function \"$text\" is not $state or $inverse"
+        }
+        dict set inverted $output [expr {$flip != ([lindex $tree 1] eq $inverse)}]
+        lappend assignments $output [function_text $text [concat $inputs $variables]]
+    }
+
+    set flop [dict create clock $clock controls $controls next $next inverted $inverted]
+    set specify [concat [flop_paths $library $cell $flop $outputs $inputs $pins] \
+        [flop_checks $library $cell $flop $inputs $pins]]
+    return [dict create outputs $outputs inputs $inputs assignments $assignments paths {} \
+        storage $storage specify $specify]
+}
+
+# Paths from the clock and from the clear or preset to each output
+proc verilog::flop_paths {library cell flop outputs inputs pins} {
+    set source [dict get $library source]
+    foreach key {clock controls next inverted} {
+        set $key [dict get $flop $key]
+    }
+    set paths {}
+    set seen [dict create]
+    foreach output $outputs {
+        foreach timing [groups [dict get $pins $output] timing] {
+            set timing_body [lindex $timing 3]
+            set related [attribute $timing_body related_pin]
+            if {$related eq ""} {
+                error "$source: $cell, pin $output: a timing group with no related_pin"
+            }
+            set type [attribute $timing_body timing_type combinational]
+            set where "$source: $cell, $related to $output"
+            if {$related ni $inputs} {
+                error "$where: $related is no input of the cell"
+            }
+            set sense [attribute $timing_body timing_sense]
+            if {$sense ni {"" positive_unate negative_unate non_unate}} {
+                error "$where: cannot read timing_sense '$sense'"
+            }
+            if {[dict exists $seen $related $output $type]} {
+                error "$where: a second $type arc"
+            }
+            dict set seen $related $output $type 1
+
+            switch -- $type {
+                rising_edge - falling_edge {
+                    set edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                    if {[list $edge $related] ne $clock} {
+                        error "$where: a $type arc, but the ff group is clocked on [join $clock]"
+                    }
+                    lassign [lmap name {cell_rise cell_fall} {delay $library $timing_body $name $where}] rise fall
+                    set sign [expr {[dict get $inverted $output] ? "-" : "+"}]
+                    lappend paths [format "(%s %s => (%s %s: %s)) = (%.4f, %.4f);" \
+                        $edge $related $output $sign $next $rise $fall]
+                }
+                clear - preset {
+                    set control [flop_control $controls $related $where]
+                    set edge [lindex [dict get $controls $control] 0]
+                    set high [expr {($control eq "preset") != [dict get $inverted $output]}]
+                    set wanted [expr {$high ? "preset" : "clear"}]
+                    if {$type ne $wanted} {
+                        error "$where: a $type arc, but the $control drives $output [expr {$high ? "high" : "low"}]"
+                    }
+                    set value [delay $library $timing_body [expr {$high ? "cell_rise" : "cell_fall"}] $where]
+
+                    # + where the output moves the way the control input did
+                    set sign [expr {$high == ($edge eq "posedge") ? "+" : "-"}]
+                    lappend paths [format "(%s %s => (%s %s: %s)) = %.4f;" \
+                        $edge $related $output $sign $related $value]
+                }
+                default {
+                    error "$where: timing_type $type is not written"
+                }
+            }
+        }
+    }
+
+    return $paths
+}
+
+# Timing checks, each limit read at the reference transition
+proc verilog::flop_checks {library cell flop inputs pins} {
+    set source [dict get $library source]
+    set clock [dict get $flop clock]
+    set controls [dict get $flop controls]
+    set records {}
+    foreach input $inputs {
+        foreach timing [groups [dict get $pins $input] timing] {
+            set timing_body [lindex $timing 3]
+            set related [attribute $timing_body related_pin]
+            if {$related eq ""} {
+                error "$source: $cell, pin $input: a timing group with no related_pin"
+            }
+            set type [attribute $timing_body timing_type combinational]
+            set where "$source: $cell, pin $input, $type from $related"
+            if {$related ni $inputs} {
+                error "$where: $related is no input of the cell"
+            }
+            if {[lsearch -exact -index 0 $records [list $type $related $input]] >= 0} {
+                error "$where: a second such group"
+            }
+
+            if {[regexp {^(setup|hold|recovery|removal)_(rising|falling)$} $type -> kind direction]} {
+                set edge [expr {$direction eq "rising" ? "posedge" : "negedge"}]
+                if {[list $edge $related] ne $clock} {
+                    error "$where: the ff group is clocked on [join $clock]"
+                }
+                if {$kind in {setup hold}} {
+                    set names {rise_constraint fall_constraint}
+                } else {
+                    # only the edge that releases the clear or preset is constrained
+                    set control [flop_control $controls $input $where]
+                    set asserted [lindex [dict get $controls $control] 0]
+                    set names [expr {$asserted eq "negedge" ? "rise_constraint" : "fall_constraint"}]
+                    set other [expr {$asserted eq "negedge" ? "fall_constraint" : "rise_constraint"}]
+                    if {[llength [groups $timing_body $names]] && [llength [groups $timing_body $other]]} {
+                        error "$where: a $other, on the edge that asserts the $control"
+                    }
+                }
+            } elseif {$type eq "min_pulse_width"} {
+                if {$related ne $input} {
+                    error "$where: a pulse width against another pin"
+                }
+
+                # the clock needs both pulses, a clear or preset its asserted one
+                set required {}
+                set control [control_of $controls $input]
+                if {$input eq [lindex $clock 1]} {
+                    set required {rise_constraint fall_constraint}
+                } elseif {$control ne ""} {
+                    set asserted [lindex [dict get $controls $control] 0]
+                    set required [expr {$asserted eq "negedge" ? "fall_constraint" : "rise_constraint"}]
+                }
+                set names {}
+                foreach name {rise_constraint fall_constraint} {
+                    if {$name in $required || [llength [groups $timing_body $name]]} {
+                        lappend names $name
+                    }
+                }
+                if {![llength $names]} {
+                    error "$where: no rise_constraint or fall_constraint table"
+                }
+            } else {
+                error "$where: timing_type $type is not written"
+            }
+
+            set limits [dict create]
+            foreach name $names {
+                dict set limits $name [format %.4f [constraint $library $timing_body $name $where]]
+            }
+            lappend records [list [list $type $related $input] $limits]
+        }
+    }
+
+    # setup with hold and recovery with removal, then pulse widths
+    set edges {rise_constraint posedge fall_constraint negedge}
+    set pairs {setup hold hold setup recovery removal removal recovery}
+    set setups {}
+    set recoveries {}
+    set widths {}
+    foreach record $records {
+        lassign $record key limits
+        lassign $key type related input
+        if {$type eq "min_pulse_width"} {
+            dict for {name value} $limits {
+                lappend widths "\$width([dict get $edges $name] $input, $value, 0, notifier);"
+            }
+            continue
+        }
+        regexp {^([a-z]+)_(rising|falling)$} $type -> kind direction
+        set partner "[dict get $pairs $kind]_$direction"
+        set found [lsearch -exact -index 0 $records [list $partner $related $input]]
+        if {$found < 0} {
+            error "$source: $cell, pin $input, $type from $related: no $partner from $related"
+        }
+        if {$kind in {hold removal}} {
+            continue
+        }
+        set other [lindex $records $found 1]
+        set clock_edge [lindex $clock 0]
+        dict for {name value} $limits {
+            set edge [dict get $edges $name]
+            if {$kind eq "setup"} {
+                lappend setups "\$setuphold($clock_edge $related, $edge $input, $value, [dict get $other $name], notifier);"
+            } else {
+                lappend recoveries "\$recrem($edge $input, $clock_edge $related, $value, [dict get $other $name], notifier);"
+            }
+        }
+    }
+
+    return [concat $setups $recoveries $widths]
+}
+
 # Cells
 
 # Ports, assignments and specify paths of one cell
 proc verilog::cell_view {library cell} {
-    variable transition
-    variable load
     set source [dict get $library source]
     if {![dict exists $library cells $cell]} {
         error "$source: no cell $cell"
     }
     set body [dict get $library cells $cell]
-    foreach kind {ff latch ff_bank latch_bank statetable bus bundle} {
+    foreach kind {latch ff_bank latch_bank statetable bus bundle} {
         if {[llength [groups $body $kind]]} {
-            error "$source: $cell has a $kind group; only combinational cells with plain pins are written"
+            error "$source: $cell has a $kind group; only combinational cells and flip-flops with plain pins are written"
         }
+    }
+    set flops [groups $body ff]
+    if {[llength $flops] > 1} {
+        error "$source: $cell has [llength $flops] ff groups; a flip-flop is written with one"
     }
 
     # pins, outputs first
@@ -501,6 +903,10 @@ proc verilog::cell_view {library cell} {
             }
             dict set pins $name $pin_body
         }
+    }
+
+    if {[llength $flops]} {
+        return [flop_view $library $cell $flops $outputs $inputs $pins]
     }
 
     set assignments {}
@@ -531,21 +937,7 @@ proc verilog::cell_view {library cell} {
             if {$sense ni {"" positive_unate negative_unate non_unate}} {
                 error "$where: cannot read timing_sense '$sense'"
             }
-            set delays {}
-            foreach name {cell_rise cell_fall} {
-                set tables [groups $timing_body $name]
-                if {[llength $tables] == 0} {
-                    error "$where: no $name table"
-                }
-                if {[llength $tables] > 1} {
-                    error "$where: [llength $tables] $name tables"
-                }
-                set table [table $library [lindex $tables 0] $where]
-                if {[catch {interpolate $table $transition $load} value]} {
-                    error "$where, $name: $value"
-                }
-                lappend delays $value
-            }
+            set delays [lmap name {cell_rise cell_fall} {delay $library $timing_body $name $where}]
 
             # Arcs under different when conditions share one path, so we keep the
             # slowest rise and the slowest fall of them.
@@ -582,6 +974,10 @@ proc verilog::module_text {library cell} {
         lappend lines "    input $input;"
     }
 
+    if {[dict exists $view storage]} {
+        lappend lines "" {*}[dict get $view storage]
+    }
+
     if {[dict size [dict get $view assignments]]} {
         lappend lines ""
         dict for {output expression} [dict get $view assignments] {
@@ -589,11 +985,18 @@ proc verilog::module_text {library cell} {
         }
     }
 
-    if {[llength [dict get $view paths]]} {
+    set specify {}
+    foreach path [dict get $view paths] {
+        lassign $path input output rise fall
+        lappend specify "($input => $output) = ($rise, $fall);"
+    }
+    if {[dict exists $view specify]} {
+        lappend specify {*}[dict get $view specify]
+    }
+    if {[llength $specify]} {
         lappend lines "" "    specify"
-        foreach path [dict get $view paths] {
-            lassign $path input output rise fall
-            lappend lines "        ($input => $output) = ($rise, $fall);"
+        foreach line $specify {
+            lappend lines "        $line"
         }
         lappend lines "    endspecify"
     }

@@ -27,6 +27,19 @@ the deck, its tolerances and its cases.
 Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the cell report into `doc/`, for a commit. GDS
 and extraction output are never committed.
 
+Every Verilog model carries a `specify` block whose path delays and timing-check limits are the
+typical Liberty's table values at 0.2 ns input transition and 10 fF. A flip-flop's model keeps
+its state in an `always` block built from the Liberty `ff` group, with the asynchronous clear,
+and its `$setuphold`, `$recrem` and `$width` checks all drive one `notifier` that sets the
+state to x. Icarus Verilog, in release 12 as in 13, ignores timing checks with the warning
+"Timing checks are not supported", so the checks are not simulated here. Instead,
+`tests/verilog_flop.test` compares every limit in the model with the Liberty's table at the
+reference point, and an Icarus testbench checks the function and the path delays. That test
+takes `vvp` from the folder of the first `iverilog` on PATH, and `.ci/run` installs Debian's
+`iverilog` only where the machine has none. Yosys cannot read the flip-flop's model. Without
+`-specify` its parser takes `-:` for a part select, and with `-specify` it rejects the notifier
+argument and `$width`. Synthesis maps onto the Liberty, which the model does not affect.
+
 Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
 `signoff/pending`, which `make test` prints.
@@ -62,11 +75,12 @@ flip-flop's plan. The rest of the cells of the specification are rows of
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
 | Tcl 8.6 with tcltest | generator, characteriser, views and tests |
-| Yosys | reads the written Verilog back in a test |
+| Yosys | reads the written Verilog back, and maps a register onto the flip-flop, in tests |
+| Icarus Verilog | runs the flip-flop's model in a testbench |
 
-`.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync), checks that the other
-tools are on the machine, that `$PYTHON_EXE` (python3 when unset) imports `klayout.db`, and runs
-`make test` with an empty HOME.
+`.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync, and iverilog where the
+machine has no Icarus), checks that the other tools are on the machine, that `$PYTHON_EXE`
+(python3 when unset) imports `klayout.db`, and runs `make test` with an empty HOME.
 
 ## Layout of the repository
 

@@ -31,7 +31,7 @@ char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists th
 extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
 point of the Verilog specify delays, between the 50 % points of input and output. Rise and
 fall name the output's edge. Each arc is the slowest of the states of the other inputs that
-let it through.
+let it through. The flip-flop's arcs start at its clock and are given in its own section.
 
 | Cell | Arc | Rise (ns) | Fall (ns) |
 |---|---|---|---|
@@ -45,7 +45,8 @@ let it through.
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
 mean of rise and fall, with the other inputs set so that the input's first arc passes and
-10 fF on the output.
+10 fF on the output. The flip-flop's inputs are measured with no output moving, and its D
+with CLK low, because the open input transmission gate then adds the master's node.
 
 | Cell | Pin | Capacitance (fF) |
 |---|---|---|
@@ -55,10 +56,14 @@ mean of rise and fall, with the other inputs set so that the input's first arc p
 | hv_aoi21_1 | A1 | 6.27 |
 | hv_aoi21_1 | A2 | 6.11 |
 | hv_aoi21_1 | B1 | 6.51 |
+| hv_dfrbp_1 | D | 14.02 |
+| hv_dfrbp_1 | CLK | 4.43 |
+| hv_dfrbp_1 | RESET_B | 10.83 |
 | hv_buf_2 | A | 6.58 |
 
 Leakage is the supply current times VDD with the inputs held and the output open. The
-Liberty's cell_leakage_power is the mean of the states.
+flip-flop's states also name the stored value Q. The Liberty's cell_leakage_power is the mean
+of the states.
 
 | Cell | State | Leakage (pW) |
 |---|---|---|
@@ -79,22 +84,67 @@ Liberty's cell_leakage_power is the mean of the states.
 | hv_aoi21_1 | A1&A2&!B1 | 0.5499 |
 | hv_aoi21_1 | A1&A2&B1 | 0.5104 |
 | hv_aoi21_1 | mean | 0.4036 |
+| hv_dfrbp_1 | !D&!CLK&!RESET_B&!Q | 1.997 |
+| hv_dfrbp_1 | !D&CLK&!RESET_B&!Q | 2.431 |
+| hv_dfrbp_1 | D&!CLK&!RESET_B&!Q | 1.783 |
+| hv_dfrbp_1 | D&CLK&!RESET_B&!Q | 2.26 |
+| hv_dfrbp_1 | !D&!CLK&RESET_B&!Q | 2.043 |
+| hv_dfrbp_1 | !D&!CLK&RESET_B&Q | 2.086 |
+| hv_dfrbp_1 | !D&CLK&RESET_B&!Q | 2.457 |
+| hv_dfrbp_1 | !D&CLK&RESET_B&Q | 2.538 |
+| hv_dfrbp_1 | D&!CLK&RESET_B&!Q | 2.821 |
+| hv_dfrbp_1 | D&!CLK&RESET_B&Q | 2.507 |
+| hv_dfrbp_1 | D&CLK&RESET_B&!Q | 2.286 |
+| hv_dfrbp_1 | D&CLK&RESET_B&Q | 2.156 |
+| hv_dfrbp_1 | mean | 2.28 |
 | hv_buf_2 | !A | 1.311 |
 | hv_buf_2 | A | 0.7382 |
 | hv_buf_2 | mean | 1.024 |
 | hv_tiehi | any | 0 |
 | hv_tielo | any | 0 |
 
-The flip-flop is not in the Liberty yet; it is characterised together with its constraints.
-
 ## Flip-flop
 
 hv_dfrbp_1 is 38 sites, 18.24 um by 5.04 um, or 91.93 um2. The aim was 85 um2 or less; doc/dfrbp_layout.md, "Area", says what holds it larger.
 
-Its function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of captures,
-holds and resets through the netlist that `signoff extract` writes from the layout. The figures
-below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and Q_N and 0.2 ns
-input ramps, measured between the 50 % points of the two edges.
+The table below reads hv_dfrbp_1 from the same typical Liberty, at 0.2 ns on every input
+transition and 10 fF on Q, which are grid points of its tables. Setup, hold, recovery and
+removal are read at 0.2 ns on both CLK and the constrained input, and each pulse width at
+0.2 ns on its own pin. Rise and fall name the edge of Q for clock to Q and the edge of the
+constrained input for the constraints. The leakage rows give the mean, lowest and highest
+of the flip-flop's states in the leakage table above.
+
+Beside it is the kit's sg13g2_dfrbp_1 from sg13g2_stdcell_typ_1p20V_25C.lib, the
+typical 1.2 V Liberty of `sg13g2_stdcell`. Its tables have axes of their own, so each kit
+figure is interpolated at the point in the column "Kit read at", between the kit's grid
+points in the column beside it. A point past the end of a kit axis would be read at that
+end, and that column would show it. The kit's leakage is converted to pW from its
+leakage_power_unit of 1pW. Like the kit areas, these figures only place our
+flip-flop and are never a mark to pass.
+
+| Figure | hv_dfrbp_1 | sg13g2_dfrbp_1 | Kit read at | Kit grid around it |
+|---|---|---|---|---|
+| Clock to Q, Q rising (ns) | 0.8107 | 0.2837 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Clock to Q, Q falling (ns) | 0.7011 | 0.2624 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Setup, D rising (ns) | -0.0320 | 0.1424 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0440 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D rising (ns) | 0.2000 | -0.0855 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D falling (ns) | 0.0125 | -0.0531 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Recovery, RESET_B rising (ns) | -0.1450 | 0.1483 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Removal, RESET_B rising (ns) | 0.2420 | -0.1328 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Pulse width, CLK high (ns) | 0.4665 | 0.3816 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
+| Pulse width, CLK low (ns) | 0.4215 | 0.3938 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
+| Pulse width, RESET_B low (ns) | 0.5145 | 0.3816 | RESET_B 0.2 ns | RESET_B 0.0186 to 0.51636 ns |
+| Leakage, mean of the states (pW) | 2.28 | 567 | 12 states | - |
+| Leakage, lowest state (pW) | 1.783 | 486.7 | - | - |
+| Leakage, highest state (pW) | 2.821 | 652.1 | - | - |
+
+The flip-flop's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
+captures, holds and resets through the netlist that `signoff extract` writes from the layout.
+The figures below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and
+Q_N and 0.2 ns input ramps, measured between the 50 % points of the two edges. This bench is
+a second simulation, separate from the characterisation that writes the Liberty, so its
+clock to Q need not match the table above.
 
 | Figure | Value (ns) |
 |---|---|

@@ -1,9 +1,11 @@
 # zeox characterisation
 
 We characterise every cell on the netlist that `signoff extract` writes from its layout, the
-same netlist that sign-off simulates again. `char/characterise.tcl` writes one ngspice control
-script per corner, runs the two corners side by side with one thread each, and writes one
-Liberty per corner to build/lib. `views/verilog.tcl` then writes each cell's Verilog from the
+same netlist that sign-off simulates again. `char/characterise.tcl` starts one ngspice session
+per corner in pipe mode, with one thread each, and runs the two corners side by side. Each
+session first sources one control script with every fixed bench, then runs the flip-flop's
+constraint searches, whose next simulation depends on the last. It writes one Liberty per
+corner to build/lib. `views/verilog.tcl` then writes each cell's Verilog from the
 typical Liberty. `make views` copies both into lib/ and verilog/ for a commit.
 
 | Corner | Models | VDD | Temperature |
@@ -81,14 +83,87 @@ of either sign, below what the simulator resolves, so values under 1e-4 pW are w
 tap and fill cells carry area, `dont_touch` and `dont_use` (fill also `is_filler_cell`), and
 their benches in signoff/zeox.toml stand in for logic.
 
+## Flip-flop
+
+hv_dfrbp_1's description adds an `ff` line with its next state, clock and clear, arcs of the
+timing types `rising_edge`, `clear` and `preset`, its four constraints, its three pulse widths
+and, for each input, the other inputs' values while that input's capacitance is measured. The
+reader refuses a flop without a clock, a clear, one of the constraints or one of the pulse
+widths, and a constraint on a pin that is no input. A leakage state is one bit per input (D,
+CLK, RESET_B) and one for the stored value, and the twelve legal states must all be there.
+
+Every flop bench holds one flop with both outputs loaded. A bench starts in reset, since an
+operating point of a latch without reset could land in either state, and releases RESET_B at
+0.2 ns. The fixed benches are these.
+
+| Bench | Sequence | Gives |
+|---|---|---|
+| clock to Q | D high, CLK rises at the grid's transition and captures 1, D falls while CLK is low, CLK rises again and captures 0 | CLK to Q and Q_N, 7 by 7, with the energy of each edge |
+| clear | a fast clock edge captures 1, CLK is left high or low, RESET_B falls at the grid's transition | RESET_B to Q (`clear`) and to Q_N (`preset`), the slower of the two clock levels at each point |
+| input | one input pulsed up and down at each of the seven transitions, in a state that moves no output | capacitance at 0.2 ns and the input's own energy |
+| leakage | every state, each flop on its own supply, reached by a reset or clock sequence and held 10 ms | the twelve `leakage_power` groups |
+
+The leakage hold is long because with CLK and Q high node p3 sits between three PMOS that are
+all off, and it drifts from wherever the last edge left it. At typ the supply current of that
+state moved 1.4 % between holds of 1 and 10 ms and 0.01 % between 10 and 100 ms. The hold runs
+with Gear integration, because trapezoidal steps of microseconds ring in the capacitor currents
+by about a nanoampere. tests/flop.test leakage-settling holds the state for 10 and 100 ms and
+expects the two figures within 1 %.
+
+D's capacitance is measured with CLK low. The input transmission gate is then open, and D
+drives the master's node too, which makes it about eleven times the figure with CLK high. CLK
+is pulsed with D and Q at 0, and RESET_B with D, CLK and Q at 0. Each input's internal power
+carries a `when` for that state.
+
+Both outputs carry the whole energy of a clock or reset edge, less the CV² of the output that
+rises, because each output's table is indexed by its own load. A tool that adds the internal
+power of Q and Q_N counts the flop's internal energy twice.
+
+### Constraints
+
+Setup, hold, recovery and removal are 3 by 3 tables in the related (CLK) and the constrained
+transition, each at 0.02, 0.2 and 2.0 ns. The pulse widths are 1-D tables in the pin's own
+transition. Each value is the least time, at the 50 % points, at which the flop passes its
+own test, with 10 fF on both outputs.
+
+| Constraint | Edge | The flop passes when |
+|---|---|---|
+| setup | D rises or falls before CLK | the new value is captured, with clock to Q at most 10 % longer than with a 4 ns margin |
+| hold | D rises or falls after CLK | the old value is captured, with clock to Q at most 10 % longer than with a 4 ns margin |
+| recovery | RESET_B rises before CLK | 1 is captured, with clock to Q at most 10 % longer than with a 4 ns margin |
+| removal | RESET_B rises after CLK | Q stays within 10 % of VSS through the clock edge |
+| CLK high and low pulse | a pulse of CLK, then capture | 1 is captured at the rising edge, with clock to Q at most 10 % longer than with a 4 ns margin |
+| RESET_B low pulse | a pulse of RESET_B with 1 stored | Q reaches 10 % of VSS and stays there, with CLK high and with CLK low |
+
+Every test also needs the output settled at its rail 3 ns after the last edge.
+
+Every grid point is searched on its own (char/search.tcl). The first bracket is the seed plus
+and minus 32 ps, and both of its ends are simulated first. A bracket whose two ends pass moves
+down, and one whose ends both fail moves up, twice as wide each time, up to eight times.
+Bisection then narrows it to 1 ps, and the passing end is the table's value. The search stops
+with an error naming the constraint and grid point when no bracket holds the limit. The seed of
+the first point of a table is written in char/config.tcl. A later point takes the point before
+it in its row plus the step the row above took there, or its one neighbour in the first row or
+column.
+
+The candidates all run on one deck, sourced once per session, whose sources take each
+candidate's waveforms through `alter`. ngspice reads each sourced deck a little more slowly
+than the last (the 200th simulation of a bench sourced anew took twice as long as the first),
+and the searches run about 700 simulations per corner.
+
 ## Verilog
 
 Each module holds the function as an assignment and a `specify` path per arc, with the typical
 table's cell_rise and cell_fall at 0.2 ns input transition and 10 fF. On our grids both are
-grid points.
+grid points. The flip-flop's model keeps its state in an `always` block built from the `ff`
+group, and its `$setuphold`, `$recrem` and `$width` limits are the typical tables' values at
+0.2 ns on both axes. Icarus ignores timing checks, so tests/verilog_flop.test compares each
+limit with the Liberty instead.
 
 ## Run time
 
-In the run for issue 10 on this machine (8 cores), characterising hv_inv_1, hv_nand2_1,
-hv_aoi21_1, hv_buf_2, the tie cells, the tap and the fill cells at both corners took 125 s,
-3560 measurements per corner. Its budget is 5 minutes; `make` prints the time.
+In the run of `make lib` for issue 15 on this machine (8 cores), characterising every cell of
+the Liberty at both corners took 329 s, with 4970 measurements of the fixed benches per corner.
+Of that, each corner's constraint searches took about 122 s for about 690 simulations. Its budget is
+15 minutes; `make` prints the time as "characterisation took N s", and each corner's search
+count and time before it.

@@ -97,13 +97,7 @@ proc session::finish {id} {
     close $state(log)
     set folder $state(folder)
     unset state
-    try {
-        close $pipe
-    } trap CHILDSTATUS {message options} {
-        error "ngspice exited with status [lindex [dict get $options -errorcode] 2]; see $folder/ngspice.log"
-    } trap CHILDKILLED {message options} {
-        error "ngspice was killed by [lindex [dict get $options -errorcode] 2]; see $folder/ngspice.log"
-    }
+    spice::close_run $pipe [file join $folder ngspice.log]
 }
 
 # Runs one job per session side by side: for each name, a command prefix that is called with

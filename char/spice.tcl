@@ -63,9 +63,8 @@ proc spice::start {folder deck} {
     return $pipe
 }
 
-# Waits for a started run and returns its output, kept as ngspice.log
-proc spice::finish {pipe folder} {
-    set log [file join $folder ngspice.log]
+# Closes the pipe of a run and fails as the run ended, naming its log
+proc spice::close_run {pipe log} {
     try {
         close $pipe
     } trap CHILDSTATUS {message options} {
@@ -73,6 +72,12 @@ proc spice::finish {pipe folder} {
     } trap CHILDKILLED {message options} {
         error "ngspice was killed by [lindex [dict get $options -errorcode] 2]; see $log"
     }
+}
+
+# Waits for a started run and returns its output, kept as ngspice.log
+proc spice::finish {pipe folder} {
+    set log [file join $folder ngspice.log]
+    close_run $pipe $log
     set handle [open $log]
     set text [read $handle]
     close $handle

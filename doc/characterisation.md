@@ -148,8 +148,10 @@ column.
 
 The candidates all run on one deck, sourced once per session, whose sources take each
 candidate's waveforms through `alter`. ngspice reads each sourced deck a little more slowly
-than the last (the 200th simulation of a bench sourced anew took twice as long as the first),
-and the searches run about 700 simulations per corner.
+than the last, and the searches run about 700 simulations per corner. In a trial on this
+machine while the searches were written, the 200th of 200 candidates that each sourced their
+own deck took twice as long as the first, while 200 candidates on one deck through `alter`
+took 0.13 s each throughout.
 
 ## Verilog
 

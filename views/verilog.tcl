@@ -688,6 +688,20 @@ proc verilog::flop_view {library cell flops outputs inputs pins} {
         storage $storage specify $specify]
 }
 
+# Body, related pin and timing type of each timing group of a pin
+proc verilog::pin_timings {source cell pin body} {
+    set timings {}
+    foreach timing [groups $body timing] {
+        set timing_body [lindex $timing 3]
+        set related [attribute $timing_body related_pin]
+        if {$related eq ""} {
+            error "$source: $cell, pin $pin: a timing group with no related_pin"
+        }
+        lappend timings $timing_body $related [attribute $timing_body timing_type combinational]
+    }
+    return $timings
+}
+
 # Paths from the clock and from the clear or preset to each output
 proc verilog::flop_paths {library cell flop outputs inputs pins} {
     set source [dict get $library source]
@@ -697,13 +711,7 @@ proc verilog::flop_paths {library cell flop outputs inputs pins} {
     set paths {}
     set seen [dict create]
     foreach output $outputs {
-        foreach timing [groups [dict get $pins $output] timing] {
-            set timing_body [lindex $timing 3]
-            set related [attribute $timing_body related_pin]
-            if {$related eq ""} {
-                error "$source: $cell, pin $output: a timing group with no related_pin"
-            }
-            set type [attribute $timing_body timing_type combinational]
+        foreach {timing_body related type} [pin_timings $source $cell $output [dict get $pins $output]] {
             set where "$source: $cell, $related to $output"
             if {$related ni $inputs} {
                 error "$where: $related is no input of the cell"
@@ -760,13 +768,7 @@ proc verilog::flop_checks {library cell flop inputs pins} {
     set controls [dict get $flop controls]
     set records {}
     foreach input $inputs {
-        foreach timing [groups [dict get $pins $input] timing] {
-            set timing_body [lindex $timing 3]
-            set related [attribute $timing_body related_pin]
-            if {$related eq ""} {
-                error "$source: $cell, pin $input: a timing group with no related_pin"
-            }
-            set type [attribute $timing_body timing_type combinational]
+        foreach {timing_body related type} [pin_timings $source $cell $input [dict get $pins $input]] {
             set where "$source: $cell, pin $input, $type from $related"
             if {$related ni $inputs} {
                 error "$where: $related is no input of the cell"

@@ -40,7 +40,7 @@ report: build/doc/cells.md
 KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl \
-        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl \
+        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/liberty_reader.tcl \
         $(KIT_LIBERTY)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
 
@@ -87,7 +87,7 @@ $(LIB) &: $(patsubst %,build/extracted/%.spice,$(filter $(LOGIC),$(LIBERTY))) $(
         $(LIBERTY:%=build/lef/%.lef) $(CHAR) generator/lef_sites.tcl
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/characterise.tcl build/lib $(LIBERTY)
 
-$(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl
+$(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/liberty_reader.tcl
 	$(TCLSH) views/verilog.tcl $< build/verilog $(LIBERTY)
 
 # KLayout LVS with the reader delegate: each tapless cell against its CDL (MOS3), and the

@@ -243,7 +243,7 @@ test figures-leakage-negative {a leakage state whose supply takes current back i
 
 proc flop_group {} {
     global typical
-    set library [verilog::read_liberty $typical]
+    set library [liberty_reader::read_liberty $typical]
     return [dict get $library cells hv_dfrbp_1]
 }
 
@@ -265,22 +265,22 @@ test leakage-twelve-states {twelve distinct when conditions, each legal state on
         }
     }
     set found {}
-    foreach group [verilog::groups [flop_group] leakage_power] {
-        lappend found [lsort [split [verilog::attribute [lindex $group 3] when] &]]
+    foreach group [liberty_reader::groups [flop_group] leakage_power] {
+        lappend found [lsort [split [liberty_reader::attribute [lindex $group 3] when] &]]
     }
     list [llength $found] [llength [lsort -unique $found]] [expr {[lsort $found] eq [lsort $expected]}]
 } -result {12 12 1}
 
 # The value of a constraint group at the reference point, 0.2 ns on every axis
 proc constraint_value {pin type table} {
-    foreach timing [verilog::groups [dict get [verilog::pin_groups] $pin] timing] {
+    foreach timing [liberty_reader::groups [dict get [verilog::pin_groups] $pin] timing] {
         set body [lindex $timing 3]
-        if {[verilog::attribute $body timing_type] ne $type} {
+        if {[liberty_reader::attribute $body timing_type] ne $type} {
             continue
         }
-        set group [lindex [verilog::groups $body $table] 0]
+        set group [lindex [liberty_reader::groups $body $table] 0]
         set values {}
-        foreach row [verilog::complex [lindex $group 3] values] {
+        foreach row [liberty_reader::complex [lindex $group 3] values] {
             lappend values {*}[lmap value [split $row ,] {string trim $value}]
         }
         # 3 by 3 tables read row 1, column 1; the pulse tables their point 1
@@ -353,11 +353,11 @@ proc bench_figures {} {
 }
 
 proc table_at {table transition load} {
-    set library [verilog::read_liberty $::typical]
-    foreach timing [verilog::groups [dict get [verilog::pin_groups] Q] timing] {
+    set library [liberty_reader::read_liberty $::typical]
+    foreach timing [liberty_reader::groups [dict get [verilog::pin_groups] Q] timing] {
         set body [lindex $timing 3]
-        if {[verilog::attribute $body timing_type] eq "rising_edge"} {
-            return [verilog::interpolate [verilog::table $library [lindex [verilog::groups $body $table] 0] Q] \
+        if {[liberty_reader::attribute $body timing_type] eq "rising_edge"} {
+            return [liberty_reader::interpolate [liberty_reader::table $library [lindex [liberty_reader::groups $body $table] 0] Q] \
                 $transition $load]
         }
     }
@@ -403,7 +403,7 @@ test d-capacitance-clock-low {D's capacitance with CLK low is at least five time
 
 test d-capacitance-liberty {the Liberty's D capacitance is the one measured with CLK low} -body {
     set low [d_capacitance 0]
-    set liberty [verilog::attribute [dict get [verilog::pin_groups] D] capacitance]
+    set liberty [liberty_reader::attribute [dict get [verilog::pin_groups] D] capacitance]
     expr {abs($liberty * 1e3 - $low) <= 0.01 * $low}
 } -result 1
 

@@ -1,4 +1,4 @@
-# The Verilog writer: modules and delays from a small Liberty, its interpolation, and its refusals
+# The Verilog writer: modules and delays from a small Liberty, and its refusals
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join $root views verilog.tcl]
@@ -8,7 +8,7 @@ set work [file join $root build tests verilog]
 file delete -force $work
 file mkdir $work
 
-set case_library [verilog::read_liberty [file join $cases zeox_case.lib]]
+set case_library [liberty_reader::read_liberty [file join $cases zeox_case.lib]]
 
 proc specify_lines {cell} {
     global case_library
@@ -71,23 +71,9 @@ test fill-module {a fill cell with no pins} -body {
     lrange [split [verilog::module_text $case_library hv_fill_1] \n] 3 end
 } -result {{module hv_fill_1 ();} endmodule `endcelldefine {}}
 
-# Interpolation between unequal neighbours: 0.2 ns is t = 0.25 along
-# 0.1 to 0.5, and 0.01 pF is u = 0.2 along 0.002 to 0.042
-test interpolate-transition {rising then falling neighbours along index_1} -body {
-    set rising {index_1 {0.1 0.5} index_2 {0.002 0.042} values {{0.10 0.10} {0.30 0.30}}}
-    set falling {index_1 {0.1 0.5} index_2 {0.002 0.042} values {{0.30 0.30} {0.10 0.10}}}
-    lmap table [list $rising $falling] {format %.4f [verilog::interpolate $table 0.2 0.01]}
-} -result {0.1500 0.2500}
-
-test interpolate-load {rising then falling neighbours along index_2} -body {
-    set rising {index_1 {0.1 0.5} index_2 {0.002 0.042} values {{0.10 0.30} {0.10 0.30}}}
-    set falling {index_1 {0.1 0.5} index_2 {0.002 0.042} values {{0.30 0.10} {0.30 0.10}}}
-    lmap table [list $rising $falling] {format %.4f [verilog::interpolate $table 0.2 0.01]}
-} -result {0.1400 0.2600}
-
 # Two arcs from A under when B and when !B: rise 0.3 and 0.2, fall 0.1 and 0.4
 test when-slowest {one path with the slowest rise and fall of both arcs} -body {
-    regexp -inline -line {^\s+\(.*$} [verilog::module_text [verilog::read_liberty [file join $cases tables.lib]] hv_when]
+    regexp -inline -line {^\s+\(.*$} [verilog::module_text [liberty_reader::read_liberty [file join $cases tables.lib]] hv_when]
 } -result {{        (A => Y) = (0.3000, 0.4000);}}
 
 # Functions
@@ -106,41 +92,21 @@ test function-unknown-pin {a name that is no input, as a flip-flop's IQ} -body {
 } -returnCodes error -result {function "IQ": IQ is no input of the cell}
 
 # Refusals
-test missing-file {no Liberty at the path} -body {
-    verilog::read_liberty [file join $cases absent.lib]
-} -returnCodes error -match glob -result {*absent.lib: no Liberty}
-
-test brace-unclosed {a pin group whose brace is not closed} -body {
-    verilog::read_liberty [file join $cases unclosed.lib]
-} -returnCodes error -match glob -result {*unclosed.lib: the group library (zeox_case) opened on line 1 is never closed}
-
-test brace-extra {a brace past the library's end} -body {
-    verilog::read_liberty [file join $cases extra_brace.lib]
-} -returnCodes error -match glob -result {*extra_brace.lib: line 12: '\}' closes no group}
-
-test statement-garbled {an attribute without its colon} -body {
-    verilog::read_liberty [file join $cases garbled.lib]
-} -returnCodes error -match glob -result {*garbled.lib: line 5: cannot read the statement 'area'}
-
 test cell-absent {a cell the library lacks} -body {
     verilog::module_text $case_library nokit_inv_1
 } -returnCodes error -match glob -result {*zeox_case.lib: no cell nokit_inv_1}
 
 test rows-short {two rows of values for three points of index_1} -body {
-    verilog::module_text [verilog::read_liberty [file join $cases tables.lib]] hv_rows_short
+    verilog::module_text [liberty_reader::read_liberty [file join $cases tables.lib]] hv_rows_short
 } -returnCodes error -match glob -result {*tables.lib: hv_rows_short, A to Y, cell_rise: 2 rows of values for 3 points of index_1}
 
 test point-outside {a load index that starts above 0.01 pF} -body {
-    verilog::module_text [verilog::read_liberty [file join $cases tables.lib]] hv_outside
+    verilog::module_text [liberty_reader::read_liberty [file join $cases tables.lib]] hv_outside
 } -returnCodes error -match glob -result {*tables.lib: hv_outside, A to Y, cell_rise: load 0.01 pF is outside index_2, 0.02 to 0.08}
 
 test no-cell-fall {a timing group with cell_rise alone} -body {
-    verilog::module_text [verilog::read_liberty [file join $cases tables.lib]] hv_no_fall
+    verilog::module_text [liberty_reader::read_liberty [file join $cases tables.lib]] hv_no_fall
 } -returnCodes error -match glob -result {*tables.lib: hv_no_fall, A to Y: no cell_fall table}
-
-test time-unit {a library in ps} -body {
-    verilog::library [verilog::parse {library (zeox_ps) { time_unit : "1ps"; capacitive_load_unit (1,pf); }} inline] inline
-} -returnCodes error -result {inline: time_unit is '1ps', not 1ns}
 
 # The script as make runs it
 test script-cell-absent {exit code and message for a cell the library lacks} -body {

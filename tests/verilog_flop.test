@@ -15,8 +15,8 @@ file delete -force $work
 file mkdir $work
 
 set flop_liberty [file join $cases zeox_flop.lib]
-set flop_library [verilog::read_liberty $flop_liberty]
-set refusals [verilog::read_liberty [file join $cases flop_refusals.lib]]
+set flop_library [liberty_reader::read_liberty $flop_liberty]
+set refusals [liberty_reader::read_liberty [file join $cases flop_refusals.lib]]
 
 proc write_text {path text} {
     set handle [open $path w]
@@ -89,7 +89,7 @@ proc verdict {output} {
 # A constraint table's entry at the reference transition on every axis. The reference must
 # be a grid point, so the entry is taken as it stands, without the writer's interpolation.
 proc grid_entry {library group where} {
-    set table [verilog::constraint_table $library $group $where]
+    set table [liberty_reader::constraint_table $library $group $where]
     set position {}
     foreach index [lrange {index_1 index_2} 0 [llength [dict get $table variables]]-1] {
         set found [lsearch -real [dict get $table $index] $config::reference_transition]
@@ -106,12 +106,12 @@ proc grid_entry {library group where} {
 
 # The timing group of an output pin from one related pin
 proc timing_body {library cell pin related} {
-    foreach group [verilog::groups [dict get $library cells $cell] pin] {
+    foreach group [liberty_reader::groups [dict get $library cells $cell] pin] {
         if {$pin ni [lindex $group 2]} {
             continue
         }
-        foreach timing [verilog::groups [lindex $group 3] timing] {
-            if {[verilog::attribute [lindex $timing 3] related_pin] eq $related} {
+        foreach timing [liberty_reader::groups [lindex $group 3] timing] {
+            if {[liberty_reader::attribute [lindex $timing 3] related_pin] eq $related} {
                 return [lindex $timing 3]
             }
         }
@@ -121,7 +121,7 @@ proc timing_body {library cell pin related} {
 
 # A delay table's entry at the reference transition and load, both grid points
 proc delay_entry {library body name} {
-    set table [verilog::table $library [lindex [verilog::groups $body $name] 0] $name]
+    set table [liberty_reader::table $library [lindex [liberty_reader::groups $body $name] 0] $name]
     set row [lsearch -real [dict get $table index_1] $config::reference_transition]
     set column [lsearch -real [dict get $table index_2] $config::reference_load]
     if {$row < 0 || $column < 0} {
@@ -141,16 +141,16 @@ proc limit_faults {text library cell} {
     }
     set body [dict get $library cells $cell]
     set wanted [dict create]
-    foreach pin [verilog::groups $body pin] {
-        foreach timing [verilog::groups [lindex $pin 3] timing] {
+    foreach pin [liberty_reader::groups $body pin] {
+        foreach timing [liberty_reader::groups [lindex $pin 3] timing] {
             set timing_body [lindex $timing 3]
-            set type [verilog::attribute $timing_body timing_type]
+            set type [liberty_reader::attribute $timing_body timing_type]
             if {![regexp {^(?:(?:setup|hold|recovery|removal)_(?:rising|falling)|min_pulse_width)$} $type]} {
                 continue
             }
-            set related [verilog::attribute $timing_body related_pin]
+            set related [liberty_reader::attribute $timing_body related_pin]
             foreach name {rise_constraint fall_constraint} {
-                foreach group [verilog::groups $timing_body $name] {
+                foreach group [liberty_reader::groups $timing_body $name] {
                     set key [list $type $related [lindex $pin 2 0] $name]
                     dict set wanted $key [grid_entry $library $group [join $key]]
                 }
@@ -280,7 +280,7 @@ test flop-script {the script writes the flop's file as make runs it} -body {
 # = 0.27, fall: (1.08 + 0.72 + 0.72 + 0.45) / 9 = 0.33. SET to Q rise:
 # (0.72 + 0.54 + 0.54 + 0.36) / 9 = 0.24, SET to Q_N fall: (0.60 + 0.48 + 0.54 + 0.36) / 9 = 0.22.
 test flop-variant {the clock edge, the preset and the tables' axes come from the Liberty} -body {
-    verilog::module_text [verilog::read_liberty [file join $cases flop_variants.lib]] hv_dfnsbp_1
+    verilog::module_text [liberty_reader::read_liberty [file join $cases flop_variants.lib]] hv_dfnsbp_1
 } -result {// hv_dfnsbp_1: written by views/verilog.tcl from flop_variants.lib
 `timescale 1ns/1ps
 `celldefine
@@ -323,19 +323,6 @@ module hv_dfnsbp_1 (Q, Q_N, D, CLK, SET);
 endmodule
 `endcelldefine
 }
-
-# Constraint tables between grid points: 0.2 ns is halfway along 0.1 to 0.3
-test constraint-between {one and two transitions between grid points, rising and falling} -body {
-    set rising {variables related_pin_transition index_1 {0.1 0.3} values {{0.10 0.30}}}
-    set falling {variables related_pin_transition index_1 {0.1 0.3} values {{0.30 0.10}}}
-    set both {variables {related_pin_transition constrained_pin_transition} index_1 {0.1 0.3}
-        index_2 {0.1 0.3} values {{0.10 0.20} {0.30 0.60}}}
-    lmap table [list $rising $falling $both] {format %.4f [verilog::constraint_value $table 0.2]}
-} -result {0.2000 0.2000 0.3000}
-
-test constraint-outside {a transition just below the first point} -body {
-    verilog::constraint_value {variables constrained_pin_transition index_1 {0.21 0.5} values {{0.1 0.2}}} 0.2
-} -returnCodes error -result {constrained_pin_transition 0.2 ns is outside index_1, 0.21 to 0.5}
 
 # Icarus bench
 test icarus-missing {no iverilog on the path} -body {
@@ -389,14 +376,14 @@ test limits-agree {every limit of the written model is its table's entry} -body 
 } -result {}
 
 test limits-built {the built model's limits against the built typical Liberty} -body {
-    limit_faults [read_text $built_model] [verilog::read_liberty $built_liberty] hv_dfrbp_1
+    limit_faults [read_text $built_model] [liberty_reader::read_liberty $built_liberty] hv_dfrbp_1
 } -result {}
 
 test limits-built-wrong {the built model with its D-rising setup 10 ps longer} -body {
     set text [read_text $built_model]
     regexp {posedge D, (-?[0-9.]+),} $text -> setup
     set wrong [edited $text "posedge D, $setup," [format "posedge D, %.4f," [expr {$setup + 0.010}]]]
-    llength [limit_faults $wrong [verilog::read_liberty $built_liberty] hv_dfrbp_1]
+    llength [limit_faults $wrong [liberty_reader::read_liberty $built_liberty] hv_dfrbp_1]
 } -result 1
 
 test bench-pass-built {the built model follows the reference register after every edge} -body {
@@ -406,7 +393,7 @@ test bench-pass-built {the built model follows the reference register after ever
 } -result {1 0}
 
 test limits-variant {the falling-edge flop's limits, on axes in the other order} -body {
-    set library [verilog::read_liberty [file join $cases flop_variants.lib]]
+    set library [liberty_reader::read_liberty [file join $cases flop_variants.lib]]
     limit_faults [verilog::module_text $library hv_dfnsbp_1] $library hv_dfnsbp_1
 } -result {}
 
@@ -445,14 +432,14 @@ test limits-no-specify {a model without its specify block} -body {
 } -result {{the model has no specify block}}
 
 test limits-no-liberty {no Liberty at the path} -body {
-    limit_faults $flop_text [verilog::read_liberty [file join $cases absent.lib]] hv_dfrbp_1
+    limit_faults $flop_text [liberty_reader::read_liberty [file join $cases absent.lib]] hv_dfrbp_1
 } -returnCodes error -match glob -result {*absent.lib: no Liberty}
 
 test limits-off-grid {a Liberty whose constraint index misses 0.2 ns} -body {
     set text [edited [read_text $flop_liberty] {index_1 ("0.02, 0.2, 2");
     index_2 ("0.02, 0.2, 2");} {index_1 ("0.02, 0.3, 2");
     index_2 ("0.02, 0.2, 2");}]
-    set library [verilog::library [verilog::parse $text inline] inline]
+    set library [liberty_reader::library [liberty_reader::parse $text inline] inline]
     limit_faults $flop_text $library hv_dfrbp_1
 } -returnCodes error -result {setup_rising CLK D rise_constraint: 0.2 ns is no grid point of index_1}
 

@@ -140,19 +140,13 @@ proc report::timing_table {cell path} {
     return [join $lines \n]
 }
 
-# One Liberty with its leakage unit as a factor to pW. verilog::read_liberty reads the kit's
-# whole file as well, but the library it returns drops the header and its leakage_power_unit.
+# One Liberty with its leakage unit as a factor to pW
 proc report::read_liberty {path what} {
     if {![file readable $path]} {
         error "$path: no $what"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set statements [verilog::parse $text $path]
-    set library [verilog::library $statements $path]
-    set header [lindex [verilog::groups $statements library] 0 3]
-    set unit [verilog::attribute $header leakage_power_unit]
+    set library [liberty_reader::read_liberty $path]
+    set unit [liberty_reader::attribute [dict get $library header] leakage_power_unit]
     dict set library leakage_unit $unit
     dict set library leakage_scale [leakage_scale $unit $path]
     return $library
@@ -189,27 +183,27 @@ proc report::liberty_tables {cells library} {
         set body [dict get $library cells $cell]
 
         # a flip-flop's paths start at its clock; they go in its own table
-        if {![llength [verilog::groups $body ff]]} {
+        if {![llength [liberty_reader::groups $body ff]]} {
             foreach path [dict get [verilog::cell_view $library $cell] paths] {
                 lassign $path input output rise fall
                 lappend delays "| $cell | $input to $output | $rise | $fall |"
             }
         }
-        foreach pin [verilog::groups $body pin] {
+        foreach pin [liberty_reader::groups $body pin] {
             set pin_body [lindex $pin 3]
-            if {[verilog::attribute $pin_body direction] eq "input"} {
-                set value [verilog::attribute $pin_body capacitance]
+            if {[liberty_reader::attribute $pin_body direction] eq "input"} {
+                set value [liberty_reader::attribute $pin_body capacitance]
                 lappend capacitances [format "| %s | %s | %.2f |" $cell [lindex $pin 2] [expr {$value * 1000}]]
             }
         }
-        foreach group [verilog::groups $body leakage_power] {
+        foreach group [liberty_reader::groups $body leakage_power] {
             set group_body [lindex $group 3]
-            set when [verilog::attribute $group_body when]
-            set value [expr {[verilog::attribute $group_body value] * $scale}]
+            set when [liberty_reader::attribute $group_body when]
+            set value [expr {[liberty_reader::attribute $group_body value] * $scale}]
             lappend leakages [format "| %s | %s | %.4g |" $cell [expr {$when eq "" ? "any" : $when}] $value]
         }
-        set mean [verilog::attribute $body cell_leakage_power]
-        if {$mean ne "" && [llength [verilog::groups $body leakage_power]] > 1} {
+        set mean [liberty_reader::attribute $body cell_leakage_power]
+        if {$mean ne "" && [llength [liberty_reader::groups $body leakage_power]] > 1} {
             lappend leakages [format "| %s | mean | %.4g |" $cell [expr {$mean * $scale}]]
         }
     }
@@ -221,7 +215,7 @@ proc report::liberty_tables {cells library} {
 # The one timing group of a pin with this timing_type and related pin
 proc report::timing_body {library cell pin type related} {
     set where "[dict get $library source]: $cell, pin $pin"
-    set pins [lmap group [verilog::groups [cell_body $library $cell] pin] {
+    set pins [lmap group [liberty_reader::groups [cell_body $library $cell] pin] {
         if {[lindex $group 2 0] ne $pin} continue
         lindex $group 3
     }]
@@ -229,10 +223,10 @@ proc report::timing_body {library cell pin type related} {
         error "$where: no such pin"
     }
     set found {}
-    foreach timing [verilog::groups [lindex $pins 0] timing] {
+    foreach timing [liberty_reader::groups [lindex $pins 0] timing] {
         set body [lindex $timing 3]
-        if {[verilog::attribute $body timing_type combinational] eq $type
-                && [verilog::attribute $body related_pin] eq $related} {
+        if {[liberty_reader::attribute $body timing_type combinational] eq $type
+                && [liberty_reader::attribute $body related_pin] eq $related} {
             lappend found $body
         }
     }
@@ -243,7 +237,7 @@ proc report::timing_body {library cell pin type related} {
 }
 
 proc report::one_table {body name where} {
-    set tables [verilog::groups $body $name]
+    set tables [liberty_reader::groups $body $name]
     if {[llength $tables] != 1} {
         error "$where: [llength $tables] $name tables, not one"
     }
@@ -287,10 +281,10 @@ proc report::axis_text {name unit scale point} {
 proc report::delay_reading {library cell pin related name transition load clamp} {
     set where "[dict get $library source]: $cell, $related to $pin, $name"
     set body [timing_body $library $cell $pin rising_edge $related]
-    set table [verilog::table $library [one_table $body $name $where] $where]
+    set table [liberty_reader::table $library [one_table $body $name $where] $where]
     set across [axis_point [dict get $table index_1] $transition $clamp "$where, index_1"]
     set down [axis_point [dict get $table index_2] $load $clamp "$where, index_2"]
-    set value [verilog::interpolate $table [lindex $across 0] [lindex $down 0]]
+    set value [liberty_reader::interpolate $table [lindex $across 0] [lindex $down 0]]
     set texts [list [axis_text $related ns 1 $across] [axis_text $pin fF 1000 $down]]
     return [dict create value $value point [join [lmap text $texts {lindex $text 0}] ", "] \
         grid [join [lmap text $texts {lindex $text 1}] ", "]]
@@ -301,7 +295,7 @@ proc report::delay_reading {library cell pin related name transition load clamp}
 proc report::constraint_reading {library cell pin type related name transitions clamp} {
     set where "[dict get $library source]: $cell, pin $pin, $type from $related, $name"
     set body [timing_body $library $cell $pin $type $related]
-    set table [verilog::constraint_table $library [one_table $body $name $where] $where]
+    set table [liberty_reader::constraint_table $library [one_table $body $name $where] $where]
     set pins [dict create related_pin_transition $related constrained_pin_transition $pin]
     set coordinates {}
     set texts {}
@@ -315,9 +309,9 @@ proc report::constraint_reading {library cell pin type related name transitions 
         }
     }
     if {[llength $coordinates] == 1} {
-        set value [verilog::constraint_value $table [lindex $coordinates 0]]
+        set value [liberty_reader::constraint_value $table [lindex $coordinates 0]]
     } else {
-        set value [verilog::interpolate $table {*}$coordinates]
+        set value [liberty_reader::interpolate $table {*}$coordinates]
     }
     return [dict create value $value point [join [lmap text $texts {lindex $text 0}] ", "] \
         grid [join [lmap text $texts {lindex $text 1}] ", "]]
@@ -325,8 +319,8 @@ proc report::constraint_reading {library cell pin type related name transitions 
 
 # Mean, lowest and highest of a cell's leakage states, in pW
 proc report::leakage_figures {library cell} {
-    set values [lmap group [verilog::groups [cell_body $library $cell] leakage_power] {
-        set value [verilog::attribute [lindex $group 3] value]
+    set values [lmap group [liberty_reader::groups [cell_body $library $cell] leakage_power] {
+        set value [liberty_reader::attribute [lindex $group 3] value]
         if {![string is double -strict $value]} {
             error "[dict get $library source]: $cell: cannot read the leakage value '$value'"
         }
@@ -385,7 +379,7 @@ proc report::flop_table {library cell kit kit_cell} {
 
     lassign [leakage_figures $library $cell] mean low high
     lassign [leakage_figures $kit $kit_cell] kit_mean kit_low kit_high
-    set states [llength [verilog::groups [cell_body $kit $kit_cell] leakage_power]]
+    set states [llength [liberty_reader::groups [cell_body $kit $kit_cell] leakage_power]]
     lappend lines [format "| Leakage, mean of the states (pW) | %.4g | %.4g | %d states | - |" $mean $kit_mean $states]
     lappend lines [format "| Leakage, lowest state (pW) | %.4g | %.4g | - | - |" $low $kit_low]
     lappend lines [format "| Leakage, highest state (pW) | %.4g | %.4g | - | - |" $high $kit_high]

@@ -16,10 +16,10 @@ MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all mag gds lef lib verilog report views test clean
+.PHONY: all mag gds lef lib verilog report datasheets leakage views test clean
 .DELETE_ON_ERROR:
 
-all: mag gds lef lib verilog report
+all: mag gds lef lib verilog report datasheets
 
 mag: $(MAG)
 gds: $(GDS)
@@ -90,6 +90,20 @@ $(LIB) &: $(patsubst %,build/extracted/%.spice,$(filter $(LOGIC),$(LIBERTY))) $(
 $(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/liberty_reader.tcl
 	$(TCLSH) views/verilog.tcl $< build/verilog $(LIBERTY)
 
+# Every leakage state of the built Liberty simulated again. It reads build/lib as it stands and
+# has no rule that remakes it, so that a fault's damaged copy is the one read.
+leakage:
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/leakage_check.tcl build/lib
+
+# One datasheet and one drawing per cell, from the Liberty, the LEF and the CDL
+DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.svg)
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: views/datasheet.tcl views/liberty_reader.tcl views/lef_reader.tcl views/cells_report.tcl \
+        views/verilog.tcl $(LIB) $(LEF) $(CELLS:%=cells/%.cdl) $(GENERATOR) char/config.tcl \
+        char/benches/hv_tap_leakage.sp char/benches/hv_fill_rails.sp
+	$(TCLSH) views/datasheet.tcl build/datasheets $(CELLS)
+
 # KLayout LVS with the reader delegate: each tapless cell against its CDL (MOS3), and the
 # tap-flanked array against the netlist written from its placement (MOS4)
 TAPLESS  := $(filter-out hv_tap,$(CELLS))
@@ -129,12 +143,14 @@ lvs-array: build/array/array.gds
 	$(TCLSH) lvs/run.tcl array build/array/array.gds array $(REF_ARRAY) build/lvs/own/array.txt
 
 # Copy the built views into the committed folders
-views: lef lib verilog report
+views: lef lib verilog report datasheets
 	cp $(LEF) lef/
-	@mkdir -p lib verilog
+	@mkdir -p lib verilog doc/datasheets
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
 	cp build/doc/cells.md doc/cells.md
+	rm -f doc/datasheets/*
+	cp $(DATASHEETS) doc/datasheets/
 
 test: all
 	$(TCLSH) tests/run.tcl

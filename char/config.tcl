@@ -82,3 +82,15 @@ namespace eval config {
     # and 0.01 % from 10 to 100 ms
     variable leakage_hold 1e-2
 }
+
+# Leakage check: each state's figure against its simulation, and cell_leakage_power against
+# the mean of the states
+namespace eval config {
+    variable leakage_tolerance 0.03
+    variable leakage_mean_tolerance 0.001
+
+    # a state against the model's off-current per um times the widths that are off, as a
+    # factor either way, and the states again with gmin at 1e-15 and abstol at 1e-16
+    variable leakage_hand_factor 1.4
+    variable leakage_gmin_tolerance 0.01
+}

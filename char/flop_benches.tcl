@@ -240,23 +240,33 @@ proc flop::leakage_bench {context description hold} {
         }
         set stimuli [dict create [dict get $context clock] [list 0 $clock_edges] \
             [dict get $context data] [list $stored $data_edges] [dict get $context clear] [list 0 $clear_edges]]
-        set nets [dict create VDD vdd_$index]
-        lappend lines "V_vdd_$index vdd_$index 0 $vdd"
-        foreach pin [dict get $context inputs] {
-            set net [string tolower $pin]_$index
-            dict set nets $pin $net
-            lassign [dict get $stimuli $pin] level edges
-            lappend lines "V_$net $net 0 [wave $vdd $level $edges]"
-        }
-        foreach pin [dict get $context outputs] {
-            dict set nets $pin [string tolower $pin]_$index
-        }
-        lappend lines [benches::instance $index $cell [dict get $context ports] $nets]
-        set q [string tolower [dict get $context q]]_$index
-        lappend measures [list $state current "find i(v_vdd_$index) at=${hold}"]
-        lappend measures [list $state level "find v($q) at=${hold}"]
+        lassign [leakage_flop $context $index $state $stimuli $hold] flop_lines flop_measures
+        lappend lines {*}$flop_lines
+        lappend measures {*}$flop_measures
     }
     return [list $lines [expr {1.01 * $hold * 1e9}] $measures]
+}
+
+# One flop of a leakage bench on a supply of its own, each input driven as stimuli gives it,
+# {level edges} by pin. Returns its lines, and its supply current and Q level at the hold's
+# end as measurements {state kind command}.
+proc flop::leakage_flop {context index state stimuli hold} {
+    set vdd [dict get $context vdd]
+    set nets [dict create VDD vdd_$index]
+    set lines [list "V_vdd_$index vdd_$index 0 $vdd"]
+    foreach pin [dict get $context inputs] {
+        set net [string tolower $pin]_$index
+        dict set nets $pin $net
+        lassign [dict get $stimuli $pin] level edges
+        lappend lines "V_$net $net 0 [wave $vdd $level $edges]"
+    }
+    foreach pin [dict get $context outputs] {
+        dict set nets $pin [string tolower $pin]_$index
+    }
+    lappend lines [benches::instance $index [dict get $context cell] [dict get $context ports] $nets]
+    set q [string tolower [dict get $context q]]_$index
+    return [list $lines [list [list $state current "find i(v_vdd_$index) at=${hold}"] \
+        [list $state level "find v($q) at=${hold}"]]]
 }
 
 # The transient to a stop time in ns; one past a microsecond is a leakage hold, whose steps

@@ -46,7 +46,11 @@ test or run that shows it, or the build step that will bring that test.
      - Datasheets built from sign-off's report cannot exist on a clean clone.
      - medium
      - Datasheets read only the Liberty, LEF and CDL.
-     - Not built yet (build step 6).
+     - make datasheets, which make runs before any sign-off run in .ci/run on a clean clone, and
+       sign-off's rebuilt check, which pairs doc/datasheets with build/datasheets.
+       tests/datasheet.test no-liberty-cell and no-lef refuse a cell without its Liberty or LEF,
+       and inv-size and inv-capacitance hold a page to the LEF's SIZE and the Liberty's pin
+       capacitance.
    * - R6
      - Tap cards read as two-terminal devices leave wells as nets of their own in MOS4 LVS.
      - medium
@@ -88,8 +92,12 @@ test or run that shows it, or the build step that will bring that test.
      - A leakage hand check against the process specification's off-current cannot catch a
        factor of 2.
      - medium
-     - The hand check uses the model's own off-current per um.
-     - Not built yet (build step 6).
+     - The hand check uses the model's own off-current per um, and a run with gmin and abstol
+       tightened shows that the simulator's defaults do not set the figure.
+     - tests/leakage_hand.test hand-check, which predicts hv_inv_1's two states and hv_nand2_1's
+       A&B from a DC sweep of one device of each kind within 1.4 times, and its swapped case
+       hand-check-swapped, which must fall outside. tests/leakage_hand.test gmin, with each of
+       hv_nand2_1's states within 1 % at gmin=1e-15 and abstol=1e-16.
    * - R11
      - Without fill and a buffer the central cells cannot route.
      - medium
@@ -177,6 +185,25 @@ Later readings of the plan and of the work items filed after it added these case
      - The project's own spiceinit, with paths from $PDK_ROOT, copied as .spiceinit into each
        run folder under build/.
      - tests/function.test under .ci/run, which sets an empty HOME; runner-nokit.
+   * - S10
+     - The ties' supply current is a few 1e-18 A of either sign, so the Liberty holds 0, and a
+       rule that fails any figure at or below zero fails make leakage on a clean build. Sign-off
+       then counts neither leakage fault, since a command fault needs the command to pass on a
+       clean copy.
+     - high
+     - A cell with no input is held to a Liberty figure of 0 and a simulated figure below the
+       characteriser's floor of 1e-4 pW. Tap and fill cells carry no states, and every other
+       cell takes the 3 % ratio.
+     - tests/leakage_check.test tie-above-floor and tie-below-floor, tap-state, and both leakage
+       faults counted as caught by sign-off's faults check.
+   * - S12
+     - hv_nand2_1's A&B has both PMOS off in parallel (1.248 pW, twice the inverter's PMOS
+       state), so a prediction from one NMOS misses by about 20 times, and the real stack state
+       !A&!B lies 2.8 times below one device.
+     - medium
+     - A&B is predicted from two PMOS widths, and !A&!B is only shown below one NMOS.
+     - tests/leakage_hand.test hand-check and hand-check-swapped, and stack-below-one-device,
+       which prints !A&!B 2.76 times below one NMOS.
    * - S13
      - Icarus Verilog 12 and 13 warn "Timing checks are not supported" and capture a D change
        0.1 ns before the clock edge against a setup of 0.5 ns, so a bench that expects x can
@@ -187,6 +214,14 @@ Later readings of the plan and of the work items filed after it added these case
      - tests/verilog_flop.test limits-agree, which compares the model's $setuphold, $recrem and
        $width limits with the Liberty at the reference point, and its wrong-limit case
        limits-wrong, which must fail.
+   * - S14
+     - The first budget table summed to 53 minutes before the block's 10, the leakage check's 2
+       and the LVS runs, about 62 in all, past the specification's 60.
+     - medium
+     - A table of 56 minutes with each stage's share. The leakage check never remakes the
+       Liberty, so each leakage fault costs one make leakage.
+     - The times that CI prints: "characterisation took N s", "signoff run took N s", "make
+       lvs took N s" and "make leakage took N s", and the run's total.
 
 The flip-flop's device sizes
 ----------------------------

@@ -1,4 +1,4 @@
-# make test: sign-off, our LVS, then our own tests, then the open items and a closing count
+# make test: sign-off, our LVS, the leakage check, then our own tests, the open items and a closing count
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -50,19 +50,28 @@ if {[auto_execok signoff] eq ""} {
     }
 }
 
-# our KLayout LVS on every tapless cell and the array, every comparison run again so that
-# the time is that of the whole (its budget is 2 minutes)
-file delete -force build/lvs
-set start [clock milliseconds]
-set status [catch {exec make -s lvs >@ stdout 2>@ stderr}]
-puts [format "make lvs took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
-if {$status} {
-    puts "FAIL make lvs"
-    incr failed
-} else {
-    puts "PASS make lvs"
-    incr passed
+# A make target, timed, counted as one pass or failure
+proc timed_make {target} {
+    global passed failed
+    set start [clock milliseconds]
+    set status [catch {exec make -s $target >@ stdout 2>@ stderr}]
+    puts [format "make %s took %.0f s" $target [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {$status} {
+        puts "FAIL make $target"
+        incr failed
+    } else {
+        puts "PASS make $target"
+        incr passed
+    }
 }
+
+# our KLayout LVS on every tapless cell and the array, every comparison run again so that
+# the time is that of the whole (the budget of both LVS runs is 5 minutes)
+file delete -force build/lvs
+timed_make lvs
+
+# every leakage state simulated again (its budget is 2 minutes)
+timed_make leakage
 
 # own tests, one tclsh per file
 set all_failures {}

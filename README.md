@@ -9,8 +9,8 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ## Using it
 
 ```
-make        # draws every cell, characterises it, and writes build/gds, build/lef, build/lib, build/verilog and the cell report
-make test   # make, then sign-off, our LVS and our own tests
+make        # draws every cell, characterises it, and writes build/gds, build/lef, build/lib, build/verilog, the cell report and the datasheets
+make test   # make, then sign-off, our LVS, the leakage check and our own tests
 ```
 
 `make` also runs the flip-flop's function bench at both corners on sign-off's extraction of its
@@ -23,9 +23,12 @@ and `make lvs-array REF=FILE` compare against a reference of one's own. `doc/lvs
 the deck, its tolerances and its cases.
 
 `make lib` characterises the cells at both corners into build/lib (doc/characterisation.md), and
-`make verilog` writes build/verilog from the typical Liberty. `make views` copies the built LEF,
-Liberty and Verilog into `lef/`, `lib/` and `verilog/`, and the cell report into `doc/`, for a commit. GDS
-and extraction output are never committed.
+`make verilog` writes build/verilog from the typical Liberty. `make leakage` simulates every
+leakage state of the built Liberty files again and fails when one is more than 3 % off; it never
+remakes the Liberty. `make datasheets` writes one page and one drawing of the LEF per cell into
+build/datasheets, from the Liberty, the LEF and the CDL only. `make views` copies the built LEF,
+Liberty, Verilog and datasheets into `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, and the
+cell report into `doc/`, for a commit. GDS and extraction output are never committed.
 
 Every Verilog model carries a `specify` block whose path delays and timing-check limits are the
 typical Liberty's table values at 0.2 ns input transition and 10 fF. A flip-flop's model keeps
@@ -59,8 +62,9 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_fill_1 | rails and bands | 1 |
 | hv_fill_2 | rails and bands | 2 |
 
-`doc/cells.md` gives each cell's area, transistor count and gate width beside the kit's 1.2 V
-cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
+`doc/datasheets/` holds one page per cell with its function, pins, size, delays, leakage by
+state and a drawing of its LEF. `doc/cells.md` gives each cell's area, transistor count and gate
+width beside the kit's 1.2 V cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
 flip-flop's plan. The rest of the cells of the specification are rows of
 `signoff/pending`.
 

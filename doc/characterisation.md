@@ -153,6 +153,71 @@ machine while the searches were written, the 200th of 200 candidates that each s
 own deck took twice as long as the first, while 200 candidates on one deck through `alter`
 took 0.13 s each throughout.
 
+## Leakage check
+
+`make leakage` runs char/leakage_check.tcl, which simulates every `leakage_power` group of both
+built Liberty files again on sign-off's extraction, in one ngspice session per corner with one
+thread, the two corners side by side, in build/leakage. The state of each group is read from its
+`when`, not from the description, so a swapped condition puts a figure against the wrong state.
+Combinational cells and ties are held at an operating point as in characterisation. A flop
+state is reached by a sequence of the check's own and then held 10 ms with CLK steady. A stored
+0 comes from the reset alone, with CLK and D at their final levels throughout, so no clock edge
+is taken. A stored 1 is clocked in after RESET_B is released, CLK returns to its level, and D
+then moves. The characteriser clocks in every state, so the two sequences differ wherever a
+state allows it, and the check also requires Q to sit within 10 % of its stored rail.
+
+| Cells | Rule |
+|---|---|
+| with inputs | every figure above zero and within 3 % of its simulation |
+| ties (no input) | Liberty figure 0, and the simulated figure's magnitude below the floor of 1e-4 pW |
+| tap and fill | no `leakage_power` group, and `cell_leakage_power` 0 |
+
+For every cell with logic, the states must be those of its description, each exactly once, and
+`cell_leakage_power` must be their mean within 0.1 %. A missing Liberty, a `when` that names no
+pin of the cell or leaves one out, a group that holds anything but `value` and `when`, a value
+that is no number and a run that gives no current stop the check with an error. It prints the
+worst ratio with its cell, corner and state, and each failure with the cell, corner, `when`, both
+figures and their ratio.
+
+The check reads build/lib as it stands, and `make leakage` has no rule that remakes it. The two
+faults of signoff/zeox.toml damage the built typical Liberty in sign-off's copy, each by a script
+in tests/faults/, so each fault costs one leakage run. dfrbp_reset_leakage_halved halves
+hv_dfrbp_1's state `!D&!CLK&!RESET_B&!Q`, and leakage_when_swapped swaps hv_inv_1's `!A` and
+`A`, which differ about tenfold.
+
+On the build of issue 16, a run of `make leakage` simulated 60 states in 3 s, against a budget
+of 2 minutes, and CI prints the time as "make leakage took N s". The worst ratio was 1.0058, at
+hv_dfrbp_1's `D&!CLK&!RESET_B&!Q` at typ. Every combinational state agreed exactly, since its
+bench is the characteriser's, and the flop's twelve states agreed within 0.6 % at typ and
+0.001 % at slow through the other sequence.
+
+### Hand check and gmin
+
+tests/leakage_hand.test sweeps one sg13_hv_nmos at 0.80/0.60 um and one sg13_hv_pmos at
+2.00/0.50 um at the typical corner, with VGS = 0 and the drain to the far rail. Their
+off-currents, 2.377e-14 A and 9.467e-14 A per um, times the widths that are off and hold the
+whole supply, predict three states.
+
+| State | Devices off | Predicted (pW) | Liberty (pW) |
+|---|---|---|---|
+| hv_inv_1 `!A` | one NMOS, 0.80 um | 0.06275 | 0.06275 |
+| hv_inv_1 `A` | one PMOS, 2.00 um | 0.6248 | 0.6249 |
+| hv_nand2_1 `A&B` | two PMOS in parallel, 4.00 um | 1.250 | 1.248 |
+
+The test allows 1.4 times either way, and with the inverter's states swapped both fall about
+tenfold outside. hv_nand2_1's `!A&!B` has its two NMOS off in series, so neither holds the whole
+supply. The stack effect puts it 2.76 times below one NMOS (0.02276 against 0.06275 pW), which
+the test shows without a prediction. The device cards carry `pre_layout=0`, as sign-off's
+extraction writes them. At the model's default of 1 the PMOS leaks 2.2 times more, which is why
+the architecture's schematic-level figures of 0.019 and 0.42 pA per state do not match the
+extracted cells' PMOS state.
+
+The same test runs hv_nand2_1's four states again with `gmin=1e-15` and `abstol=1e-16`. Every
+state agreed with the default run in its sixth digit, and the limit is 1 %. A probe with gmin at
+1e-6 moved nothing either, so the PSP devices appear to take no gmin across their junctions.
+The test gmin-options-read shows that an option line of the deck reaches the solver, since
+reltol and vntol at 0.5 move the `A&B` state by more than 1 %.
+
 ## Verilog
 
 Each module holds the function as an assignment and a `specify` path per arc, with the typical

@@ -1,0 +1,44 @@
+<!-- hv_tielo: written by views/datasheet.tcl from the Liberty, the LEF and the CDL -->
+# hv_tielo
+
+hv_tielo is a tie cell that holds its output at 0. It is 4 sites wide on the zeox_hv row.
+
+## Function
+
+| Output | Function |
+|---|---|
+| L_LO | `0` |
+
+## Pins
+
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
+|---|---|---|---|---|
+| L_LO | output | signal | - | - |
+| VDD | inout | power | - | - |
+| VSS | inout | ground | - | - |
+
+## Size
+
+| Sites | Width (um) | Height (um) | Area (um2) | Transistors | Gate width (um) |
+|---|---|---|---|---|---|
+| 4 | 1.92 | 5.04 | 9.68 | 2 | 2.80 |
+
+The area is that of the LEF outline. Transistors count every finger in cells/hv_tielo.cdl, and the gate width adds W over every finger.
+
+## Delay and transition
+
+The output is a constant, so the Liberty gives hv_tielo no timing arc.
+
+## Leakage
+
+Leakage is the supply current times VDD with the output open. The Liberty writes leakage below 0.0001 pW as 0, since the simulator resolves no smaller current.
+
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
+|---|---|---|
+| `any` | 0 | 0 |
+
+## Layout
+
+![hv_tielo](hv_tielo.svg)
+
+The drawing shows the LEF at 100 px per um, with the outline in black, the Metal1 shapes of the signal pins in blue, the Metal1 shapes of the rails in red, each pin named at its largest Metal1 shape, Metal1 obstructions in grey and the GatPoly shapes in pale pink.

@@ -5,6 +5,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TCLSH    ?= tclsh
 PYTHON_EXE ?= python3
+FLOW_HOME ?= /opt/orfs/flow
 
 CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
 LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo
@@ -16,10 +17,10 @@ MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all mag gds lef lib verilog report datasheets leakage views test clean
+.PHONY: all mag gds lef lib verilog report datasheets leakage block views test clean
 .DELETE_ON_ERROR:
 
-all: mag gds lef lib verilog report datasheets
+all: mag gds lef lib verilog report datasheets block
 
 mag: $(MAG)
 gds: $(GDS)
@@ -103,6 +104,47 @@ $(DATASHEETS) &: views/datasheet.tcl views/liberty_reader.tcl views/lef_reader.t
         views/verilog.tcl $(LIB) $(LEF) $(CELLS:%=cells/%.cdl) $(GENERATOR) char/config.tcl \
         char/benches/hv_tap_leakage.sp char/benches/hv_fill_rails.sp
 	$(TCLSH) views/datasheet.tcl build/datasheets $(CELLS)
+
+# The demonstrator block: synthesis to final with OpenROAD-flow-scripts on a platform assembled
+# in build/platform, then the cell list, the tap spacing, timing at both corners and a picture
+BLOCK_PLATFORM ?= block/platform
+BLOCK_DIR      ?= build/block
+BLOCK_SOURCES  := $(wildcard block/rtl/*.v) block/config.mk block/keep_cells.tcl block/flow.tcl
+BLOCK          := $(addprefix $(BLOCK_DIR)/,6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.def \
+                  6_final.sdc 6_final.cdl stage_times.txt)
+PHYSICAL       := $(filter-out $(LOGIC),$(CELLS))
+LAYER_COLOURS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+block: $(BLOCK) $(BLOCK_DIR)/cells.txt $(BLOCK_DIR)/taps.txt $(BLOCK_DIR)/timing.txt $(BLOCK_DIR)/aon_counter.png
+
+$(BLOCK) &: $(BLOCK_SOURCES) $(wildcard $(BLOCK_PLATFORM)/*) $(LIB) $(LEF) $(GDS) build/lef/zeox_hv_site.lef \
+        $(CELLS:%=cells/%.cdl)
+	FLOW_HOME=$(FLOW_HOME) $(TCLSH) block/flow.tcl $(BLOCK_PLATFORM) build/platform $(BLOCK_DIR)
+
+$(BLOCK_DIR)/cells.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.def block/cell_list.tcl block/def_reader.tcl
+	$(TCLSH) block/cell_list.tcl $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.def "$(LOGIC)" "$(PHYSICAL)" \
+	    > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BLOCK_DIR)/taps.txt: $(BLOCK_DIR)/6_final.def build/lef/hv_tap.lef block/tap_spacing.tcl block/def_reader.tcl \
+        generator/template.tcl
+	$(TCLSH) block/tap_spacing.tcl $(BLOCK_DIR)/6_final.def build/lef/hv_tap.lef > $@.part || { cat $@.part; exit 1; }
+	mv $@.part $@
+
+$(BLOCK_DIR)/timing.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.spef $(LIB) block/sta.tcl $(BLOCK_PLATFORM)/constraint.sdc
+	ZEOX_BUILD=build BLOCK_DIR=$(BLOCK_DIR) SDC=$(BLOCK_PLATFORM)/constraint.sdc RUN_DIR=$(BLOCK_DIR) \
+	    sta -no_init -exit block/sta.tcl > $@.part 2>&1 || { tail -20 $@.part >&2; exit 1; }
+	mv $@.part $@
+	@sed -n '/^setup slack/,$$p' $@
+
+$(BLOCK_DIR)/aon_counter.png: $(BLOCK_DIR)/6_final.gds block/picture.py
+	$(PYTHON_EXE) block/picture.py $< $(LAYER_COLOURS) $@
+
+# Our KLayout LVS on the routed block against its CDL, in four terminals: make lvs-block [REF=FILE]
+REF_BLOCK = $(if $(REF),$(REF),$(BLOCK_DIR)/6_final.cdl)
+.PHONY: lvs-block
+lvs-block: $(BLOCK_DIR)/6_final.gds $(BLOCK_DIR)/6_final.cdl
+	$(TCLSH) lvs/run.tcl block $(BLOCK_DIR)/6_final.gds aon_counter_top $(REF_BLOCK) build/lvs/block.txt
 
 # KLayout LVS with the reader delegate: each tapless cell against its CDL (MOS3), and the
 # tap-flanked array against the netlist written from its placement (MOS4)

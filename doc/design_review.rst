@@ -20,8 +20,8 @@ test or run that shows it, or the build step that will bring that test.
      - Zones at y = 0.34 to 1.40 and 2.64 to 4.70 um; the generator refuses a gate nearer than
        0.34 um to the outline.
      - Sign-off drc of every drawn row cell, whose ThickGateOx ends at its outline; sign-off
-       abutment of every pair and flip; tests/generator.test gate-near-edge. The routed block's
-       DRC comes in build step 7.
+       abutment of every pair and flip; tests/generator.test gate-near-edge; the DRC of sign-off's
+       routed check on the block, whose rows end at taps and cells alike, with no violation.
    * - R2
      - A full-width pSD band covers the ntap, and an ntap under the rail lies outside NWell.
      - high
@@ -102,8 +102,9 @@ test or run that shows it, or the build step that will bring that test.
      - Without fill and a buffer the central cells cannot route.
      - medium
      - hv_fill_1, hv_fill_2 and hv_buf_2 are built with the first cells.
-     - hv_fill_1, hv_fill_2 and hv_buf_2 pass drc, abutment, lvs, pex, lef and original; the
-       routed block comes in build step 7.
+     - hv_fill_1, hv_fill_2 and hv_buf_2 pass drc, abutment, lvs, pex, lef and original, and
+       sign-off's routed check passes its uses, DRC and LVS items on the block, which holds 26
+       hv_buf_2 and 686 fill cells.
 
 Second review of the plan
 -------------------------
@@ -185,6 +186,16 @@ Later readings of the plan and of the work items filed after it added these case
      - The project's own spiceinit, with paths from $PDK_ROOT, copied as .spiceinit into each
        run folder under build/.
      - tests/function.test under .ci/run, which sets an empty HOME; runner-nokit.
+   * - S9
+     - A tie or gate whose output reaches no port is deleted by the flow's eliminate_dead_logic
+       at floorplan, and a Yosys keep never reaches the database, so the block loses the cells
+       added for sign-off's routed check while a test of the synthesis netlist still passes.
+     - high
+     - block/keep_cells.tcl sets set_dont_touch on the hand-placed cells from the
+       PRE_FLOORPLAN_TCL hook, after connecting their supplies, and the cell list reads the
+       routed netlist and the final DEF.
+     - tests/block.test cells-routed and cells-kept, with its missing-cell cases cells-missing and
+       cells-fill-missing; the uses items of sign-off's routed check.
    * - S10
      - The ties' supply current is a few 1e-18 A of either sign, so the Liberty holds 0, and a
        rule that fails any figure at or below zero fails make leakage on a clean build. Sign-off
@@ -196,6 +207,15 @@ Later readings of the plan and of the work items filed after it added these case
        cell takes the 3 % ratio.
      - tests/leakage_check.test tie-above-floor and tie-below-floor, tap-state, and both leakage
        faults counted as caught by sign-off's faults check.
+   * - S11
+     - tapcell -distance 36 places a checkerboard whose interior rows hold taps about 71 um
+       apart, and without -endcap_master a row starts without a tap, where LU.a and LU.b allow
+       20 um.
+     - high
+     - tapcell -distance 18 with hv_tap as tap and end cap (block/platform/tapcell.tcl).
+     - tests/block.test taps-36p00, taps-36p48, taps-no-end and taps-routed, in which every row
+       of the final DEF starts and ends with a tap and the widest gap is 34.56 um; the DRC of
+       sign-off's routed check.
    * - S12
      - hv_nand2_1's A&B has both PMOS off in parallel (1.248 pW, twice the inverter's PMOS
        state), so a prediction from one NMOS misses by about 20 times, and the real stack state

@@ -1,4 +1,4 @@
-# Body nets per device model for zeox LVS in array mode
+# Body nets per device model for zeox LVS in array and block mode
 
 module Zeox
 

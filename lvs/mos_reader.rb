@@ -57,12 +57,12 @@ module Zeox
     end
   end
 
-  # M cards keep their body only in array mode. A card's m multiplies W and is kept as M, so
-  # that W = 2 um with m = 1 and W = 1 um with m = 2 stay different. Tie cards join their
-  # two nets and are counted per circuit.
+  # M cards keep their body only in array and block mode. A card's m multiplies W and is kept
+  # as M, so that W = 2 um with m = 1 and W = 1 um with m = 2 stay different. Tie cards join
+  # their two nets and are counted per circuit.
   class MOSReader < RBA::NetlistSpiceReaderDelegate
 
-    # four_terminals: true in array mode
+    # four_terminals: true in array and block mode
     def initialize(four_terminals)
       super()
       @four_terminals = four_terminals
@@ -125,8 +125,11 @@ module Zeox
 
     private
 
+    # Search the classes by name. In the reader's case-insensitive netlist device_class_by_name
+    # finds no lower-case name, so each card would get a class of its own and parallel cards
+    # would not combine.
     def device_class(netlist, model)
-      cls = netlist.device_class_by_name(model)
+      cls = netlist.each_device_class.find { |c| c.name == model }
       if !cls
         cls = @four_terminals ? MOS4::new : MOS3::new
         cls.name = model

@@ -6,7 +6,8 @@ module Zeox
 
     attr_reader :lines, :mismatches, :ambiguous
 
-    # tolerances: { "W" => relative, "L" => relative }; M is compared exactly
+    # tolerances: { "W" => relative, "L" => relative }; M is compared exactly, and a labelled
+    # layout net must carry the name of its partner
     def initialize(xref, tolerances)
       @xref = xref
       @tolerances = tolerances
@@ -40,7 +41,13 @@ module Zeox
       @xref.each_device_pair(circuits) do |pair|
         device(pair) if pair.status != RBA::NetlistCrossReference::Match
       end
-      @xref.each_net_pair(circuits) { |pair| other("net", pair) unless matched?(pair) }
+      @xref.each_net_pair(circuits) do |pair|
+        if !matched?(pair)
+          other("net", pair)
+        else
+          name(pair)
+        end
+      end
       @xref.each_pin_pair(circuits) { |pair| other("pin", pair) unless matched?(pair) }
     end
 
@@ -71,6 +78,14 @@ module Zeox
       a, b = pair.first, pair.second
       add("#{kind} #{a ? a.expanded_name : '-'} of the layout against #{b ? b.expanded_name : '-'} " \
           "of the reference: #{pair.status}")
+    end
+
+    # The comparer pairs nets by what they connect and takes names only as a hint, so a port
+    # label on the wrong net still matches.
+    def name(pair)
+      a, b = pair.first.name, pair.second.name
+      return if !a || a.empty? || a.upcase == b.to_s.upcase
+      add("net #{a} of the layout against #{b} of the reference: named differently")
     end
 
     def params(device)

@@ -13,8 +13,8 @@ if {[llength $argv] != 5} {
 }
 lassign $argv mode layout cell reference report
 
-if {$mode ni {cell array}} {
-    fail "mode is $mode, where cell and array are known"
+if {$mode ni {cell array block}} {
+    fail "mode is $mode, where cell, array and block are known"
 }
 foreach {what path} [list layout $layout reference $reference deck $deck] {
     if {![file isfile $path]} {

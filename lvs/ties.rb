@@ -11,14 +11,15 @@ module Zeox
 
     attr_reader :lines, :mismatches
 
-    # ties: { "ntap1" => RBA::Region, "ptap1" => RBA::Region }, flat, in database units
+    # mode: cell counts in the top cell, array and block in each placed cell
+    # ties: { "ntap1" => RBA::Region, "ptap1" => RBA::Region }, in database units
     # cards: { circuit name => { "ntap1" => count, "ptap1" => count } } from the reader
-    def initialize(layout, top, array_mode, ties, cards)
+    def initialize(layout, top, mode, ties, cards)
       @lines = []
       @mismatches = 0
       boxes = Hash[ties.map { |model, region| [model, region.each.map(&:bbox)] }]
       cards = Hash[cards.map { |name, counts| [name.downcase, counts] }]
-      places = array_mode ? placed_cells(layout, top) : [[top.name, top.bbox]]
+      places = mode == "cell" ? [[top.name, top.bbox]] : placed_cells(layout, top, mode == "block")
       places.each do |name, box|
         boxes.each do |model, tie_boxes|
           count = tie_boxes.count { |b| box.contains?(b.center) }
@@ -36,15 +37,18 @@ module Zeox
 
     private
 
-    def placed_cells(layout, top)
+    # the routed block also places vias, which have no prBoundary
+    def placed_cells(layout, top, vias)
       layer = layout.find_layer(*BOUNDARY)
-      top.each_inst.map do |inst|
+      places = top.each_inst.map do |inst|
         box = inst.cell.bbox_per_layer(layer) if layer
         if !box || box.empty?
+          next nil if vias
           raise "zeox LVS: #{inst.cell.name} has no prBoundary (#{BOUNDARY.join('/')})"
         end
         [inst.cell.name, box.transformed(inst.cplx_trans)]
       end
+      places.compact
     end
 
   end

@@ -17,32 +17,71 @@ end
   value = eval("$#{name}")
   zeox_fail("no -rd #{name}=... given") if !value || value.empty?
 end
-zeox_fail("mode is #{$mode}, where cell and array are known") if !["cell", "array"].include?($mode)
+MODES = ["cell", "array", "block"]
+zeox_fail("mode is #{$mode}, where cell, array and block are known") if !MODES.include?($mode)
 zeox_fail("no layout at #{$layout}") if !File.file?($layout)
 zeox_fail("no reference at #{$reference}") if !File.file?($reference)
 array_mode = ($mode == "array")
+block_mode = ($mode == "block")
+four_terminals = ($mode != "cell")
+
+# hierarchical extraction of the routed block
+if block_mode
+  deep
+  threads(4)
+end
 
 source(File.expand_path($layout), $cell)
 zeox_fail("#{$layout} holds no cell #{$cell}") if source.cell_obj.nil? || source.cell_obj.name != $cell
+
+# ---- labels of the top cell alone in block mode
+TEXT_LAYERS = [[8, 25], [10, 25], [30, 25], [50, 25], [67, 25], [126, 25], [134, 25]]
+if block_mode
+  # Each cell's own pin labels (A, Y, ...) would give each net of a kind the same name in
+  # every cell. Deep mode allows one layout source, so they are deleted from the layout as
+  # read, where array mode filters them.
+  layout = source.layout
+  TEXT_LAYERS.each do |number, datatype|
+    index = layout.find_layer(number, datatype)
+    next if !index
+    layout.each_cell do |cell|
+      cell.shapes(index).clear(RBA::Shapes::STexts) if cell.cell_index != source.cell_obj.cell_index
+    end
+  end
+end
 
 # ---- layers (SG13G2 GDS numbers)
 activ       = input(1, 0)
 gatpoly     = input(5, 0)
 cont        = input(6, 0)
-metal1      = input(8, 0)
-metal1_text = labels(8, 25)
-metal2      = input(10, 0)
-metal2_text = labels(10, 25)
-if $mode == "array"
-  # the instance labels that lvs/array.py writes in the top cell, and the rails; the cells'
-  # own signal labels would give each net of a kind the same name in every cell
-  metal1_text = metal1_text.texts("r[0-9]*_*") + metal1_text.texts("V[DS][DS]")
-  metal2_text = metal2_text.texts("r[0-9]*_*") + metal2_text.texts("V[DS][DS]")
-end
 psd         = input(14, 0)
-via1        = input(19, 0)
 nwell       = input(31, 0)
 thickgateox = input(44, 0)
+
+# metals and vias, bottom up
+metal1    = input(8, 0)
+via1      = input(19, 0)
+metal2    = input(10, 0)
+via2      = input(29, 0)
+metal3    = input(30, 0)
+via3      = input(49, 0)
+metal4    = input(50, 0)
+via4      = input(66, 0)
+metal5    = input(67, 0)
+topvia1   = input(125, 0)
+topmetal1 = input(126, 0)
+topvia2   = input(133, 0)
+topmetal2 = input(134, 0)
+stack = [metal1, via1, metal2, via2, metal3, via3, metal4, via4, metal5,
+         topvia1, topmetal1, topvia2, topmetal2]
+metals = [metal1, metal2, metal3, metal4, metal5, topmetal1, topmetal2]
+
+texts = TEXT_LAYERS.map { |number, datatype| labels(number, datatype) }
+if array_mode
+  # the instance labels that lvs/array.py writes in the top cell, and the rails; the cells'
+  # own signal labels would give each net of a kind the same name in every cell
+  texts = texts.map { |text| text.texts("r[0-9]*_*") + text.texts("V[DS][DS]") }
+end
 
 # ---- derived regions
 pactiv  = activ & psd
@@ -54,7 +93,7 @@ nsd     = (nactiv - gatpoly) - nwell
 psd_fet = (pactiv - gatpoly) & nwell
 ntie    = ((nactiv - gatpoly) & nwell).interacting(cont)
 ptie    = ((pactiv - gatpoly) - nwell).interacting(cont)
-substrate = extent   # the wafer under the layout, the NMOS body in array mode
+substrate = extent   # the wafer under the layout, the NMOS body in four terminals
 
 # gates that no device here describes
 stray = [
@@ -64,7 +103,7 @@ stray = [
 ]
 
 # ---- devices
-if array_mode
+if four_terminals
   extract_devices(mos4("sg13_hv_nmos", Zeox::MOS4), { "SD" => nsd, "G" => hv_ngate, "tG" => gatpoly, "W" => substrate })
   extract_devices(mos4("sg13_hv_pmos", Zeox::MOS4), { "SD" => psd_fet, "G" => hv_pgate, "tG" => gatpoly, "W" => nwell })
 else
@@ -79,20 +118,43 @@ connect(psd_fet, cont)
 connect(ntie, cont)
 connect(ptie, cont)
 connect(cont, metal1)
-connect(metal1, via1)
-connect(via1, metal2)
-connect(metal1, metal1_text)
-connect(metal2, metal2_text)
-if array_mode
+stack.each_cons(2) { |below, above| connect(below, above) }
+metals.zip(texts).each { |metal, text| connect(metal, text) }
+if four_terminals
   connect(nwell, ntie)
   connect(substrate, ptie)
   connect_global(substrate, "substrate")
 end
 
 # ---- reference
-reader = Zeox::MOSReader::new(array_mode)
-schematic(File.expand_path($reference), RBA::NetlistSpiceReader::new(reader))
-schematic.flatten if array_mode
+reader = Zeox::MOSReader::new(four_terminals)
+reference = File.expand_path($reference)
+if block_mode
+  # Include every cell's CDL with the reference, in NAME.reference.cdl beside the report.
+  # OpenROAD's write_cdl calls the cells without their subcircuits, and KLayout's reader
+  # would take each cell it has not read for an empty circuit.
+  cells_folder = File.expand_path("../cells", File.dirname(File.expand_path(__FILE__)))
+  cells = Dir.glob(File.join(cells_folder, "*.cdl")).sort
+  report_path = File.expand_path($report)
+  reference = File.join(File.dirname(report_path), File.basename(report_path, ".*") + ".reference.cdl")
+  FileUtils.mkdir_p(File.dirname(reference))
+  File.open(reference, "w") do |f|
+    f.puts("* #{$reference} with the cells' CDL, written by lvs/zeox.lvs")
+    (cells + [File.expand_path($reference)]).each { |path| f.puts(".INCLUDE \"#{path}\"") }
+  end
+end
+schematic(reference, RBA::NetlistSpiceReader::new(reader))
+
+# ---- flattening
+if block_mode
+  zeox_fail("#{$reference} has no subcircuit #{$cell}") if !schematic.circuit_by_name($cell)
+  netlist.flatten
+end
+schematic.flatten if four_terminals
+if block_mode
+  # the cells the block does not use stay behind as top circuits of their own
+  schematic.each_circuit.to_a.each { |c| schematic.remove(c) if c.name.downcase != $cell.downcase }
+end
 
 # ---- comparison
 ["sg13_hv_nmos", "sg13_hv_pmos"].each do |model|
@@ -105,7 +167,7 @@ matched = compare
 
 # ---- report
 report = Zeox::Report::new(lvs_data.xref, { "W" => W_TOLERANCE, "L" => L_TOLERANCE })
-ties = Zeox::Ties::new(source.layout, source.cell_obj, array_mode,
+ties = Zeox::Ties::new(source.layout, source.cell_obj, $mode,
                        { "ntap1" => ntie.data, "ptap1" => ptie.data }, reader.ties)
 device_count = lambda { |nl| nl.each_circuit.map { |c| c.each_device.count }.sum }
 strays = stray.map { |region, what| [region.data.count, what] }.select { |count, _| count > 0 }
@@ -115,11 +177,12 @@ lines << "# zeox LVS report, written by lvs/zeox.lvs"
 lines << "mode #{$mode}"
 lines << "layout #{$layout} cell #{$cell}"
 lines << "reference #{$reference}"
+lines << "cells' CDL #{cells.map { |path| File.basename(path) }.join(' ')}" if block_mode
 lines << "tolerance W #{W_TOLERANCE * 100} %, L #{L_TOLERANCE * 100} %, M exact"
 lines << "devices after combining: layout #{device_count.call(netlist)}, reference #{device_count.call(schematic)}"
 lines += strays.map { |count, what| "layer: #{count} #{what}" }
 lines += ties.lines
-lines += Zeox::Bodies::new(netlist, schematic).lines if array_mode
+lines += Zeox::Bodies::new(netlist, schematic).lines if four_terminals
 lines += report.lines
 lines << "matched after resolving an ambiguity: #{report.ambiguous}"
 

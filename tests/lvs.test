@@ -165,9 +165,22 @@ test wrong-cell {a layout that holds no cell of the name} -body {
     lvs cell build/gds/hv_inv_1.gds hv_nand2_1 cells/hv_nand2_1.cdl wrong_cell
 } -match glob -result {1 {lvs: hv_nand2_1 (cell): KLayout wrote no report*Cell name hv_nand2_1 not found in input layout*}}
 
+# a pin label on the wrong net passes the comparer and fails on its name
+test cell-labels-swapped {hv_inv_1 with its A and Y labels trading names} -body {
+    file mkdir $work
+    lassign [run klayout -b -r $cases/labels_swapped.rb -rd in=build/gds/hv_inv_1.gds \
+        -rd out=$work/hv_inv_1_labels_swapped.gds] status text
+    if {$status} {
+        error $text
+    }
+    lassign [lvs cell $work/hv_inv_1_labels_swapped.gds hv_inv_1 cells/hv_inv_1.cdl inv_labels_swapped] status text
+    list $status $text [lsort [regexp -all -inline -line {^net \S+ of the layout against \S+ of the reference: named differently$} \
+        [report inv_labels_swapped]]]
+} -match glob -result {1 {lvs hv_inv_1 (cell) against cells/hv_inv_1.cdl: MISMATCH*} {{net A of the layout against Y of the reference: named differently} {net Y of the layout against A of the reference: named differently}}}
+
 test unknown-mode {a mode the deck does not know} -body {
-    lvs block build/gds/hv_inv_1.gds hv_inv_1 cells/hv_inv_1.cdl unknown_mode
-} -result {1 {lvs: mode is block, where cell and array are known}}
+    lvs nokit build/gds/hv_inv_1.gds hv_inv_1 cells/hv_inv_1.cdl unknown_mode
+} -result {1 {lvs: mode is nokit, where cell, array and block are known}}
 
 # ---- tolerances: 1 % of W and of L
 

@@ -70,6 +70,9 @@ proc timed_make {target} {
 file delete -force build/lvs
 timed_make lvs
 
+# the routed block in four terminals (in the same budget)
+timed_make lvs-block
+
 # every leakage state simulated again (its budget is 2 minutes)
 timed_make leakage
 

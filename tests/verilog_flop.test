@@ -45,26 +45,6 @@ proc edited {text args} {
 
 # Icarus
 
-# The first iverilog on the path and the vvp beside it. Output of one Icarus release does
-# not run in the vvp of another, and a machine can have two releases on PATH.
-proc icarus {{path ""}} {
-    global env
-    if {$path eq ""} {
-        set path $env(PATH)
-    }
-    foreach folder [split $path :] {
-        set compiler [file join $folder iverilog]
-        if {$folder ne "" && [file executable $compiler] && ![file isdirectory $compiler]} {
-            set runner [file join $folder vvp]
-            if {![file executable $runner]} {
-                error "no vvp beside $compiler"
-            }
-            return [list $compiler $runner]
-        }
-    }
-    error "no iverilog on PATH"
-}
-
 # Compiles the bench with a model and returns what the run printed
 proc bench {name text} {
     global work cases

@@ -1,0 +1,21 @@
+// One of each combinational row cell and both ties, by hand, so that every row cell of the
+// library stands in the block whatever synthesis picks. The ties drive the gates' inputs and
+// each gate drives the next. block/keep_cells.tcl keeps them through floorplan and placement.
+
+module aon_cells;
+
+    wire high;
+    wire low;
+    wire inverted;
+    wire nand_out;
+    wire aoi_out;
+    wire buffered;
+
+    (* keep *) hv_tiehi   keep_tiehi (.L_HI(high));
+    (* keep *) hv_tielo   keep_tielo (.L_LO(low));
+    (* keep *) hv_inv_1   keep_inv   (.A(low), .Y(inverted));
+    (* keep *) hv_nand2_1 keep_nand2 (.A(inverted), .B(high), .Y(nand_out));
+    (* keep *) hv_aoi21_1 keep_aoi21 (.A1(nand_out), .A2(high), .B1(low), .Y(aoi_out));
+    (* keep *) hv_buf_2   keep_buf   (.A(aoi_out), .X(buffered));
+
+endmodule

@@ -1,0 +1,117 @@
+# OpenSTA on the routed block at both corners, with its parasitics
+# Usage: ZEOX_BUILD=build BLOCK_DIR=build/block SDC=block/platform/constraint.sdc RUN_DIR=DIR \
+#        sta -no_init -exit block/sta.tcl
+
+foreach name {ZEOX_BUILD BLOCK_DIR SDC RUN_DIR} {
+    if {![info exists env($name)]} {
+        puts stderr "sta: $name is not set"
+        exit 1
+    }
+}
+set library_dir $env(ZEOX_BUILD)/lib
+set block $env(BLOCK_DIR)
+set corners {typ_3p30V_25C slow_3p00V_125C}
+set slow slow_3p00V_125C
+set typical typ_3p30V_25C
+
+# toggles per clock period at every input but the clock, for the power report
+set input_activity 0.1
+
+# the clock search: bounds and resolution in ns
+set period_low 1.0
+set period_resolution 0.01
+
+# Design and corners; the slow Liberty is read first, and the SDC takes its buffer as the driver
+define_corners {*}$corners
+read_liberty -corner $slow $library_dir/zeox_hv_$slow.lib
+read_liberty -corner $typical $library_dir/zeox_hv_$typical.lib
+read_verilog $block/6_final.v
+link_design aon_counter_top
+read_sdc $env(SDC)
+set_propagated_clock [all_clocks]
+
+# The kit's extraction rules hold one corner, so both corners read the same parasitics
+foreach corner $corners {
+    read_spef -corner $corner $block/6_final.spef
+}
+
+proc slack {corner check} {
+    return [expr {[sta::worst_slack_scene [sta::find_scene $corner] $check] * 1e9}]
+}
+
+# The SDC again, with another clock period; its I/O delays follow the period
+proc constrain {period} {
+    global env
+    set handle [open $env(SDC)]
+    set text [read $handle]
+    close $handle
+    if {[regsub -line {^set clk_period \S+$} $text "set clk_period $period" text] != 1} {
+        error "$env(SDC) has no line 'set clk_period N'"
+    }
+    set path $env(RUN_DIR)/period.sdc
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    read_sdc $path
+    set_propagated_clock [all_clocks]
+}
+
+# Slack at the SDC's period
+set failures 0
+set summary {}
+foreach corner $corners {
+    foreach check {max min} name {setup hold} {
+        set value [slack $corner $check]
+        lappend summary [format "%s slack %s %.3f ns" $name $corner $value]
+        if {$value < 0} {
+            incr failures
+        }
+    }
+}
+set period [lindex [get_property [get_clocks clk] period] 0]
+
+# Paths in full, and the design rule checks
+foreach corner $corners {
+    report_checks -scenes $corner -path_delay max -digits 3
+    report_checks -scenes $corner -path_delay min -digits 3
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# Power at typ
+set_power_activity -input -activity $input_activity
+report_power -scene $typical
+set power [sta::design_power [sta::find_scene $typical]]
+lappend summary [format "power %s %.4f mW at %g MHz, inputs toggling %g times per period" \
+    $typical [expr {[lindex $power 3] * 1e3}] [expr {1e3 / $period}] $input_activity]
+
+# Highest clock that the slow corner meets, by bisection on the period
+set low $period_low
+set high $period
+constrain $low
+if {[slack $slow max] >= 0} {
+    error "the slow corner meets even a $low ns period"
+}
+constrain $high
+if {[slack $slow max] < 0} {
+    error "the slow corner misses the SDC's own period"
+}
+while {$high - $low > $period_resolution} {
+    set middle [expr {($low + $high) / 2.0}]
+    constrain $middle
+    if {[slack $slow max] >= 0} {
+        set high $middle
+    } else {
+        set low $middle
+    }
+}
+lappend summary [format "highest clock %s %.1f MHz, a period of %.2f ns" $slow [expr {1e3 / $high}] $high]
+file delete $env(RUN_DIR)/period.sdc
+
+puts ""
+foreach line $summary {
+    puts $line
+}
+if {$failures > 0} {
+    puts stderr "sta: $failures corners and checks with negative slack"
+    exit 1
+}

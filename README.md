@@ -9,8 +9,8 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 ## Using it
 
 ```
-make        # draws every cell, characterises it, and writes build/gds, build/lef, build/lib, build/verilog, the cell report and the datasheets
-make test   # make, then sign-off, our LVS, the leakage check and our own tests
+make        # draws every cell, characterises it, writes build/gds, build/lef, build/lib, build/verilog, the cell report and the datasheets, and routes the block
+make test   # make, then sign-off, our LVS of the cells and the block, the leakage check and our own tests
 ```
 
 `make` also runs the flip-flop's function bench at both corners on sign-off's extraction of its
@@ -42,6 +42,12 @@ takes `vvp` from the folder of the first `iverilog` on PATH, and `.ci/run` insta
 `iverilog` only where the machine has none. Yosys cannot read the flip-flop's model. Without
 `-specify` its parser takes `-:` for a part select, and with `-specify` it rejects the notifier
 argument and `$width`. Synthesis maps onto the Liberty, which the model does not affect.
+
+`make block` synthesises the demonstrator block, a 16-bit always-on counter, onto the typical
+Liberty and places and routes it with OpenROAD-flow-scripts on our site into build/block, then
+checks its cells and tap spacing and times it with OpenSTA at both corners. `make lvs-block`
+compares its GDS with its CDL in our KLayout deck. `doc/block.md` describes the block, the
+platform and the results.
 
 Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
@@ -79,8 +85,10 @@ flip-flop's plan. The rest of the cells of the specification are rows of
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
 | Tcl 8.6 with tcltest | generator, characteriser, views and tests |
-| Yosys | reads the written Verilog back, and maps a register onto the flip-flop, in tests |
-| Icarus Verilog | runs the flip-flop's model in a testbench |
+| Yosys | synthesis of the block, and in tests reads the written Verilog back and maps a register onto the flip-flop |
+| Icarus Verilog | runs the flip-flop's model and the routed block in testbenches |
+| OpenROAD-flow-scripts at `$FLOW_HOME` | the block's flow, with the kit's ihp-sg13g2 platform files |
+| OpenROAD, OpenSTA | place and route, and the block's timing at both corners |
 
 `.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync, and iverilog where the
 machine has no Icarus), checks that the other tools are on the machine, that `$PYTHON_EXE`

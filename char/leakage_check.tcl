@@ -5,10 +5,11 @@ source [file join [file dirname [file normalize [info script]]] characterise.tcl
 source [file join $spice::root views liberty_reader.tcl]
 source [file join $spice::root char leakage_benches.tcl]
 
+# the characteriser's limits file and netlists
 namespace eval leakage {
     variable root $spice::root
-    variable limits [file join $root signoff zeox.limits.toml]
-    variable netlists [file join $root build extracted]
+    variable limits $characterise::limits
+    variable netlists $characterise::netlists
     variable runs [file join $root build leakage]
 }
 

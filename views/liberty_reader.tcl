@@ -303,7 +303,11 @@ proc liberty_reader::numbers {text where} {
 proc liberty_reader::interpolate {table transition load} {
     lassign [bracket [dict get $table index_1] $transition "input transition" ns index_1] i t
     lassign [bracket [dict get $table index_2] $load load pF index_2] j u
-    set values [dict get $table values]
+    return [bilinear [dict get $table values] $i $t $j $u]
+}
+
+# The values' mix at row i plus a share t of the way to the next, and column j plus u
+proc liberty_reader::bilinear {values i t j u} {
     set i2 [expr {min($i + 1, [llength $values] - 1)}]
     set j2 [expr {min($j + 1, [llength [lindex $values 0]] - 1)}]
     return [expr {(1 - $t) * (1 - $u) * [lindex $values $i $j]
@@ -376,11 +380,5 @@ proc liberty_reader::constraint_value {table transition} {
         return [expr {(1 - $t) * [lindex $row $i] + $t * [lindex $row $i2]}]
     }
     lassign [bracket [dict get $table index_2] $transition [lindex $variables 1] ns index_2] j u
-    set values [dict get $table values]
-    set i2 [expr {min($i + 1, [llength $values] - 1)}]
-    set j2 [expr {min($j + 1, [llength [lindex $values 0]] - 1)}]
-    return [expr {(1 - $t) * (1 - $u) * [lindex $values $i $j]
-        + (1 - $t) * $u * [lindex $values $i $j2]
-        + $t * (1 - $u) * [lindex $values $i2 $j]
-        + $t * $u * [lindex $values $i2 $j2]}]
+    return [bilinear [dict get $table values] $i $t $j $u]
 }

@@ -222,6 +222,12 @@ module hv_dfrbp_1 (Q, Q_N, D, CLK, RESET_B);
         else
             IQ <= D;
 
+    always begin
+        wait (~RESET_B);
+        IQ <= 1'b0;
+        @(RESET_B or IQ);
+    end
+
     always @(notifier)
         IQ <= 1'bx;
 
@@ -280,6 +286,12 @@ module hv_dfnsbp_1 (Q, Q_N, D, CLK, SET);
             IQ <= 1'b1;
         else
             IQ <= D;
+
+    always begin
+        wait (SET);
+        IQ <= 1'b1;
+        @(SET or IQ);
+    end
 
     always @(notifier)
         IQ <= 1'bx;
@@ -349,6 +361,37 @@ test bench-clear-inverted {a model whose clear acts on RESET_B high fails the be
     lassign [verdict [bench inverted $text]] passes failures
     list $passes [expr {$failures > 0}]
 } -result {0 1}
+
+# A reset held from time zero. Under -g2012 a declaration's initial value is set before any
+# process starts, so no input has an edge.
+proc reset_from_start {name text flags} {
+    global work cases
+    lassign [icarus] compiler runner
+    set folder [file join $work $name]
+    file mkdir $folder
+    set model [file join $folder hv_dfrbp_1.v]
+    write_text $model $text
+    set compiled [file join $folder bench.vvp]
+    exec $compiler {*}$flags -o $compiled $model [file join $cases reset_from_start.v] 2>@1
+    return [lindex [split [exec $runner -n $compiled 2>@1] \n] 0]
+}
+
+test reset-from-start {Q low and Q_N high before any edge, in every mode of Icarus} -body {
+    lmap flags {{} -gspecify -g2012 {-g2012 -gspecify}} {
+        reset_from_start [join [concat reset $flags] _] $flop_text $flags
+    }
+} -result [lrepeat 4 {Q=0 Q_N=1 tied Q=0 Q_N=1}]
+
+test reset-from-start-built {the built model, held in reset from time zero} -body {
+    lmap flags {{} {-g2012 -gspecify}} {
+        reset_from_start [join [concat built $flags] _] [read_text $built_model] $flags
+    }
+} -result [lrepeat 2 {Q=0 Q_N=1 tied Q=0 Q_N=1}]
+
+test reset-from-start-edge-only {a model whose clear acts on the RESET_B edge alone stays at x} -body {
+    set text [edited $flop_text "    always begin\n        wait (~RESET_B);\n        IQ <= 1'b0;\n        @(RESET_B or IQ);\n    end\n\n" ""]
+    reset_from_start edge_only $text {-g2012 -gspecify}
+} -result {Q=x Q_N=x tied Q=x Q_N=x}
 
 # Timing-check limits against the Liberty
 test limits-agree {every limit of the written model is its table's entry} -body {

@@ -18,6 +18,12 @@ module hv_dfrbp_1 (Q, Q_N, D, CLK, RESET_B);
         else
             IQ <= D;
 
+    always begin
+        wait (~RESET_B);
+        IQ <= 1'b0;
+        @(RESET_B or IQ);
+    end
+
     always @(notifier)
         IQ <= 1'bx;
 

@@ -273,6 +273,15 @@ proc verilog::flop_view {library cell flops outputs inputs pins} {
             lappend storage "        if ($condition)" "            $state <= $level;" "        else"
         }
         lappend storage "            $state <= $next;"
+
+        # A clear or preset asserted from time zero gives the edge-triggered block no event, so its
+        # level is watched as well
+        dict for {control event} $controls {
+            set level [expr {$control eq "clear" ? "1'b0" : "1'b1"}]
+            set condition [function_text [attribute $ff $control] $inputs]
+            lappend storage "" "    always begin" "        wait ($condition);" "        $state <= $level;" \
+                "        @([lindex $event 1] or $state);" "    end"
+        }
     } else {
         lappend storage "        $state <= $next;"
     }

@@ -99,6 +99,9 @@ proc benches::arc_point {point sense load vdd} {
 # Returns the netlist's lines and its measurements as {id key command}.
 proc benches::arc {cell description ports corner from to sense values max_capacitance} {
     set vdd [dict get $corner vdd]
+    if {$sense eq "non_unate"} {
+        set sense [describe::state_sense $description $from $to $values]
+    }
     set lines [header "$cell: $from to $to, [describe::when $description $values]" $corner $cell]
     lappend lines "Vlo lo 0 0"
     set nets [side_nets $values]

@@ -210,12 +210,14 @@ proc characterise::slowest {tables} {
 }
 
 # Liberty tables of one arc: cell_rise, rise_transition, cell_fall, fall_transition,
-# rise_power and fall_power, each a list of rows by input transition
-proc characterise::arc_tables {arc_figures sense vdd max_capacitance} {
+# rise_power and fall_power, each a list of rows by input transition. The states' senses
+# come in the order of the side states.
+proc characterise::arc_tables {arc_figures senses vdd max_capacitance} {
     set window_rise [expr {($config::edge_fall - $config::edge_rise) * 1e-9}]
     set window_fall [expr {($config::stop - $config::edge_fall + $config::settle) * 1e-9}]
     set per_state {}
     dict for {state points} $arc_figures {
+        set sense [lindex $senses $state]
         set tables [dict create]
         foreach transition $config::transitions i [benches::range [llength $config::transitions]] {
             foreach share $config::load_shares j [benches::range [llength $config::load_shares]] {
@@ -253,6 +255,26 @@ proc characterise::arc_tables {arc_figures sense vdd max_capacitance} {
         dict set result $table [slowest $states]
     }
     return $result
+}
+
+# A non_unate arc's tables for each sense on its own, with the when that selects it, as
+# {sense when tables}. The default group holds the slowest of all states.
+proc characterise::conditional_tables {description from to states senses figures_by_state vdd max} {
+    set groups {}
+    foreach sense {positive_unate negative_unate} {
+        set subset [dict create]
+        set whens {}
+        foreach values $states state_sense $senses state [benches::range [llength $states]] {
+            if {$state_sense eq $sense} {
+                dict set subset [dict size $subset] [dict get $figures_by_state $state]
+                lappend whens [describe::when $description $values]
+            }
+        }
+        set subset_senses [lrepeat [dict size $subset] $sense]
+        set when [expr {[llength $whens] == 1 ? [lindex $whens 0] : "([join $whens {) | (}])"}]
+        lappend groups [list $sense $when [arc_tables $subset $subset_senses $vdd $max]]
+    }
+    return $groups
 }
 
 # Output transitions must stay within the input transition axis, so that a cell driving
@@ -295,11 +317,18 @@ proc characterise::cell_figures {cell description figures vdd} {
     foreach arc [dict get $description arcs] {
         lassign $arc from to sense
         set max [max_capacitance [dict get $description outputs $to]]
-        if {[catch {arc_tables [dict get $mine arc $from $to] $sense $vdd $max} tables]} {
+        set states [describe::side_states $description $from $to $sense]
+        set senses [lmap values $states {describe::state_sense $description $from $to $values}]
+        set figures_by_state [dict get $mine arc $from $to]
+        if {[catch {arc_tables $figures_by_state $senses $vdd $max} tables]} {
             error "$cell: $from to $to: $tables"
         }
         check_transitions "$cell: $from to $to" $tables
         dict set result arcs $from $to $tables
+        if {$sense eq "non_unate"} {
+            dict set result conditions $from $to [conditional_tables $description $from $to $states $senses \
+                $figures_by_state $vdd $max]
+        }
     }
     foreach pin [dict get $description inputs] {
         set rise [expr {-[dict get $mine capacitance $pin charge_rise] / $vdd * 1e12}]

@@ -56,8 +56,8 @@ proc describe::command_output {pin function {drive ""}} {
 # A combinational arc has a sense; a flop's arc has the timing type rising_edge, clear or preset
 proc describe::command_arc {from to sense} {
     variable now
-    if {$sense ni {positive_unate negative_unate rising_edge clear preset}} {
-        error "arc $from $to: '$sense' is none of positive_unate, negative_unate, rising_edge, clear and preset"
+    if {$sense ni {positive_unate negative_unate non_unate rising_edge clear preset}} {
+        error "arc $from $to: '$sense' is none of positive_unate, negative_unate, non_unate, rising_edge, clear and preset"
     }
     dict lappend now arcs [list $from $to $sense]
 }
@@ -158,7 +158,7 @@ proc describe::check {cell} {
         if {![dict exists $cell outputs $to]} {
             error "arc $from $to: $to is no output"
         }
-        if {$sense ni {positive_unate negative_unate}} {
+        if {$sense ni {positive_unate negative_unate non_unate}} {
             error "arc $from $to: $sense belongs to a flop, and there is no ff"
         }
         side_states $cell $from $to $sense
@@ -406,12 +406,14 @@ proc describe::values {cell state} {
     return $values
 }
 
-# Every state of the other inputs in which the output follows the arc's input with its sense.
-# Each is a dict of pin values without the arc's input.
+# Every state of the other inputs in which the output follows the arc's input with its sense,
+# or with either sense for a non_unate arc, which must show both. Each is a dict of pin values
+# without the arc's input.
 proc describe::side_states {cell from to sense} {
     set others [lsearch -all -inline -not -exact [dict get $cell inputs] $from]
     set function [dict get $cell outputs $to function]
     set states {}
+    set senses {}
     for {set code 0} {$code < (1 << [llength $others])} {incr code} {
         set values [dict create]
         set index [llength $others]
@@ -424,15 +426,27 @@ proc describe::side_states {cell from to sense} {
         if {$low == $high} {
             continue
         }
-        if {($sense eq "positive_unate") != ($high == 1)} {
+        if {$sense ne "non_unate" && ($sense eq "positive_unate") != ($high == 1)} {
             error "arc $from $to is $sense, but $to = $function moves against $from"
         }
         lappend states $values
+        lappend senses $high
     }
     if {[llength $states] == 0} {
         error "arc $from $to: $to = $function never follows $from"
     }
+    if {$sense eq "non_unate" && [llength [lsort -unique $senses]] < 2} {
+        set one [expr {[lindex $senses 0] ? "positive_unate" : "negative_unate"}]
+        error "arc $from $to is non_unate, but $to = $function follows $from as $one in every state"
+    }
     return $states
+}
+
+# The sense in which the output follows the arc's input in one side state
+proc describe::state_sense {cell from to values} {
+    set function [dict get $cell outputs $to function]
+    set high [evaluate $function [dict replace $values $from 1]]
+    return [expr {$high ? "positive_unate" : "negative_unate"}]
 }
 
 # A Liberty when condition for pin values, inputs in the description's order

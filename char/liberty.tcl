@@ -116,18 +116,34 @@ proc liberty::cell {cell description results} {
             if {$to ne $pin} {
                 continue
             }
-            set tables [dict get $results arcs $from $to]
-            lappend lines "      timing () \{" "        related_pin : \"$from\";" \
-                "        timing_sense : $sense;" "        timing_type : combinational;"
-            foreach name {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table 8 $name delay_$size $config::transitions $loads [dict get $tables $name]]
+            # a non_unate arc's group for each sense under its when, then the default
+            set groups [list [list $sense "" [dict get $results arcs $from $to]]]
+            if {[dict exists $results conditions $from $to]} {
+                set groups [concat [dict get $results conditions $from $to] $groups]
             }
-            lappend lines "      \}"
-            lappend lines "      internal_power () \{" "        related_pin : \"$from\";"
-            foreach name {rise_power fall_power} {
-                lappend lines {*}[table 8 $name energy_$size $config::transitions $loads [dict get $tables $name]]
+            foreach group $groups {
+                lassign $group group_sense when tables
+                lappend lines "      timing () \{" "        related_pin : \"$from\";" \
+                    "        timing_sense : $group_sense;" "        timing_type : combinational;"
+                if {$when ne ""} {
+                    lappend lines "        when : \"$when\";"
+                }
+                foreach name {cell_rise rise_transition cell_fall fall_transition} {
+                    lappend lines {*}[table 8 $name delay_$size $config::transitions $loads [dict get $tables $name]]
+                }
+                lappend lines "      \}"
             }
-            lappend lines "      \}"
+            foreach group $groups {
+                lassign $group group_sense when tables
+                lappend lines "      internal_power () \{" "        related_pin : \"$from\";"
+                if {$when ne ""} {
+                    lappend lines "        when : \"$when\";"
+                }
+                foreach name {rise_power fall_power} {
+                    lappend lines {*}[table 8 $name energy_$size $config::transitions $loads [dict get $tables $name]]
+                }
+                lappend lines "      \}"
+            }
         }
         lappend lines "    \}"
     }

@@ -78,6 +78,68 @@ test side-states-a1 {A1 of the aoi21 passes only with A2 high and B1 low} -body 
     lmap values [describe::side_states $cell A1 Y negative_unate] {describe::when $cell $values}
 } -result {A2&!B1}
 
+test side-states-mux-s {S of the mux passes with A0 A1 at 01 rising and at 10 falling} -body {
+    set cell [describe::read hv_mux2_1 [file join $root cells hv_mux2_1.char]]
+    lmap values [describe::side_states $cell S X non_unate] {
+        list [describe::when $cell $values] [describe::state_sense $cell S X $values]
+    }
+} -result {{!A0&A1 positive_unate} {A0&!A1 negative_unate}}
+
+test describe-non-unate-one-sense {a non_unate arc whose output follows one way only} -body {
+    refusal non_unate_one_sense
+} -result {arc A Y is non_unate, but Y = !(A & B) follows A as negative_unate in every state}
+
+# One point of a non_unate arc in each sense. Delays come in s and tables in ns, and the
+# negative state's input rise gives its output fall. The positive state is slower at the
+# output's rise (0.3 against 0.15 ns) and the negative one at its fall (0.2 against 0.1 ns).
+proc one_point {delay_in_rise delay_in_fall} {
+    dict create delay_in_rise $delay_in_rise delay_in_fall $delay_in_fall \
+        transition_in_rise 1e-10 transition_in_fall 1e-10 charge_in_rise -1e-13 charge_in_fall -1e-13 \
+        static_in_rise 0 static_in_fall 0
+}
+
+proc grid_of {point} {
+    set points [dict create]
+    foreach i [benches::range [llength $config::transitions]] {
+        foreach j [benches::range [llength $config::load_shares]] {
+            dict set points $i $j $point
+        }
+    }
+    return $points
+}
+
+proc corner_points {tables} {
+    lmap name {cell_rise cell_fall} {lindex [dict get $tables $name] 0 0}
+}
+
+set mux [describe::read hv_mux2_1 [file join $root cells hv_mux2_1.char]]
+set mux_states [describe::side_states $mux S X non_unate]
+set positive [grid_of [one_point 3e-10 1e-10]]
+set negative [grid_of [one_point 2e-10 1.5e-10]]
+
+test conditional-tables {each sense's tables under its when, rise and fall from the right edges} -body {
+    lmap group [characterise::conditional_tables $mux S X $mux_states {positive_unate negative_unate} \
+            [dict create 0 $positive 1 $negative] 3.3 0.1] {
+        lassign $group sense when tables
+        list $sense $when [corner_points $tables]
+    }
+} -result {{positive_unate !A0&A1 {0.3 0.1}} {negative_unate A0&!A1 {0.15 0.2}}}
+
+test conditional-default {the default takes the positive state's rise and the negative state's fall} -body {
+    corner_points [characterise::arc_tables [dict create 0 $positive 1 $negative] \
+        {positive_unate negative_unate} 3.3 0.1]
+} -result {0.3 0.2}
+
+test conditional-default-order {the same states read in the other order} -body {
+    corner_points [characterise::arc_tables [dict create 1 $negative 0 $positive] \
+        {positive_unate negative_unate} 3.3 0.1]
+} -result {0.3 0.2}
+
+test conditional-senses-swapped {the same figures under swapped senses move the slower edges} -body {
+    corner_points [characterise::arc_tables [dict create 0 $positive 1 $negative] \
+        {negative_unate positive_unate} 3.3 0.1]
+} -result {0.2 0.3}
+
 test slowest-first {the greater value at each point, the first table slower at one} -body {
     characterise::slowest {{{3 1} {1 1}} {{2 1} {1 4}}}
 } -result {{3 1} {1 4}}

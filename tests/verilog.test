@@ -76,6 +76,14 @@ test when-slowest {one path with the slowest rise and fall of both arcs} -body {
     regexp -inline -line {^\s+\(.*$} [verilog::module_text [liberty_reader::read_liberty [file join $cases tables.lib]] hv_when]
 } -result {{        (A => Y) = (0.3000, 0.4000);}}
 
+# A default group with lower figures than the conditional groups shows which one is taken
+test when-default {a non_unate default group states the path, before or after its conditional groups} -body {
+    set library [liberty_reader::read_liberty [file join $cases tables.lib]]
+    lmap cell {hv_mux_default_last hv_mux_default_first} {
+        regexp -inline -line {^\s+\(.*$} [verilog::module_text $library $cell]
+    }
+} -result {{{        (S => X) = (0.2500, 0.3500);}} {{        (S => X) = (0.2500, 0.3500);}}}
+
 # Functions
 test function-operators {star, plus, space, apostrophe and XOR read from Liberty} -body {
     lmap text {{(A*B)+C} {A B + !C} {A'} {A ^ B & C} {A & B ^ C} 0} {

@@ -14,7 +14,11 @@ namespace eval report {
         hv_nand2_1 sg13g2_nand2_1
         hv_aoi21_1 sg13g2_a21oi_1
         hv_dfrbp_1 sg13g2_dfrbp_1
+        hv_inv_2   sg13g2_inv_2
+        hv_inv_4   sg13g2_inv_4
         hv_buf_2   sg13g2_buf_2
+        hv_nor2_1  sg13g2_nor2_1
+        hv_mux2_1  sg13g2_mux2_1
         hv_tiehi   sg13g2_tiehi
         hv_tielo   sg13g2_tielo
         hv_fill_1  sg13g2_fill_1
@@ -432,7 +436,9 @@ char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists th
 extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
 point of the Verilog specify delays, between the 50 % points of input and output. Rise and
 fall name the output's edge. Each arc is the slowest of the states of the other inputs that
-let it through. The flip-flop's arcs start at its clock and are given in its own section.
+let it through. For hv_mux2_1's S, whose output rises with it in one state and falls in the
+other, that is the default group of the Liberty. The flip-flop's arcs start at its clock and
+are given in its own section.
 
 $delays
 

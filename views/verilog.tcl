@@ -542,6 +542,7 @@ proc verilog::cell_view {library cell} {
 
     set assignments {}
     set paths [dict create]
+    set order [dict create]
     foreach output $outputs {
         set pin_body [dict get $pins $output]
         set text [attribute $pin_body function]
@@ -570,22 +571,26 @@ proc verilog::cell_view {library cell} {
             }
             set delays [lmap name {cell_rise cell_fall} {delay $library $timing_body $name $where}]
 
-            # Arcs under different when conditions share one path, so we keep the
-            # slowest rise and the slowest fall of them.
+            # Arcs under different when conditions share one path, so we keep the slowest
+            # rise and the slowest fall of them, unless a group without when (a mux's
+            # non_unate default) states the path itself.
+            set kind [expr {[attribute $timing_body when] eq "" ? "default" : "conditional"}]
             foreach input $related {
                 if {$input ni $inputs} {
                     error "$where: $input is no input of the cell"
                 }
                 set key [list $input $output]
-                if {[dict exists $paths $key]} {
-                    set delays [lmap old [dict get $paths $key] new $delays {expr {max($old, $new)}}]
+                if {[dict exists $paths $kind $key]} {
+                    set delays [lmap old [dict get $paths $kind $key] new $delays {expr {max($old, $new)}}]
                 }
-                dict set paths $key $delays
+                dict set paths $kind $key $delays
+                dict set order $key ""
             }
         }
     }
-    set paths [lmap {key delays} $paths {
-        concat $key [lmap delay $delays {format %.4f $delay}]
+    set paths [lmap key [dict keys $order] {
+        set kind [expr {[dict exists $paths default $key] ? "default" : "conditional"}]
+        concat $key [lmap delay [dict get $paths $kind $key] {format %.4f $delay}]
     }]
     return [dict create outputs $outputs inputs $inputs assignments $assignments paths $paths]
 }

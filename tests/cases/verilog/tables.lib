@@ -98,4 +98,98 @@ library (zeox_tables) {
       direction : "input";
     }
   }
+  cell (hv_mux_default_last) {
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        when : "!A0&A1";
+        cell_rise (delay_3x3) {
+          values ("0.3, 0.3, 0.3", "0.3, 0.3, 0.3", "0.3, 0.3, 0.3");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.1, 0.1, 0.1", "0.1, 0.1, 0.1", "0.1, 0.1, 0.1");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        when : "A0&!A1";
+        cell_rise (delay_3x3) {
+          values ("0.2, 0.2, 0.2", "0.2, 0.2, 0.2", "0.2, 0.2, 0.2");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.4, 0.4, 0.4", "0.4, 0.4, 0.4", "0.4, 0.4, 0.4");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("0.25, 0.25, 0.25", "0.25, 0.25, 0.25", "0.25, 0.25, 0.25");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.35, 0.35, 0.35", "0.35, 0.35, 0.35", "0.35, 0.35, 0.35");
+        }
+      }
+    }
+    pin (A0) {
+      direction : "input";
+    }
+    pin (A1) {
+      direction : "input";
+    }
+    pin (S) {
+      direction : "input";
+    }
+  }
+  cell (hv_mux_default_first) {
+    pin (X) {
+      direction : "output";
+      function : "(A0&!S)|(A1&S)";
+      timing () {
+        related_pin : "S";
+        timing_sense : non_unate;
+        cell_rise (delay_3x3) {
+          values ("0.25, 0.25, 0.25", "0.25, 0.25, 0.25", "0.25, 0.25, 0.25");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.35, 0.35, 0.35", "0.35, 0.35, 0.35", "0.35, 0.35, 0.35");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : negative_unate;
+        when : "A0&!A1";
+        cell_rise (delay_3x3) {
+          values ("0.2, 0.2, 0.2", "0.2, 0.2, 0.2", "0.2, 0.2, 0.2");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.4, 0.4, 0.4", "0.4, 0.4, 0.4", "0.4, 0.4, 0.4");
+        }
+      }
+      timing () {
+        related_pin : "S";
+        timing_sense : positive_unate;
+        when : "!A0&A1";
+        cell_rise (delay_3x3) {
+          values ("0.3, 0.3, 0.3", "0.3, 0.3, 0.3", "0.3, 0.3, 0.3");
+        }
+        cell_fall (delay_3x3) {
+          values ("0.1, 0.1, 0.1", "0.1, 0.1, 0.1", "0.1, 0.1, 0.1");
+        }
+      }
+    }
+    pin (A0) {
+      direction : "input";
+    }
+    pin (A1) {
+      direction : "input";
+    }
+    pin (S) {
+      direction : "input";
+    }
+  }
 }

@@ -63,6 +63,24 @@ can cross the output's 50 % point before its own, so a delay below zero stands.
 An arc without a `when` takes, at each point of each table, the slowest of the side states
 that let it through (hv_aoi21_1's B1 has three).
 
+hv_mux2_1's S is the one input whose sense depends on the others. X rises with S when A0 is
+low and A1 high, falls with S when A0 is high and A1 low, and stays put in the other two
+states. The description says `arc S X non_unate`, the characteriser runs one bench per state
+as usual, and the Liberty gets three timing groups for the arc, as the kit's own mux Liberty
+has:
+
+| timing_sense | when | Tables |
+|---|---|---|
+| positive_unate | `!A0&A1` | the bench of that state |
+| negative_unate | `A0&!A1` | the bench of that state |
+| non_unate | none | at each point, the slower of the two |
+
+A timer that knows the side inputs (by case analysis, or sign-off's arcs check, which sets
+them) takes the conditional group that matches. One that does not takes the default, which is
+never faster than either state. Note that in the negative state the input's rise gives the
+output's fall, so the default's cell_rise can come from one state and its cell_fall from the
+other. The internal_power groups follow the same three.
+
 Internal energy per arc and edge is the energy that the arc's supply delivers over the edge's
 window, less its static current over the window and, where the output rises, the load's CV².
 Part of the input's gate charge flows through the supply, through the PMOS gate-to-source
@@ -222,10 +240,17 @@ reltol and vntol at 0.5 move the `A&B` state by more than 1 %.
 
 Each module holds the function as an assignment and a `specify` path per arc, with the typical
 table's cell_rise and cell_fall at 0.2 ns input transition and 10 fF. On our grids both are
-grid points. The flip-flop's model keeps its state in an `always` block built from the `ff`
+grid points. Where an arc has conditional groups, as the mux's S has, the path takes the
+default group. The flip-flop's model keeps its state in an `always` block built from the `ff`
 group, and its `$setuphold`, `$recrem` and `$width` limits are the typical tables' values at
 0.2 ns on both axes. Icarus ignores timing checks, so tests/verilog_flop.test compares each
 limit with the Liberty instead.
+
+A reset that is low from time zero has no edge, so the edge-triggered block alone would leave
+the state at x in a zero-delay run of a block that starts in reset. The model therefore also
+waits on the level of the clear and holds the state at 0 while it is asserted.
+tests/verilog_flop.test reset-from-start runs that case in Icarus with and without
+`-gspecify`, with RESET_B on a register declared 0 and on a constant.
 
 ## Run time
 

@@ -7,8 +7,10 @@ TCLSH    ?= tclsh
 PYTHON_EXE ?= python3
 FLOW_HOME ?= /opt/orfs/flow
 
-CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
-LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo
+CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2 \
+             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1
+LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo \
+             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1
 LIBERTY   := $(CELLS)
 CORNERS   := typ_3p30V_25C slow_3p00V_125C
 GENERATOR := $(wildcard generator/*.tcl)

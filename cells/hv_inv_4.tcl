@@ -1,0 +1,5 @@
+# hv_inv_4 layout plan
+nmos VSS MN0 Y MN0 VSS MN0 Y MN0 VSS
+pmos VDD MP0 Y MP0 VDD MP0 Y MP0 VDD
+pin A 4
+pin Y 6

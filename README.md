@@ -62,6 +62,10 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | hv_dfrbp_1 | rising-edge D flip-flop, active-low reset, Q and Q_N | 38 |
 | hv_buf_2 | X = A, drive 2 | 8 |
+| hv_inv_2 | Y = !A, drive 2 | 6 |
+| hv_inv_4 | Y = !A, drive 4 | 10 |
+| hv_nor2_1 | Y = !(A \| B) | 6 |
+| hv_mux2_1 | X = S ? A1 : A0 | 16 |
 | hv_tiehi | L_HI = 1 | 4 |
 | hv_tielo | L_LO = 0 | 4 |
 | hv_tap | well and substrate ties | 4 |

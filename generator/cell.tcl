@@ -8,7 +8,7 @@ proc zeox::refuse {cell rule message} {
     return -code error -errorcode {ZEOX REFUSE} "$cell: $rule: $message"
 }
 
-foreach part {template cdl plan devices wire nets gates routes ports logic tap fill} {
+foreach part {template cdl plan devices wire nets gates routes ports logic tap fill spacing} {
     source [file join $zeox::here $part.tcl]
 }
 

@@ -249,10 +249,13 @@ proc zeox::logic_layout {cell cdl plan} {
     lassign [bands $width] band_shapes properties
     dict set properties LEFclass CORE
     set shapes [concat $band_shapes $nshapes $pshapes $polys $cuts]
-    foreach item [concat $metals [dict values $trunks]] {
+    set metal [concat $metals [dict values $trunks]]
+    foreach item $metal {
         lappend shapes [list m1 {*}[lrange $item 1 4]]
     }
-    return [dict create width $width shapes $shapes ports $port_list properties $properties]
+
+    # the Metal1 by net, for the spacing measure of generator/spacing.tcl
+    return [dict create width $width shapes $shapes ports $port_list properties $properties metal $metal]
 }
 
 # The longer gate of a column sets its contacts in both rows

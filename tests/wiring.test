@@ -99,6 +99,15 @@ test nearest-bar-other-net {a bar of another net} -body {
     zeox::nearest_bar n 1.0 1.26 [list {m 0.87 1.56 1.13 1.80}]
 } -result {}
 
+# the drawing keeps its Metal1 by net for the spacing measure: the same
+# rectangles as its m1 shapes, each under a net of the cell
+test metal-by-net {hv_inv_1's Metal1 by net matches its m1 shapes} -body {
+    set drawing [zeox::layout hv_inv_1 [file join $root cells hv_inv_1.cdl] [file join $root cells hv_inv_1.tcl]]
+    set by_net [lsort [lmap item [dict get $drawing metal] {round3 [lrange $item 1 4]}]]
+    set shapes [lsort [lmap shape [lsearch -all -inline -index 0 [dict get $drawing shapes] m1] {round3 [lrange $shape 1 4]}]]
+    list [expr {$by_net eq $shapes}] [lsort -unique [lmap item [dict get $drawing metal] {lindex $item 0}]]
+} -result {1 {A VDD VSS Y}}
+
 # the real cells: each pin on a Metal2 track of its own
 foreach plan [lsort [glob -directory [file join $root cells] hv_*.tcl]] {
     set path [file rootname $plan].cdl

@@ -122,7 +122,7 @@ ties: hv_tap at (0.00, 0.00) has 0 P+ substrate tie(s) in the layout and 1 ptap1
 ```
 
 In array and block mode the report also counts the bodies of each model by the net they sit on,
-in both netlists (`bodies: sg13_hv_nmos: layout 48 on VSS; reference 48 on VSS`). This line
+in both netlists (`bodies: sg13_hv_nmos: layout 68 on VSS; reference 68 on VSS`). This line
 explains a mismatch; the comparison decides it.
 
 ## The tap fault
@@ -137,8 +137,8 @@ Two comparisons see the fault:
 
 - the tie count: every hv_tap has no substrate tie against one ptap1 card;
 - the NMOS bodies: with no substrate tie, the substrate joins no rail, so every NMOS body sits
-  on a floating net where the reference has VSS (`bodies: sg13_hv_nmos: layout 48 on
-  SUBSTRATE; reference 48 on VSS`), and the circuits do not match.
+  on a floating net where the reference has VSS (`bodies: sg13_hv_nmos: layout 68 on
+  SUBSTRATE; reference 68 on VSS`), and the circuits do not match.
 
 Where the ptap1 card goes with the shape, the tie count compares 0 with 0 and finds nothing; the
 bodies alone carry the fault. tests/lvs.test runs both (tap-fault and tap-fault-card-removed),
@@ -151,12 +151,12 @@ tests/cases/lvs/.
 
 | Case | Mode | Must |
 |---|---|---|
-| hv_inv_1 against its CDL; the clean array | cell; array | match, the array with 96 devices on each side, 20 ntap1 and 20 ptap1 ties, and 48 NMOS bodies on VSS |
+| hv_inv_1 against its CDL; the clean array | cell; array | match, the array with 136 devices on each side, 28 ntap1 and 28 ptap1 ties, and 68 NMOS bodies on VSS |
 | hv_buf_2_m_dropped.cdl | cell | fail: MN1 and MP1 differ in W and M |
 | hv_inv_1_w_split.cdl: one 2.00 um finger against 1.00 um with m = 2 | cell | fail: MP0 differs in M |
 | hv_buf_2_w_joined.cdl: two 0.80 um fingers against 1.60 um with m = 1 | cell | fail: MN1 differs in M |
 | hv_inv_1_body_on_vdd.cdl | cell | match, as the body is dropped |
-| the same CDL in the array | array | fail: R0_1.MN0 and R1_17.MN0 differ at B, reference on VDD |
+| the same CDL in the array | array | fail: R0_1.MN0 and R1_25.MN0 differ at B, reference on VDD |
 | hv_inv_1_w_inside_limit.cdl, hv_inv_1_w_past_limit.cdl | cell | W 0.95 % off matches, 1.05 % off fails |
 | hv_inv_1_l_inside_limit.cdl, hv_inv_1_l_past_limit.cdl | cell | L 0.83 % off matches, 1.17 % off fails |
 | hv_tap_extra_ptap1.cdl, hv_tap_no_ptap1.cdl | array | fail on the tie count, 1 tie against 2 cards and against 0 |

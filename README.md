@@ -75,7 +75,7 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 `doc/datasheets/` holds one page per cell with its function, pins, size, delays, leakage by
 state and a drawing of its LEF. `doc/cells.md` gives each cell's area, transistor count and gate
 width beside the kit's 1.2 V cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
-flip-flop's plan. The rest of the cells of the specification are rows of
+flip-flop's plan, and `doc/mux2_layout.md` the multiplexer's. The rest of the cells of the specification are rows of
 `signoff/pending`.
 
 ## Tools

@@ -92,9 +92,9 @@ proc least_apart {metal} {
 # its ends to every other column place, in a copy under build/. A move that the
 # generator draws either overlaps another net (a short, for LVS) or keeps 0.18 um:
 # the bars are 0.24 um on a 0.42 um pitch, so half a track from 0.18 um is 0.03 um
-# of overlap; the column places of this cell lie 0.24 to 0.255 um apart (overlap
-# for 0.26 um metal) or 0.49 um and more (0.23 um), never the 0.36 um that a
-# 0.10 um gap needs; a diffusion contact gives up the cuts that would come nearer
+# of overlap; two column places of this cell lie at most 0.255 um apart (overlap for
+# 0.26 um metal) or 0.48 um and more (0.22 um), never the 0.36 um that a 0.10 um
+# gap needs; a diffusion contact gives up the cuts that would come nearer
 # than M1.b to other metal, and pin landings are placed clear of it. So no single
 # wire of hv_mux2_1 can be moved to 0.10 um, nor to any space between 0 and
 # 0.18 um, in the plan's grammar.

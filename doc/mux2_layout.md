@@ -50,7 +50,8 @@ PMOS row breaks twice, which takes the cell to 7.41 um of content and 16 sites.
 (generator/spacing.tcl): 0.18 um, M1.b exactly. It also moves each wire of the plan, one at a
 time, to every other whole or half track and each of its ends to every other column place: every
 move that the generator draws either keeps 0.18 um or overlaps another net. Bars are 0.24 um on a
-0.42 um pitch, so half a track from 0.18 um is 0.03 um of overlap, and the column places of this
-cell lie 0.24 to 0.255 um apart or 0.49 um and more, never the 0.36 um that a 0.10 um gap between
-two 0.26 um strips needs. A Metal1 spacing fault between 0 and 0.18 um cannot be written as a
+0.42 um pitch, so half a track from 0.18 um is 0.03 um of overlap, and two column places of this
+cell lie at most 0.255 um apart or 0.48 um and more, never the 0.36 um that a 0.10 um gap between
+two 0.26 um strips needs. A diffusion contact gives up the cuts that would come nearer than
+M1.b to other metal, and pin landings are placed clear of it. A Metal1 spacing fault between 0 and 0.18 um cannot be written as a
 single wire move of this plan.

@@ -62,6 +62,10 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_aoi21_1 | Y = !((A1 & A2) \| B1) | 8 |
 | hv_dfrbp_1 | rising-edge D flip-flop, active-low reset, Q and Q_N | 38 |
 | hv_buf_2 | X = A, drive 2 | 8 |
+| hv_inv_2 | Y = !A, drive 2 | 6 |
+| hv_inv_4 | Y = !A, drive 4 | 10 |
+| hv_nor2_1 | Y = !(A \| B) | 6 |
+| hv_mux2_1 | X = S ? A1 : A0 | 16 |
 | hv_tiehi | L_HI = 1 | 4 |
 | hv_tielo | L_LO = 0 | 4 |
 | hv_tap | well and substrate ties | 4 |
@@ -71,7 +75,7 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 `doc/datasheets/` holds one page per cell with its function, pins, size, delays, leakage by
 state and a drawing of its LEF. `doc/cells.md` gives each cell's area, transistor count and gate
 width beside the kit's 1.2 V cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
-flip-flop's plan. The rest of the cells of the specification are rows of
+flip-flop's plan, and `doc/mux2_layout.md` the multiplexer's. The rest of the cells of the specification are rows of
 `signoff/pending`.
 
 ## Tools

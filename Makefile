@@ -84,9 +84,10 @@ CHAR    := char/characterise.tcl char/config.tcl char/describe.tcl char/benches.
 lib: $(LIB)
 verilog: $(VERILOG)
 
+# JOBS ngspice sessions share the benches of both corners (make lib JOBS=4); nproc when unset
 $(LIB) &: $(patsubst %,build/extracted/%.spice,$(filter $(LOGIC),$(LIBERTY))) $(LIBERTY:%=cells/%.char) \
         $(LIBERTY:%=build/lef/%.lef) $(CHAR) generator/lef_sites.tcl
-	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/characterise.tcl build/lib $(LIBERTY)
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/characterise.tcl $(if $(JOBS),-jobs $(JOBS)) build/lib $(LIBERTY)
 
 $(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/liberty_reader.tcl
 	$(TCLSH) views/verilog.tcl $< build/verilog $(LIBERTY)

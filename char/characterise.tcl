@@ -1,5 +1,5 @@
 # Characterises cells at every corner into one Liberty per corner
-# Usage: tclsh char/characterise.tcl OUT_DIR CELL...
+# Usage: tclsh char/characterise.tcl ?-jobs N? ?-netlists DIR? ?-runs DIR? OUT_DIR CELL...
 
 set char_dir [file dirname [file normalize [info script]]]
 source [file join $char_dir spice.tcl]
@@ -57,99 +57,203 @@ proc characterise::write_lines {path lines} {
     close $handle
 }
 
-# Writes a corner's folder: benches, netlists and the control script. Returns the
-# measurement map (id -> {cell what ...}) and the benches' constants as {cell what ... value}.
+# Devices of a netlist, for the cost of its benches
+proc characterise::devices {path} {
+    set handle [open $path]
+    set count [regexp -all -line -nocase {^\s*[mx]} [read $handle]]
+    close $handle
+    return $count
+}
+
+# A unit of work: its name "CELL CORNER KIND", a cost that orders the queue and the command
+# that runs it in a session
+proc characterise::unit {cell corner_name kind cost command} {
+    return [dict create name "$cell $corner_name $kind" cell $cell corner $corner_name kind $kind cost $cost \
+        command $command]
+}
+
+# A deck's lines with each relative .include given its whole path in folder. ngspice adds the
+# folder of every deck it sources to sourcepath and looks there before the deck's own folder, so
+# a session that has run the other corner would otherwise read that corner's corner.spice.
+proc characterise::rooted {folder lines} {
+    return [lmap line $lines {
+        if {[regexp {^\.include\s+(\S+)$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $folder $file]"
+        }
+        set line
+    }]
+}
+
+# A unit of fixed benches: each deck written to the corner's folder and its commands to a
+# control script of the unit's own, which sources the decks by their whole path. benches is a
+# list of {file lines analysis measures instances}, with each measure as {key... command}. A
+# command that is a number is a constant of the bench. The cost is the instances times the
+# devices times the time points, summed over the benches.
+proc characterise::bench_unit {folder corner_name cell kind devices benches} {
+    set control [list "* $cell $corner_name $kind" ".control"]
+    set map [dict create]
+    set constants {}
+    set cost 0
+    foreach bench $benches {
+        lassign $bench file lines analysis measures instances
+        write_lines [file join $folder $file] [rooted $folder [concat $lines [list .end]]]
+        lappend control "source [file join $folder $file]" $analysis
+        set points 1
+        if {[regexp {^tran (\S+)n (\S+)n 0 (\S+)n$} $analysis -> step stop max_step]} {
+            set points [expr {round($stop / $max_step)}]
+        }
+        incr cost [expr {$instances * $devices * $points}]
+        foreach measure $measures {
+            set command [lindex $measure end]
+            set key [list $cell {*}[lrange $measure 0 end-1]]
+            if {[string is double -strict $command]} {
+                lappend constants [list {*}$key $command]
+                continue
+            }
+            set id m[expr {[dict size $map] + 1}]
+            if {$analysis eq "op"} {
+                lappend control "let $id = $command" "print $id"
+            } else {
+                lappend control "meas tran $id $command"
+            }
+            dict set map $id $key
+        }
+        # each bench's circuit and plot are dropped after its measurements, or memory grows with every bench
+        lappend control "remcirc" "destroy all"
+    }
+    lappend control ".endc" ".end"
+    set script [file join $folder control_[string map {" " _} "$cell $kind"].sp]
+    write_lines $script $control
+    return [unit $cell $corner_name $kind $cost \
+        [list characterise::run_benches $script $map $constants [llength $benches]]]
+}
+
+# Writes a corner's folder (the corner's models, the netlists and every deck) and returns its
+# units in a fixed order: cell by cell, a combinational cell's arcs, capacitance and leakage, and
+# a flop's clock, clear, input and leakage benches and then its constraint tables
 proc characterise::prepare {folder corner_name corner cells} {
     spice::folder $folder
     write_lines [file join $folder corner.spice] [list "* $corner_name" \
         ".lib cornerMOShv.lib mos_[dict get $corner process]" ".temp [dict get $corner temp]"]
-    # each bench's circuit and plot are dropped after its measurements, or memory grows with every bench
-    set control [list "* zeox characterisation at $corner_name, written by char/characterise.tcl" ".control"]
-    set map [dict create]
-    set constants {}
-    set count 0
+    set grid_tran [format "tran %gn %gn 0 %gn" $config::step $config::stop $config::max_step]
+    set points [expr {[llength $config::transitions] * [llength $config::load_shares]}]
+    set units {}
     dict for {cell description} $cells {
         if {[dict get $description kind] ni {logic flop}} {
             continue
         }
-        file copy [dict get $description netlist] [file join $folder $cell.spice]
+        set netlist [file join $folder $cell.spice]
+        file copy [dict get $description netlist] $netlist
+        set devices [devices $netlist]
         set ports [dict get $description ports]
 
-        # a flop's fixed benches, each a deck of its own; its constraints are searched later
+        # a flop's fixed benches by kind, then one unit per constraint table
         if {[dict get $description kind] eq "flop"} {
             set context [flop::context $cell $description $corner]
+            set groups [dict create]
             foreach bench [flop::fixed_benches $context $description] {
                 lassign $bench name lines stop measures
-                set file ${cell}_$name.sp
-                write_lines [file join $folder $file] [concat $lines [list .end]]
-                lappend control "source $file" [flop::tran $stop]
-                foreach measure $measures {
-                    set command [lindex $measure end]
-                    set key [lrange $measure 0 end-1]
-                    if {[string is double -strict $command]} {
-                        lappend constants [list $cell {*}$key $command]
-                        continue
-                    }
-                    set id m[incr count]
-                    lappend control "meas tran $id $command"
-                    dict set map $id [list $cell {*}$key]
-                }
-                lappend control "remcirc" "destroy all"
+                set instances [expr {$name eq "leakage" ? [llength [dict get $description leakage]] : 1}]
+                dict lappend groups [lindex [split $name _] 0] \
+                    [list ${cell}_$name.sp $lines [flop::tran $stop] $measures $instances]
+            }
+            dict for {kind benches} $groups {
+                lappend units [bench_unit $folder $corner_name $cell $kind $devices $benches]
+            }
+            set deck [file join $folder ${cell}_candidates.sp]
+            write_lines $deck [rooted $folder [flop::candidates_deck $context]]
+            foreach table [flop::tables $context $description] {
+                lappend units [unit $cell $corner_name [join [lindex $table end]] \
+                    [table_cost $context $table $devices] [list characterise::run_table $deck $context $table]]
             }
             continue
         }
 
-        # arcs at each side state
+        # arcs, each with all its side states
         foreach arc [dict get $description arcs] {
             lassign $arc from to sense
             set load [max_capacitance [dict get $description outputs $to]]
             set states [describe::side_states $description $from $to $sense]
+            set benches {}
             foreach values $states state [benches::range [llength $states]] {
                 lassign [benches::arc $cell $description $ports $corner $from $to $sense $values $load] lines measures
-                set bench ${cell}_${from}_${to}_$state.sp
-                write_lines [file join $folder $bench] [concat $lines [list .end]]
-                lappend control "source $bench" [format "tran %gn %gn 0 %gn" $config::step $config::stop $config::max_step]
-                foreach measure $measures {
-                    lassign $measure i j key command
-                    set id m[incr count]
-                    lappend control "meas tran $id $command"
-                    dict set map $id [list $cell arc $from $to $state $i $j $key]
-                }
-                lappend control "remcirc" "destroy all"
+                lappend benches [list ${cell}_${from}_${to}_$state.sp $lines $grid_tran \
+                    [lmap measure $measures {
+                        lassign $measure i j key command
+                        list arc $from $to $state $i $j $key $command
+                    }] $points]
             }
+            lappend units [bench_unit $folder $corner_name $cell "arc $from $to" $devices $benches]
         }
 
         # input capacitance
+        set benches {}
         foreach pin [dict get $description inputs] {
             lassign [benches::capacitance $cell $description $ports $corner $pin] lines measures
-            set bench ${cell}_capacitance_$pin.sp
-            write_lines [file join $folder $bench] [concat $lines [list .end]]
-            lappend control "source $bench" [format "tran %gn %gn 0 %gn" $config::step $config::stop $config::max_step]
-            foreach measure $measures {
-                lassign $measure pin key command
-                set id m[incr count]
-                lappend control "meas tran $id $command"
-                dict set map $id [list $cell capacitance $pin $key]
-            }
-            lappend control "remcirc" "destroy all"
+            lappend benches [list ${cell}_capacitance_$pin.sp $lines $grid_tran \
+                [lmap measure $measures {concat capacitance $measure}] 1]
+        }
+        if {[llength $benches] > 0} {
+            lappend units [bench_unit $folder $corner_name $cell capacitance $devices $benches]
         }
 
         # leakage, every state
         lassign [benches::leakage $cell $description $ports $corner] lines states
-        set bench ${cell}_leakage.sp
-        write_lines [file join $folder $bench] [concat $lines [list .end]]
-        lappend control "source $bench" "op"
-        foreach entry $states {
+        set measures [lmap entry $states {
             lassign $entry state current
-            set id m[incr count]
-            lappend control "let $id = $current" "print $id"
-            dict set map $id [list $cell leakage $state]
-        }
-        lappend control "remcirc" "destroy all"
+            list leakage $state $current
+        }]
+        lappend units [bench_unit $folder $corner_name $cell leakage $devices \
+            [list [list ${cell}_leakage.sp $lines op $measures [llength $states]]]]
     }
-    lappend control ".endc" ".end"
-    write_lines [file join $folder control.sp] $control
-    return [list $map $constants]
+    return $units
+}
+
+# The cost of a constraint table: a fixed guess of eight candidates for each grid point and
+# edge, each at its stop time for the seed, and the references it needs
+proc characterise::table_cost {context table devices} {
+    lassign $table kind edge edges dimensions key
+    set seed [dict get $config::search_seeds $kind]
+    set points 0
+    foreach point [flop::grid $dimensions] {
+        lassign $point related constrained
+        foreach each $edges {
+            set bench [flop::candidate_bench $context $kind $each $related $constrained $seed]
+            incr points [expr {8 * round([dict get $bench stop] / $config::flop_max_step)}]
+        }
+    }
+    if {[flop::needs_reference $context $kind $edges]} {
+        foreach transition $config::constraint_transitions {
+            set bench [flop::candidate_bench $context setup_rising rise $transition $config::fast_transition \
+                $config::wide_margin]
+            incr points [expr {round([dict get $bench stop] / $config::flop_max_step)}]
+        }
+    }
+    return [expr {$points * $devices}]
+}
+
+# A unit of fixed benches in a session. Returns its figures and constraints as lists of
+# {key... value}, and its simulation count.
+proc characterise::run_benches {script map constants count session} {
+    set text [session::send $session [list "source $script"]]
+    if {[catch {read_values $text $map} values]} {
+        if {[regexp -line {^Error.*$} $text first]} {
+            append values ", after ngspice's \"$first\""
+        }
+        error $values
+    }
+    set figures {}
+    dict for {id key} $map {
+        lappend figures [list {*}$key [dict get $values $id]]
+    }
+    return [list [concat $figures $constants] {} $count [dict size $map]]
+}
+
+# A constraint table in a session
+proc characterise::run_table {deck context table session} {
+    lassign [flop::table $session $deck $context $table] rows count
+    set key [lindex $table end]
+    return [list {} [list [list [dict get $context cell] {*}$key $rows]] $count 0]
 }
 
 # Values of the measurement lines "mN = number ..." of a log. Every id of the map must be
@@ -318,83 +422,140 @@ proc characterise::cell_figures {cell description figures vdd} {
     return $result
 }
 
-# One corner's session: the fixed benches from the control script, then each flop's
-# constraint searches. Returns the figures by cell and the found constraints by flop.
-proc characterise::corner_job {folder corner map constants cells session} {
-    set text [session::send $session [list "source control.sp"]]
-    set values [read_values $text $map]
-    set figures [sort_values $values $map]
-    foreach constant $constants {
-        dict set figures {*}$constant
+# The number of processors that nproc gives, the pool's default size
+proc characterise::processors {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        error "cannot read the number of processors from nproc: $count"
     }
-    set found [dict create]
-    dict for {cell description} $cells {
-        if {[dict get $description kind] ne "flop"} {
-            continue
-        }
-        set start [clock milliseconds]
-        set context [flop::context $cell $description $corner]
-        dict set found $cell [flop::constraints $session $folder $context $description]
-        puts [format "%s: %s constraints from %d simulations in %.0f s" [file tail $folder] $cell \
-            [dict get $found $cell simulations] [expr {([clock milliseconds] - $start) / 1000.0}]]
-    }
-    return [list [dict size $values] $figures $found]
+    return $count
 }
 
-proc characterise::run {out_dir cells} {
+# Runs a unit in a session and prints a line as it ends
+proc characterise::run_unit {unit total session} {
+    variable ended
+    set start [clock milliseconds]
+    set outcome [{*}[dict get $unit command] $session]
+    incr ended
+    set count [lindex $outcome 2]
+    puts [format "%s: %d %s in %.1f s (%d of %d units)" [dict get $unit name] $count \
+        [expr {$count == 1 ? "simulation" : "simulations"}] [expr {([clock milliseconds] - $start) / 1000.0}] \
+        $ended $total]
+    flush stdout
+    return $outcome
+}
+
+proc characterise::run {out_dir cells {sessions ""}} {
     variable limits
     variable runs
+    variable ended 0
     set start [clock milliseconds]
     try {
         spice::check_ngspice
         spice::check_kit
+        if {$sessions eq ""} {
+            set sessions [processors]
+        }
+        if {![string is integer -strict $sessions] || $sessions < 1} {
+            error "the number of sessions must be a whole number of 1 or more, not '$sessions'"
+        }
         set corners [function::corners $limits]
         set gathered [gather $cells]
 
-        set folders [dict create]
-        set jobs [dict create]
+        # every unit of both corners, the costliest first, and units of equal cost in their own
+        # order (lsort is stable)
+        set units {}
         dict for {corner setting} $corners {
-            set folder [file join $runs $corner]
-            lassign [prepare $folder $corner $setting $gathered] map constants
-            dict set folders $corner $folder
-            dict set jobs $corner [list characterise::corner_job $folder $setting $map $constants $gathered]
+            lappend units {*}[prepare [file join $runs $corner] $corner $setting $gathered]
         }
-        lassign [session::run_all $folders $jobs] outcomes failures
-        file mkdir $out_dir
-        dict for {corner outcome} $outcomes {
-            set setting [dict get $corners $corner]
-            set vdd [dict get $setting vdd]
-            if {[catch {
-                lassign $outcome count figures found
-                set results [dict create]
-                dict for {cell description} $gathered {
-                    if {[dict get $description kind] eq "flop"} {
-                        dict set description context [flop::context $cell $description $setting]
-                        dict set description found [dict get $found $cell]
-                    }
-                    dict set results $cell [cell_figures $cell $description $figures $vdd]
-                }
-                set path [file join $out_dir zeox_hv_$corner.lib]
-                liberty::write $path $corner $setting $gathered $results
-                puts "$corner: $count measurements, written to $path"
-            } message]} {
-                lappend failures "$corner: $message"
+        set costs {}
+        foreach unit $units index [benches::range [llength $units]] {
+            lappend costs [list $index [dict get $unit cost]]
+        }
+        set jobs {}
+        foreach entry [lsort -integer -decreasing -index 1 $costs] {
+            set unit [lindex $units [lindex $entry 0]]
+            lappend jobs [list [dict get $unit name] [list characterise::run_unit $unit [llength $units]]]
+        }
+        set sessions [expr {min($sessions, [llength $units])}]
+        puts "[llength $units] units on $sessions ngspice [expr {$sessions == 1 ? "session" : "sessions"}]"
+        set outcomes [session::pool $runs $sessions $jobs]
+
+        # figures collected in the units' own order, whatever order they ended in
+        set figures [dict create]
+        set found [dict create]
+        set measured [dict create]
+        foreach unit $units {
+            set corner [dict get $unit corner]
+            lassign [dict get $outcomes [dict get $unit name]] entries constraints simulations measurements
+            foreach entry $entries {
+                dict set figures $corner {*}$entry
             }
+            foreach entry $constraints {
+                dict set found $corner {*}$entry
+            }
+            dict incr measured $corner $measurements
         }
-        if {[llength $failures] > 0} {
-            error [join $failures \n]
+
+        file mkdir $out_dir
+        dict for {corner setting} $corners {
+            set vdd [dict get $setting vdd]
+            set results [dict create]
+            dict for {cell description} $gathered {
+                if {[dict get $description kind] eq "flop"} {
+                    dict set description context [flop::context $cell $description $setting]
+                    dict set description found [dict get $found $corner $cell]
+                }
+                if {[catch {cell_figures $cell $description [dict get $figures $corner] $vdd} result]} {
+                    error "$corner: $result"
+                }
+                dict set results $cell $result
+            }
+            set path [file join $out_dir zeox_hv_$corner.lib]
+            liberty::write $path $corner $setting $gathered $results
+            puts "$corner: [dict get $measured $corner] measurements, written to $path"
         }
     } finally {
         puts [format "characterisation took %.0f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
     }
 }
 
+# The options before OUT_DIR, as a dict of jobs, netlists and runs, and the arguments after them
+proc characterise::options {arguments} {
+    set options [dict create jobs ""]
+    while {[string match -* [lindex $arguments 0]]} {
+        set arguments [lassign $arguments option value]
+        switch -- $option {
+            -jobs - -netlists - -runs {
+                if {$value eq ""} {
+                    error "$option needs a value"
+                }
+                dict set options [string range $option 1 end] $value
+            }
+            default {
+                error "unknown option $option"
+            }
+        }
+    }
+    return [list $options $arguments]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh char/characterise.tcl OUT_DIR CELL..."
+    set usage "usage: tclsh char/characterise.tcl ?-jobs N? ?-netlists DIR? ?-runs DIR? OUT_DIR CELL..."
+    if {[catch {characterise::options $argv} parsed]} {
+        puts stderr "characterise: $parsed\n$usage"
         exit 2
     }
-    if {[catch {characterise::run [lindex $argv 0] [lrange $argv 1 end]} message]} {
+    lassign $parsed options arguments
+    if {[llength $arguments] < 2} {
+        puts stderr $usage
+        exit 2
+    }
+    foreach name {netlists runs} {
+        if {[dict exists $options $name]} {
+            set characterise::$name [file normalize [dict get $options $name]]
+        }
+    }
+    if {[catch {characterise::run [lindex $arguments 0] [lrange $arguments 1 end] [dict get $options jobs]} message]} {
         flush stdout
         puts stderr "characterise: $message"
         exit 1

@@ -132,16 +132,20 @@ proc flop::candidate_bench {context kind edge related constrained x} {
 }
 
 # The deck that every candidate runs: one flop at the reference load, whose sources are given
-# their waveforms by alter, so that the deck is read once per session. ngspice reads each
-# sourced deck more slowly than the last, by about 1 ms a deck.
-proc flop::load_candidates {session folder context} {
+# their waveforms by alter, so that the deck is read once per table. ngspice reads each sourced
+# deck more slowly than the last, by about 1 ms a deck.
+proc flop::candidates_deck {context} {
     set stimuli [dict create]
     foreach pin [dict get $context inputs] {
         dict set stimuli $pin [list 0 {}]
     }
     set lines [deck "[dict get $context cell] constraint candidates" $context $stimuli $config::reference_load]
+    return [concat $lines [list .end]]
+}
+
+proc flop::load_candidates {session folder context} {
     set handle [open [file join $folder candidates.sp] w]
-    puts $handle [join [concat $lines [list .end]] \n]
+    puts $handle [join [candidates_deck $context] \n]
     close $handle
     session::send $session [list "source candidates.sp"]
 }
@@ -227,12 +231,12 @@ proc flop::read_results {text names} {
     return $values
 }
 
-# Clock to Q with a wide margin, rising and falling, at each related transition
-proc flop::references {session context} {
+# Clock to Q with a wide margin at each related transition, for each edge given
+proc flop::references {session context {edges {rise fall}}} {
     set references [dict create]
     set vdd [dict get $context vdd]
     foreach transition $config::constraint_transitions i [benches::range [llength $config::constraint_transitions]] {
-        foreach edge {rise fall} {
+        foreach edge $edges {
             set bench [candidate_bench $context setup_rising $edge $transition $config::fast_transition $config::wide_margin]
             set values [simulate $session $bench $context]
             set margin [expr {$config::level_margin * $vdd}]
@@ -270,26 +274,17 @@ proc flop::reference_edge {kind edge} {
     }
 }
 
-# Every constraint and pulse width of a flop. Each grid point is searched on its own. Its seed
-# comes from its neighbours: the point before it in its row plus the step that the row above
-# took there, or the one neighbour there is in the first row and column.
-proc flop::constraints {session folder context description} {
+# The tables of a flop's constraints and pulse widths, each {kind edge edges dimensions key}:
+# setup and hold have a table for each edge of the constrained pin, and a reset pulse is tried
+# at both clock levels
+proc flop::tables {context description} {
     variable kinds
-    # the corners' sessions run side by side in this interpreter, so each counts on its own
-    variable simulations
-    dict set simulations $session 0
-    load_candidates $session $folder $context
-    set references [references $session $context]
-    set axis $config::constraint_transitions
-    set count [llength $axis]
-    set result [dict create references $references]
-
-    set jobs {}
+    set tables {}
     foreach constraint [dict get $description constraints] {
         lassign $constraint type pin related
         set edges [expr {$type in {setup_rising hold_rising} ? {rise fall} : {rise}}]
         foreach edge $edges {
-            lappend jobs [list $type $edge [list $edge] 2 [list constraint $type $edge]]
+            lappend tables [list $type $edge [list $edge] 2 [list constraint $type $edge]]
         }
     }
     foreach pulse [dict get $description pulses] {
@@ -297,40 +292,74 @@ proc flop::constraints {session folder context description} {
         set role [expr {$pin eq [dict get $context clock] ? "clock" : "clear"}]
         set kind [dict get $kinds [list $role $level]]
         set edges [expr {$kind eq "pulse_reset" ? {0 1} : {rise}}]
-        lappend jobs [list $kind rise $edges 1 [list pulse $pin $level]]
+        lappend tables [list $kind rise $edges 1 [list pulse $pin $level]]
+    }
+    return $tables
+}
+
+# The grid points of a table as {related constrained}, in the order they are searched
+proc flop::grid {dimensions} {
+    set axis $config::constraint_transitions
+    set points {}
+    foreach related $axis {
+        foreach constrained [expr {$dimensions == 2 ? $axis : [list $related]}] {
+            lappend points [list $related $constrained]
+        }
+    }
+    return $points
+}
+
+# Whether a kind's pass test compares clock to Q with a reference
+proc flop::needs_reference {context kind edges} {
+    set transition [lindex $config::constraint_transitions 0]
+    set bench [candidate_bench $context $kind [lindex $edges 0] $transition $transition [dict get $config::search_seeds $kind]]
+    return [expr {[dict get $bench judge] eq "capture"}]
+}
+
+# One table on the candidates deck at path, which the session loads for it alone, with the
+# references that the table compares with. Each grid point is searched on its own. Its seed
+# comes from its neighbours: the point before it in its row plus the step that the row above
+# took there, or the one neighbour there is in the first row and column. Returns the rows and
+# the number of simulations.
+proc flop::table {session path context table} {
+    variable simulations
+    lassign $table kind edge edges dimensions key
+    dict set simulations $session 0
+    session::send $session [list "source $path"]
+    set reference_edge [reference_edge $kind $edge]
+    set references [dict create]
+    if {[needs_reference $context $kind $edges]} {
+        set references [references $session $context [list $reference_edge]]
+        dict incr simulations $session [dict size $references]
     }
 
-    foreach job $jobs {
-        lassign $job kind edge edges dimensions key
-        set first [dict get $config::search_seeds $kind]
-        set rows {}
-        for {set i 0} {$i < $count} {incr i} {
-            set row {}
-            for {set j 0} {$j < ($dimensions == 2 ? $count : 1)} {incr j} {
-                if {$i > 0 && $j > 0} {
-                    set above [lindex $rows end]
-                    set seed [expr {[lindex $row end] + [lindex $above $j] - [lindex $above $j-1]}]
-                } elseif {$j > 0} {
-                    set seed [lindex $row end]
-                } elseif {$i > 0} {
-                    set seed [lindex $rows end 0]
-                } else {
-                    set seed $first
-                }
-                set related [lindex $axis $i]
-                set constrained [expr {$dimensions == 2 ? [lindex $axis $j] : $related}]
-                set reference [dict get $references $i [reference_edge $kind $edge]]
-                set what "[dict get $context cell] $key at $related ns related, $constrained ns constrained"
-                set pass [list flop::pass $session $context $kind $edges $related $constrained $reference]
-                set value [search::limit $what $pass $seed $config::search_half $config::search_resolution \
-                    $config::search_widenings]
-                lappend row $value
+    set axis $config::constraint_transitions
+    set count [llength $axis]
+    set first [dict get $config::search_seeds $kind]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        set row {}
+        for {set j 0} {$j < ($dimensions == 2 ? $count : 1)} {incr j} {
+            if {$i > 0 && $j > 0} {
+                set above [lindex $rows end]
+                set seed [expr {[lindex $row end] + [lindex $above $j] - [lindex $above $j-1]}]
+            } elseif {$j > 0} {
+                set seed [lindex $row end]
+            } elseif {$i > 0} {
+                set seed [lindex $rows end 0]
+            } else {
+                set seed $first
             }
-            lappend rows $row
+            set related [lindex $axis $i]
+            set constrained [expr {$dimensions == 2 ? [lindex $axis $j] : $related}]
+            set reference [expr {[dict exists $references $i] ? [dict get $references $i $reference_edge] : ""}]
+            set what "[dict get $context cell] $key at $related ns related, $constrained ns constrained"
+            set pass [list flop::pass $session $context $kind $edges $related $constrained $reference]
+            lappend row [search::limit $what $pass $seed $config::search_half $config::search_resolution \
+                $config::search_widenings]
         }
-        dict set result {*}$key $rows
+        lappend rows $row
     }
     unload_candidates $session
-    dict set result simulations [dict get $simulations $session]
-    return $result
+    return [list $rows [dict get $simulations $session]]
 }

@@ -1,8 +1,10 @@
-# Interactive ngspice sessions, one per corner, each driven by a coroutine of its own
+# Interactive ngspice sessions, each driven by a coroutine of its own: one per corner for the
+# leakage check, or a pool that takes jobs from a queue for the characteriser
 
 namespace eval session {
     variable marker "@@zeox-done"
     variable count 0
+    variable serial 0
 }
 
 # Starts ngspice in pipe mode inside its run folder, so that it reads the folder's .spiceinit.
@@ -81,6 +83,16 @@ proc session::send {id commands} {
     return $text
 }
 
+# Ends a session in the middle of a job, by its process id. Its coroutine then sees the end of
+# the output, and finish reports the signal.
+proc session::stop {id} {
+    variable $id
+    upvar 0 $id state
+    if {!$state(eof)} {
+        exec kill -TERM {*}[pid $state(pipe)]
+    }
+}
+
 # Ends a session: quit, then wait for the end of its output and its exit status
 proc session::finish {id} {
     variable $id
@@ -136,6 +148,77 @@ proc session::run_all {folders jobs} {
         }
     }
     return [list $results $failures]
+}
+
+# Runs jobs on a pool of sessions, each started in a run folder of its own under root, and
+# hands the next job of the list to whichever session is free. jobs is a list of {name command},
+# and each command is called with the session's id inside a coroutine of its own. Returns the
+# results by name. The first job that fails stops the pool: no job is handed out after it, the
+# sessions still running one are stopped, and the error is "NAME: message".
+proc session::pool {root count jobs} {
+    variable done
+    variable serial
+    set ids {}
+    set busy [dict create]
+    set stopped {}
+    set results [dict create]
+    set failure ""
+    set queue $jobs
+    try {
+        for {set index 1} {$index <= min($count, [llength $jobs])} {incr index} {
+            lappend ids [start [spice::folder [file join $root session_$index]]]
+        }
+        set done [dict create]
+        while {1} {
+            foreach id $ids {
+                if {$failure ne "" || [llength $queue] == 0} {
+                    break
+                }
+                if {![dict exists $busy $id]} {
+                    set queue [lassign $queue job]
+                    lassign $job name command
+                    dict set busy $id $name
+                    coroutine ::session::pool_[incr serial] ::session::job $name $command $id
+                }
+            }
+            if {[dict size $busy] == 0} {
+                break
+            }
+            # a job that fails before its first command has already ended
+            if {[dict size $done] == 0} {
+                vwait ::session::done
+            }
+
+            # results of the jobs that ended, and on the first failure every other session stopped
+            dict for {id name} $busy {
+                if {![dict exists $done $name]} {
+                    continue
+                }
+                lassign [dict get $done $name] status value
+                dict unset done $name
+                dict unset busy $id
+                if {$status eq "ok"} {
+                    dict set results $name $value
+                } elseif {$failure eq ""} {
+                    set failure "$name: $value"
+                    dict for {other ignored} $busy {
+                        stop $other
+                        lappend stopped $other
+                    }
+                }
+            }
+        }
+    } finally {
+        foreach id $ids {
+            if {[catch {finish $id} message] && $id ni $stopped && $failure eq ""} {
+                set failure $message
+            }
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $results
 }
 
 proc session::job {name job id} {

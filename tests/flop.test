@@ -190,32 +190,37 @@ test energy-hand {an edge's energy against the hand figure} -body {
 
 # ---- the tables from a corner's figures, on made-up measurements
 
-# Every measurement of the fixed benches through the characteriser's own map: currents and
+# Every measurement of the fixed benches through the characteriser's own units: currents and
 # charges of -1e-13, delays of 1e-10, and each output's level where reset leaves it, with one
 # figure replaced by the caller's
 proc made_up_figures {key value} {
     global root corner description
     set folder [file join $root build tests flop made_up]
-    lassign [characterise::prepare $folder $::corner_name $corner [dict create hv_dfrbp_1 $description]] map constants
-    set values [dict create]
-    dict for {id entry} $map {
-        set name [lindex $entry end]
-        switch -glob -- $name {
-            static - charge - current { set number -1e-13 }
-            input { set number [expr {"rise" in $entry ? -3e-14 : 3e-14}] }
-            level_q_n { set number 3.3 }
-            level_q { set number 0.0 }
-            level { set number [expr {[string index [lindex $entry 2] end] ? 3.3 : 0.0}] }
-            default { set number 1e-10 }
+    set figures [dict create]
+    foreach unit [characterise::prepare $folder $::corner_name $corner [dict create hv_dfrbp_1 $description]] {
+        set command [dict get $unit command]
+        if {[lindex $command 0] ne "characterise::run_benches"} {
+            continue
         }
-        if {[lrange $entry 1 end] eq $key} {
-            set number $value
+        lassign $command name script map constants
+        dict for {id entry} $map {
+            set name [lindex $entry end]
+            switch -glob -- $name {
+                static - charge - current { set number -1e-13 }
+                input { set number [expr {"rise" in $entry ? -3e-14 : 3e-14}] }
+                level_q_n { set number 3.3 }
+                level_q { set number 0.0 }
+                level { set number [expr {[string index [lindex $entry 2] end] ? 3.3 : 0.0}] }
+                default { set number 1e-10 }
+            }
+            if {[lrange $entry 1 end] eq $key} {
+                set number $value
+            }
+            dict set figures {*}$entry $number
         }
-        dict set values $id $number
-    }
-    set figures [characterise::sort_values $values $map]
-    foreach constant $constants {
-        dict set figures {*}$constant
+        foreach constant $constants {
+            dict set figures {*}$constant
+        }
     }
     return [dict get $figures hv_dfrbp_1]
 }

@@ -1,12 +1,11 @@
 # zeox characterisation
 
 We characterise every cell on the netlist that `signoff extract` writes from its layout, the
-same netlist that sign-off simulates again. `char/characterise.tcl` starts one ngspice session
-per corner in pipe mode, with one thread each, and runs the two corners side by side. Each
-session first sources one control script with every fixed bench, then runs the flip-flop's
-constraint searches, whose next simulation depends on the last. It writes one Liberty per
-corner to build/lib. `views/verilog.tcl` then writes each cell's Verilog from the
-typical Liberty. `make views` copies both into lib/ and verilog/ for a commit.
+same netlist that sign-off simulates again. `char/characterise.tcl` writes every bench of both
+corners first and then runs them on a pool of ngspice sessions in pipe mode, each with one
+thread. It writes one Liberty per corner to build/lib. `views/verilog.tcl` then writes each
+cell's Verilog from the typical Liberty. `make views` copies both into lib/ and verilog/ for a
+commit.
 
 | Corner | Models | VDD | Temperature |
 |---|---|---|---|
@@ -15,6 +14,50 @@ typical Liberty. `make views` copies both into lib/ and verilog/ for a commit.
 
 The corners are read from signoff/zeox.limits.toml. Every number of the method is in
 char/config.tcl.
+
+## Runs
+
+The work is cut into units, and each unit is run whole in one session. These are the units of
+one cell at one corner.
+
+| Unit | Benches |
+|---|---|
+| `arc A Y` | the arc's bench at every side state that lets it through |
+| `capacitance` | one bench per input |
+| `leakage` | the bench of every state |
+| `clock`, `clear`, `input`, `leakage` (flop) | the flop's fixed benches of that kind |
+| `constraint setup_rising rise`, `pulse CLK high` and so on (flop) | one constraint or pulse-width table |
+
+A constraint table stays in one unit because each grid point is seeded from its neighbour. Its
+unit loads the candidates deck and simulates the clock-to-Q references that the table compares
+with, so a table never waits for another.
+
+The sessions are started by `session::pool`, as many as `make lib JOBS=N` asks for and as many
+as `nproc` gives by default. Each has a run folder of its own (build/char/lib/session_N) with
+char/spiceinit as its .spiceinit, while the decks, the corner's model line and the netlists stay
+in the corner's folder (build/char/lib/typ_3p30V_25C and so on). The queue holds the units of
+both corners, the costliest first, so the long arcs and the flop's clear benches do not start
+last. The cost is a fixed estimate, the instances times the transistors times the time points of
+every bench, and for a table eight candidates at each grid point. A measured time would give a
+different order on every run.
+
+Results are kept by unit and put together in the units' own order once all have ended, so the
+Liberty files are byte for byte the same whatever the number of sessions. tests/pool.test
+characterises hv_inv_1, hv_nand2_1 and hv_tielo on one session and on three and compares the
+two Liberty files of each corner.
+
+Each deck includes its corner file and netlist by their whole path. ngspice adds the folder of
+every deck it sources to `sourcepath` and searches those folders before the deck's own, so a
+session that had already run a typical bench read the typical corner file for every later slow
+bench. With relative includes the two corners came out swapped.
+
+Every unit prints one line as it ends, for example
+`hv_aoi21_1 typ_3p30V_25C arc B1 Y: 3 simulations in 42.7 s (3 of 60 units)`, and the run
+ends with "characterisation took N s". A unit that fails stops the run. No unit is handed out
+after it, the sessions still busy are ended with SIGTERM, and the error names the unit, as in
+`hv_inv_1 typ_3p30V_25C arc A Y: 392 measurements missing, ...` with ngspice's first error
+line. The characteriser also takes `-netlists DIR` for the extracted netlists and `-runs DIR`
+for the run folders, which the tests use.
 
 ## Cell descriptions
 
@@ -146,7 +189,7 @@ the first point of a table is written in char/config.tcl. A later point takes th
 it in its row plus the step the row above took there, or its one neighbour in the first row or
 column.
 
-The candidates all run on one deck, sourced once per session, whose sources take each
+The candidates all run on one deck, sourced once per table, whose sources take each
 candidate's waveforms through `alter`. ngspice reads each sourced deck a little more slowly
 than the last, and the searches run about 700 simulations per corner. In a trial on this
 machine while the searches were written, the 200th of 200 candidates that each sourced their

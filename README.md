@@ -22,7 +22,8 @@ row cell, which `make array` writes with its reference netlist. `make lvs-cell C
 and `make lvs-array REF=FILE` compare against a reference of one's own. `doc/lvs.md` describes
 the deck, its tolerances and its cases.
 
-`make lib` characterises the cells at both corners into build/lib (doc/characterisation.md), and
+`make lib` characterises the cells at both corners into build/lib (doc/characterisation.md), on
+as many ngspice sessions as `nproc` gives or on N with `make lib JOBS=N`, and
 `make verilog` writes build/verilog from the typical Liberty. `make leakage` simulates every
 leakage state of the built Liberty files again and fails when one is more than 3 % off; it never
 remakes the Liberty. `make datasheets` writes one page and one drawing of the LEF per cell into

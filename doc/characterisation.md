@@ -272,8 +272,18 @@ limit with the Liberty instead.
 
 ## Run time
 
-In the run of `make lib` for issue 15 on this machine (8 cores), characterising every cell of
-the Liberty at both corners took 329 s, with 4970 measurements of the fixed benches per corner.
-Of that, each corner's constraint searches took about 122 s for about 690 simulations. Its budget is
-15 minutes; `make` prints the time as "characterisation took N s", and each corner's search
-count and time before it.
+A full `make lib` of the ten cells, 60 units with 4970 measurements of the fixed benches per
+corner, was timed on this machine (8 cores, `nproc` 8) at commit d24cb16, with the machine
+otherwise idle.
+
+| Sessions | Characterisation |
+|---|---|
+| 8 (`nproc`, the default) | 95 s |
+| 2 (`JOBS=2`) | 328 s |
+
+With two sessions the run takes about as long as the earlier one session per corner. At the
+default the longest units set the time. hv_aoi21_1's B1 arc, three benches of 49 points, took
+about 58 s at each corner and the flop's clear units (98 benches each) about 48 s. A unit runs
+about a third slower with eight sessions busy than with four (B1 took 43 s at `JOBS=4`), so
+the gain is less than the number of sessions. The budget is 15 minutes. CI prints "make lib took N s with nproc M" after the characteriser's own
+"characterisation took N s".

@@ -83,6 +83,18 @@ test pool-failure-named {the first unit fails alone, and the error names its cel
     list $status [lindex [split [string trimright $output] \n] end]
 } -match glob -result {1 {characterise: hv_inv_1 typ_3p30V_25C arc A Y: * measurements missing, *Error: unknown subckt*}}
 
+# The sessions whose log does not end with ngspice's goodbye, so that were stopped in a unit
+proc stopped_sessions {runs} {
+    set count 0
+    foreach log [glob -directory $runs session_*/ngspice.log] {
+        set lines [split [string trim [read_binary $log]] \n]
+        if {![regexp {^ngspice-\S+ done$} [lindex $lines end]]} {
+            incr count
+        }
+    }
+    return $count
+}
+
 # hv_nand2_1's arcs cost more and go first, so its benches are running in the other sessions
 # when hv_inv_1's first unit fails
 test pool-failure-stops {a unit failing among running ones stops the run, and every session is ended} -setup {
@@ -92,9 +104,10 @@ test pool-failure-stops {a unit failing among running ones stops the run, and ev
 } -body {
     set status [catch {characterise::run [file join $work failed_3] {hv_nand2_1 hv_inv_1} 3} message]
     list $status [string match {hv_inv_1 *_* arc A Y: *Error: unknown subckt*} $message] \
-        [info vars ::session::session*] [file exists [file join $work failed_3]]
+        [info vars ::session::session*] [expr {[stopped_sessions $characterise::runs] >= 1}] \
+        [file exists [file join $work failed_3]]
 } -cleanup {
     lassign $saved characterise::netlists characterise::runs
-} -output {*} -match glob -result {1 1 {} 0}
+} -output {*} -match glob -result {1 1 {} 1 0}
 
 cleanupTests

@@ -32,8 +32,7 @@ A constraint table stays in one unit because each grid point is seeded from its 
 unit loads the candidates deck and simulates the clock-to-Q references that the table compares
 with, so a table never waits for another.
 
-The sessions are started by `session::pool`, as many as `make lib JOBS=N` asks for and as many
-as `nproc` gives by default. Each has a run folder of its own (build/char/lib/session_N) with
+`session::pool` starts as many sessions as `nproc` gives, or N with `make lib JOBS=N`. Each has a run folder of its own (build/char/lib/session_N) with
 char/spiceinit as its .spiceinit, while the decks, the corner's model line and the netlists stay
 in the corner's folder (build/char/lib/typ_3p30V_25C and so on). The queue holds the units of
 both corners, the costliest first, so the long arcs and the flop's clear benches do not start

@@ -153,4 +153,36 @@ test mux2-wire-reach {no single wire move of hv_mux2_1 comes between 0 and 0.18 
     list [expr {$drawn > 100}] $near
 } -result {1 {}}
 
+# ---- the fault mux2_metal1_spacing, on the built GDS
+
+# The Metal1 boxes of a GDS by connected piece, read with KLayout, and the nearest two pieces
+proc gds_nearest {path} {
+    global root
+    set text [exec klayout -b -r [file join $root tests metal1_pieces.py] -rd gds=$path -rd cell=hv_mux2_1]
+    set metal [lmap line [split [string trim $text] \n] {string trim $line}]
+    lassign [zeox::metal_nearest $metal] space first second
+    return [list $space [lsort [list [lrange $first 1 4] [lrange $second 1 4]]]]
+}
+
+test mux2-gds-clean {the built hv_mux2_1 keeps M1.b between every two pieces of Metal1} -body {
+    set found [gds_nearest [file join $root build gds hv_mux2_1.gds]]
+    list [expr {[lindex $found 0] >= 0.18 - 1e-9}] [lindex $found 0]
+} -result {1 0.180}
+
+# the right end of y's bar on track 3 moved 0.13 um right, to 0.10 um from X's contact strip
+test mux2-gds-fault {the fault's GDS holds two pieces 0.10 um apart, below M1.b} -body {
+    set copy [file join $root build tests mux2_spacing_fault]
+    file delete -force $copy
+    file mkdir [file join $copy build gds]
+    file copy [file join $root build gds hv_mux2_1.gds] [file join $copy build gds]
+    set here [pwd]
+    cd $copy
+    try {
+        exec klayout -b -r [file join $root tests faults mux2_metal1_spacing.py]
+    } finally {
+        cd $here
+    }
+    gds_nearest [file join $copy build gds hv_mux2_1.gds]
+} -result {0.100 {{3.710 1.140 7.060 1.380} {7.160 0.480 7.420 3.660}}}
+
 cleanupTests

@@ -53,5 +53,13 @@ move that the generator draws either keeps 0.18 um or overlaps another net. Bars
 0.42 um pitch, so half a track from 0.18 um is 0.03 um of overlap, and two column places of this
 cell lie at most 0.255 um apart or 0.48 um and more, never the 0.36 um that a 0.10 um gap between
 two 0.26 um strips needs. A diffusion contact gives up the cuts that would come nearer than
-M1.b to other metal, and pin landings are placed clear of it. A Metal1 spacing fault between 0 and 0.18 um cannot be written as a
-single wire move of this plan.
+M1.b to other metal, and pin landings are placed clear of it. A Metal1 spacing fault between 0
+and 0.18 um therefore cannot be written as a single wire move of this plan.
+
+The fault `mux2_metal1_spacing` moves the wire in the built GDS instead, with
+tests/faults/mux2_metal1_spacing.py in the fault's build step, as the leakage faults edit the
+built Liberty. The right end of y's bar on track 3 goes 0.13 um right, to 0.10 um from X's
+contact strip at the right edge. The bar keeps its joints and every contact cut stays covered,
+so M1.b is the one rule it breaks. The same test reads the built GDS and the fault's copy with
+KLayout: the nearest two pieces of Metal1 are 0.18 um apart in the first and 0.10 um in the
+second.

@@ -226,6 +226,14 @@ test max-capacitance-inv1 {hv_inv_1's Y against 1 x 0.1 pF} -body {
     set max
 } -result 0.1
 
+# by hand: hv_inv_2 and hv_inv_4 repeat hv_inv_1's two devices two and four times in parallel
+test max-capacitance-inv2-inv4 {hv_inv_2's and hv_inv_4's Y against 2 and 4 x 0.1 pF} -body {
+    lmap cell {hv_inv_2 hv_inv_4} {
+        regexp {max_capacitance : (\S+);} [cell_text [read_text $typical] $cell] -> max
+        set max
+    }
+} -result {0.2 0.4}
+
 # by hand: hv_aoi21_1 pulls Y up from A1 low through MP0 and MP2 in series, each W/L 2.00/0.50,
 # so W/L 2 where hv_inv_1's one PMOS has 4; its pull-down from A1 and A2 high runs through MN0
 # and MN1 in series, 0.80/0.60 each, also half of hv_inv_1's. Drive 0.5, so 0.05 pF.

@@ -25,6 +25,8 @@ namespace eval datasheet {
         inv   "an inverter"
         buf   "a buffer"
         nand2 "a two-input NAND gate"
+        nor2  "a two-input NOR gate"
+        mux2  "a two-input multiplexer, whose X is A1 while S is high and A0 while S is low"
         aoi21 "an AND-OR-invert gate, whose Y is low when A1 and A2 are both high or B1 is high"
         dfrbp "a D flip-flop that takes D at the rising edge of CLK, with an active-low reset RESET_B and an inverted output Q_N"
         tiehi "a tie cell that holds its output at 1"

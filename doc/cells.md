@@ -18,6 +18,10 @@ finger.
 | hv_tap | 4 | 1.92 | 9.68 | 0 | 0.00 | none | - |
 | hv_fill_1 | 1 | 0.48 | 2.42 | 0 | 0.00 | sg13g2_fill_1 | 1.81 |
 | hv_fill_2 | 2 | 0.96 | 4.84 | 0 | 0.00 | sg13g2_fill_2 | 3.63 |
+| hv_inv_2 | 6 | 2.88 | 14.52 | 4 | 5.60 | sg13g2_inv_2 | 7.26 |
+| hv_inv_4 | 10 | 4.80 | 24.19 | 8 | 11.20 | sg13g2_inv_4 | 10.89 |
+| hv_nor2_1 | 6 | 2.88 | 14.52 | 4 | 5.60 | sg13g2_nor2_1 | 7.26 |
+| hv_mux2_1 | 16 | 7.68 | 38.71 | 12 | 16.80 | sg13g2_mux2_1 | 18.14 |
 
 The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same function, on their
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
@@ -31,7 +35,9 @@ char/characterise.tcl from ngspice runs (mos_tt, 3.3 V, 25 C) on the netlists th
 extract` writes from the layout. Delays are read at 0.2 ns input transition and 10 fF, the
 point of the Verilog specify delays, between the 50 % points of input and output. Rise and
 fall name the output's edge. Each arc is the slowest of the states of the other inputs that
-let it through. The flip-flop's arcs start at its clock and are given in its own section.
+let it through. For hv_mux2_1's S, whose output rises with it in one state and falls in the
+other, that is the default group of the Liberty. The flip-flop's arcs start at its clock and
+are given in its own section.
 
 | Cell | Arc | Rise (ns) | Fall (ns) |
 |---|---|---|---|
@@ -42,6 +48,13 @@ let it through. The flip-flop's arcs start at its clock and are given in its own
 | hv_aoi21_1 | A2 to Y | 0.2167 | 0.2070 |
 | hv_aoi21_1 | B1 to Y | 0.2116 | 0.1365 |
 | hv_buf_2 | A to X | 0.2057 | 0.2140 |
+| hv_inv_2 | A to Y | 0.0924 | 0.0880 |
+| hv_inv_4 | A to Y | 0.0696 | 0.0645 |
+| hv_nor2_1 | A to Y | 0.1858 | 0.1520 |
+| hv_nor2_1 | B to Y | 0.1892 | 0.1321 |
+| hv_mux2_1 | A0 to X | 0.2683 | 0.3006 |
+| hv_mux2_1 | A1 to X | 0.3446 | 0.3174 |
+| hv_mux2_1 | S to X | 0.3356 | 0.3657 |
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
 mean of rise and fall, with the other inputs set so that the input's first arc passes and
@@ -60,6 +73,13 @@ with CLK low, because the open input transmission gate then adds the master's no
 | hv_dfrbp_1 | CLK | 4.43 |
 | hv_dfrbp_1 | RESET_B | 10.83 |
 | hv_buf_2 | A | 6.58 |
+| hv_inv_2 | A | 12.33 |
+| hv_inv_4 | A | 24.68 |
+| hv_nor2_1 | A | 6.12 |
+| hv_nor2_1 | B | 6.48 |
+| hv_mux2_1 | A0 | 6.50 |
+| hv_mux2_1 | A1 | 6.23 |
+| hv_mux2_1 | S | 13.13 |
 
 Leakage is the supply current times VDD with the inputs held and the output open. The
 flip-flop's states also name the stored value Q. The Liberty's cell_leakage_power is the mean
@@ -102,6 +122,26 @@ of the states.
 | hv_buf_2 | mean | 1.024 |
 | hv_tiehi | any | 0 |
 | hv_tielo | any | 0 |
+| hv_inv_2 | !A | 0.1133 |
+| hv_inv_2 | A | 1.248 |
+| hv_inv_2 | mean | 0.6807 |
+| hv_inv_4 | !A | 0.2267 |
+| hv_inv_4 | A | 2.496 |
+| hv_inv_4 | mean | 1.361 |
+| hv_nor2_1 | !A&!B | 0.1134 |
+| hv_nor2_1 | !A&B | 0.6249 |
+| hv_nor2_1 | A&!B | 0.2796 |
+| hv_nor2_1 | A&B | 0.4613 |
+| hv_nor2_1 | mean | 0.3698 |
+| hv_mux2_1 | !A0&!A1&!S | 0.761 |
+| hv_mux2_1 | !A0&!A1&S | 1.323 |
+| hv_mux2_1 | !A0&A1&!S | 0.7949 |
+| hv_mux2_1 | !A0&A1&S | 1.246 |
+| hv_mux2_1 | A0&!A1&!S | 1.373 |
+| hv_mux2_1 | A0&!A1&S | 1.357 |
+| hv_mux2_1 | A0&A1&!S | 1.373 |
+| hv_mux2_1 | A0&A1&S | 1.594 |
+| hv_mux2_1 | mean | 1.228 |
 
 ## Flip-flop
 

@@ -1,0 +1,67 @@
+<!-- hv_nor2_1: written by views/datasheet.tcl from the Liberty, the LEF and the CDL -->
+# hv_nor2_1
+
+hv_nor2_1 is a two-input NOR gate. It is 6 sites wide on the zeox_hv row, and its output Y drives up to 50 fF.
+
+## Function
+
+| Output | Function |
+|---|---|
+| Y | `!(A \| B)` |
+
+## Pins
+
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
+|---|---|---|---|---|
+| A | input | signal | 6.12 | 5.87 |
+| B | input | signal | 6.48 | 6.23 |
+| Y | output | signal | - | - |
+| VDD | inout | power | - | - |
+| VSS | inout | ground | - | - |
+
+The capacitance of an input is the Liberty's `capacitance`, the mean of its rise and fall figures.
+
+## Size
+
+| Sites | Width (um) | Height (um) | Area (um2) | Transistors | Gate width (um) |
+|---|---|---|---|---|---|
+| 6 | 2.88 | 5.04 | 14.52 | 4 | 5.60 |
+
+The area is that of the LEF outline. Transistors count every finger in cells/hv_nor2_1.cdl, and the gate width adds W over every finger.
+
+## Delay and transition
+
+Each arc is read at three points of its tables: the first point of both axes, the reference point of 0.2 ns and 10 fF, and the last point of both axes. Delays run between the 50 % points of input and output, transitions from 20 to 80 % of the swing, and rise and fall name the output's edge.
+
+| Arc | Corner | Input transition (ns) | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
+|---|---|---|---|---|---|---|---|
+| A to Y | typ_3p30V_25C | 0.02 | 0.5 | 0.0660 | 0.0516 | 0.0460 | 0.0377 |
+| A to Y | typ_3p30V_25C | 0.2 | 10 | 0.1858 | 0.1520 | 0.1730 | 0.1190 |
+| A to Y | typ_3p30V_25C | 2 | 50 | 0.8832 | 0.7078 | 0.8606 | 0.7300 |
+| A to Y | slow_3p00V_125C | 0.02 | 0.5 | 0.1000 | 0.0780 | 0.0729 | 0.0595 |
+| A to Y | slow_3p00V_125C | 0.2 | 10 | 0.2684 | 0.2101 | 0.2608 | 0.1641 |
+| A to Y | slow_3p00V_125C | 2 | 50 | 1.1445 | 1.0274 | 1.1884 | 0.8965 |
+| B to Y | typ_3p30V_25C | 0.02 | 0.5 | 0.0484 | 0.0349 | 0.0456 | 0.0186 |
+| B to Y | typ_3p30V_25C | 0.2 | 10 | 0.1892 | 0.1321 | 0.1731 | 0.1029 |
+| B to Y | typ_3p30V_25C | 2 | 50 | 1.0836 | 0.6497 | 0.8960 | 0.7117 |
+| B to Y | slow_3p00V_125C | 0.02 | 0.5 | 0.0749 | 0.0513 | 0.0725 | 0.0297 |
+| B to Y | slow_3p00V_125C | 0.2 | 10 | 0.2598 | 0.1851 | 0.2595 | 0.1368 |
+| B to Y | slow_3p00V_125C | 2 | 50 | 1.3772 | 0.9712 | 1.2257 | 0.8768 |
+
+## Leakage
+
+Leakage is the supply current times VDD with the inputs held in each state and the output open.
+
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
+|---|---|---|
+| `!A&!B` | 0.1134 | 17.91 |
+| `!A&B` | 0.6249 | 98.48 |
+| `A&!B` | 0.2796 | 146.9 |
+| `A&B` | 0.4613 | 64.61 |
+| mean (cell_leakage_power) | 0.3698 | 81.97 |
+
+## Layout
+
+![hv_nor2_1](hv_nor2_1.svg)
+
+The drawing shows the LEF at 100 px per um, with the outline in black, the Metal1 shapes of the signal pins in blue, the Metal1 shapes of the rails in red, each pin named at its largest Metal1 shape and the GatPoly shapes in pale pink.

@@ -10,6 +10,10 @@ module aon_cells;
     wire nand_out;
     wire aoi_out;
     wire buffered;
+    wire inverted_2;
+    wire inverted_4;
+    wire nor_out;
+    wire selected;
 
     (* keep *) hv_tiehi   keep_tiehi (.L_HI(high));
     (* keep *) hv_tielo   keep_tielo (.L_LO(low));
@@ -17,5 +21,9 @@ module aon_cells;
     (* keep *) hv_nand2_1 keep_nand2 (.A(inverted), .B(high), .Y(nand_out));
     (* keep *) hv_aoi21_1 keep_aoi21 (.A1(nand_out), .A2(high), .B1(low), .Y(aoi_out));
     (* keep *) hv_buf_2   keep_buf   (.A(aoi_out), .X(buffered));
+    (* keep *) hv_inv_2   keep_inv_2 (.A(buffered), .Y(inverted_2));
+    (* keep *) hv_inv_4   keep_inv_4 (.A(inverted_2), .Y(inverted_4));
+    (* keep *) hv_nor2_1  keep_nor2  (.A(inverted_4), .B(low), .Y(nor_out));
+    (* keep *) hv_mux2_1  keep_mux2  (.A0(nor_out), .A1(high), .S(low), .X(selected));
 
 endmodule

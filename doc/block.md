@@ -76,77 +76,83 @@ the block, run `make block` and open the PNG, or open build/block/6_final.gds in
 ## Results
 
 The figures below come from a run of `make block` on this machine (8 cores, four for the flow)
-on the built cells of issue 17.
+on the built cells of commit RESULTS_COMMIT, the first with all fourteen drawn cells.
 
 ### Cells
 
 | Cell | Instances | Added by aon_cells |
 |---|---|---|
 | hv_dfrbp_1 | 16 | |
-| hv_nand2_1 | 62 | 1 |
-| hv_inv_1 | 47 | 1 |
-| hv_aoi21_1 | 17 | 1 |
-| hv_buf_2 | 26 | 1 |
+| hv_nand2_1 | 37 | 1 |
+| hv_nor2_1 | 34 | 1 |
+| hv_buf_2 | 28 | 1 |
+| hv_inv_1 | 24 | 1 |
+| hv_aoi21_1 | 10 | 1 |
+| hv_mux2_1 | 8 | 1 |
+| hv_inv_2 | 1 | 1 |
+| hv_inv_4 | 1 | 1 |
 | hv_tiehi | 1 | 1 |
 | hv_tielo | 1 | 1 |
-| hv_tap | 81 | |
-| hv_fill_2 | 632 | |
-| hv_fill_1 | 54 | |
+| hv_tap | 86 | |
+| hv_fill_2 | 717 | |
+| hv_fill_1 | 56 | |
 
-Besides the hand-placed buffer, the flow buffered three inputs and 17 outputs, the clock tree
-added four buffers and the repair after placement one.
+With NOR and mux cells to choose from, synthesis takes 33 hv_nor2_1 and 7 hv_mux2_1 where it
+took inverters and NANDs before (47 hv_inv_1 and 62 hv_nand2_1 on the cells of issue 17), and it
+never picks the larger inverters, so they stand in the block through aon_cells alone.
 
 ### Floorplan and routing
 
 | Figure | Value |
 |---|---|
-| die | 109.78 by 109.78 um |
-| core | 7649.5 um2, 17 rows of 186 sites |
-| cell area, taps included, fill not | 4461 um2, 58 % of the core |
-| taps | 81, 34 at row ends and 47 between; the widest gap is 34.56 um, within 36 um |
-| wirelength | 3179 um after detailed routing, 1903 um on Metal2 and 1277 um on Metal3 |
-| detailed routing violations | 0, from 3 after the first round |
+| die | 111.72 by 111.72 um |
+| core | 8273.7 um2, 18 rows of 190 sites |
+| cell area, taps included, fill not | 4669 um2, 56 % of the core |
+| taps | 86; the widest gap is 34.56 um, within 36 um |
+| wirelength | 3433 um after detailed routing, 2024 um on Metal2, 1405 um on Metal3 and 3 um on Metal4 |
+| detailed routing violations | 0, from 6 after the first round |
 | antenna violations | 0 |
-| worst IR drop | 0.11 mV |
+| worst IR drop | 0.30 mV, on VSS |
 
 ### Timing and power
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| typ_3p30V_25C | 9.704 ns | 1.118 ns |
-| slow_3p00V_125C | 8.416 ns | 1.746 ns |
+| typ_3p30V_25C | 10.050 ns | 1.079 ns |
+| slow_3p00V_125C | 8.963 ns | 1.703 ns |
 
 The worst setup path at 20 ns runs from `enable` through the carry chain to `terminal`, an
 input to an output. At shorter periods the count's own path from flop to flop limits the
-block, and the slow corner meets the SDC's constraints up to 144.3 MHz (6.93 ns), found by
-bisection on the period to 0.01 ns. Both corners read the same SPEF, since the kit's
-extraction rules hold one corner, so the slow corner's wires are at nominal RC.
+block, and the slow corner meets the SDC's constraints up to 159.5 MHz (6.27 ns), found by
+bisection on the period to 0.01 ns, against 144.3 MHz on the cells of issue 17. Both corners
+read the same SPEF, since the kit's extraction rules hold one corner, so the slow corner's
+wires are at nominal RC.
 
-OpenSTA puts the block's power at typ and 50 MHz at 0.293 mW, with every input but the clock
-toggling 0.1 times per period. Internal power is 70 % of it, most of it in the flip-flops,
+OpenSTA puts the block's power at typ and 50 MHz at 0.311 mW, with every input but the clock
+toggling 0.1 times per period. Internal power is 68 % of it, most of it in the flip-flops,
 whose Liberty gives Q and Q_N each the whole internal energy of a clock edge
-(doc/characterisation.md), so this figure counts that energy twice. Leakage at typ is 159 pW.
+(doc/characterisation.md), so this figure counts that energy twice. Leakage at typ is 164 pW.
 
 ### DRC and LVS
 
 | Check | Result |
 |---|---|
 | sign-off's routed check, DRC in the kit's KLayout deck | no violation |
-| sign-off's routed check, LVS | 1000 devices match |
-| `make lvs-block`, our deck in four terminals against the CDL of `write_cdl`, taps and fill included | MATCH, 1000 devices on each side |
+| sign-off's routed check, LVS | 1056 devices match |
+| `make lvs-block`, our deck in four terminals against the CDL of `write_cdl`, taps and fill included | MATCH, 1056 devices on each side |
 
 ### Run time
 
 | Stage | Time (s) |
 |---|---|
-| synthesis | 3.9 |
-| floorplan | 5.9 |
-| placement | 7.9 |
-| clock tree | 3.2 |
-| routing | 14.5 |
-| finish | 11.1 |
+| synthesis | 5.1 |
+| floorplan | 8.6 |
+| placement | 9.5 |
+| clock tree | 4.6 |
+| routing | 16.6 |
+| finish | 11.8 |
 
-The whole flow took 47 s, against a budget of 10 minutes, and .ci/run prints the time of
+The whole flow took 56 s, against a budget of 10 minutes, and .ci/run prints the time of
 `make block`.
 
 ## Tests

@@ -242,6 +242,19 @@ Later readings of the plan and of the work items filed after it added these case
        Liberty, so each leakage fault costs one make leakage.
      - The times that CI prints: "characterisation took N s", "signoff run took N s", "make
        lvs took N s" and "make leakage took N s", and the run's total.
+   * - S16
+     - One 49-point arc bench at slow with one thread takes about 4.1 s per device, so one
+       session per corner with the four core cells added (hv_mux2_1 alone about 295 s for its
+       arcs) runs about 970 s against the 900 s budget, with six of eight cores idle.
+     - high
+     - The characteriser runs its benches as units on a pool of ngspice sessions, as many as
+       nproc by default (make lib JOBS=N), longest unit first, and writes the measurements in a
+       fixed order. The budget holds for this machine's 8 cores, and .ci/run prints nproc beside
+       the time.
+     - "make lib took N s with nproc M" in CI's output, the run times at the default and at
+       JOBS=2 in doc/characterisation.md, and tests/pool.test pool-identical, which
+       characterises hv_inv_1, hv_nand2_1 and hv_tielo on one and on three sessions and
+       compares the Liberty files byte for byte.
 
 The flip-flop's device sizes
 ----------------------------

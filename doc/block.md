@@ -76,7 +76,7 @@ the block, run `make block` and open the PNG, or open build/block/6_final.gds in
 ## Results
 
 The figures below come from a run of `make block` on this machine (8 cores, four for the flow)
-on the built cells of commit RESULTS_COMMIT, the first with all fourteen drawn cells.
+on the cells and block sources of commit 7a5d989, the first with all fourteen drawn cells.
 
 ### Cells
 

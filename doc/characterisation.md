@@ -296,18 +296,18 @@ tests/verilog_flop.test reset-from-start runs that case in Icarus with and witho
 
 ## Run time
 
-A full `make lib` of the ten cells, 60 units with 4970 measurements of the fixed benches per
-corner, was timed on this machine (8 cores, `nproc` 8) at commit d24cb16, with the machine
-otherwise idle.
+A full `make lib` of the fourteen drawn cells, 90 units with 8920 measurements of the fixed
+benches per corner, was timed on this machine (8 cores, `nproc` 8) at commit dfa8f12, with the
+machine otherwise idle. Both runs wrote Liberty files byte for byte equal to the committed ones.
 
 | Sessions | Characterisation |
 |---|---|
-| 8 (`nproc`, the default) | 95 s |
-| 2 (`JOBS=2`) | 328 s |
+| 8 (`nproc`, the default) | 159 s |
+| 2 (`JOBS=2`) | 608 s |
 
-With two sessions the run takes about as long as the earlier one session per corner. At the
-default the longest units set the time. hv_aoi21_1's B1 arc, three benches of 49 points, took
-about 58 s at each corner and the flop's clear units (98 benches each) about 48 s. A unit runs
-about a third slower with eight sessions busy than with four (B1 took 43 s at `JOBS=4`), so
-the gain is less than the number of sessions. The budget is 15 minutes. CI prints "make lib took N s with nproc M" after the characteriser's own
-"characterisation took N s".
+At the default the longest units set the time. The mux's three arcs, two benches of 49
+instances of twelve devices each, take about 95 to 120 s apiece and start first, and the
+flop's constraint tables fill the other sessions meanwhile. A unit runs about a third slower
+with eight sessions busy than with four, so the gain is less than the number of sessions. On a
+2-core machine the run takes about the JOBS=2 time. The budget is 15 minutes. CI prints "make
+lib took N s with nproc M" after the characteriser's own "characterisation took N s".

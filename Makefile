@@ -143,6 +143,26 @@ $(BLOCK_DIR)/timing.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.spef $(LIB)
 $(BLOCK_DIR)/aon_counter.png: $(BLOCK_DIR)/6_final.gds block/picture.py
 	$(PYTHON_EXE) block/picture.py $< $(LAYER_COLOURS) $@
 
+# The block's standby leakage by held state at every corner, with the NWell junction as a line
+# of its own, then the reset state at typ against one ngspice operating point of the whole block
+STANDBY := block/standby.tcl block/standby_bench.tcl block/netlist_reader.tcl block/icarus.tcl \
+           block/well_junction.tcl block/nwell.py block/standby_spice.tcl views/liberty_reader.tcl \
+           char/describe.tcl char/function.tcl char/spice.tcl char/spiceinit signoff/zeox.limits.toml
+.PHONY: standby
+standby: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.gds $(LIB) $(VERILOG) $(EXTRACTED) $(STANDBY)
+	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) block/standby.tcl $(BLOCK_DIR)/6_final.v \
+	    $(BLOCK_DIR)/6_final.gds build/lib build/verilog $(BLOCK_DIR)
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) block/standby_spice.tcl $(BLOCK_DIR)/standby_instances.txt \
+	    $(BLOCK_DIR)/6_final.v build/extracted build/standby/spice
+
+# The counter's RTL mapped onto the kit's 1.2 V cells and onto ours, as context for doc/block.md
+.PHONY: context
+context: $(BLOCK_DIR)/context.txt
+
+$(BLOCK_DIR)/context.txt: block/rtl/aon_counter.v block/context.tcl block/context_synth.tcl block/cell_list.tcl \
+        block/def_reader.tcl views/liberty_reader.tcl build/lib/zeox_hv_typ_3p30V_25C.lib $(KIT_LIBERTY)
+	$(TCLSH) block/context.tcl $(KIT_LIBERTY) build/lib/zeox_hv_typ_3p30V_25C.lib $@
+
 # Our KLayout LVS on the routed block against its CDL, in four terminals: make lvs-block [REF=FILE]
 REF_BLOCK = $(if $(REF),$(REF),$(BLOCK_DIR)/6_final.cdl)
 .PHONY: lvs-block

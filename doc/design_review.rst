@@ -144,7 +144,8 @@ Later readings of the plan and of the work items filed after it added these case
      - The tap and fill rows claim only an added device or a short; the block's standby-leakage
        report adds the well junctions from the kit's diode models.
      - The tap_leakage row of signoff/zeox.toml and doc/template.md, "Tap and fill cells", say
-       so; the report comes in build step 9.
+       so. make standby prints the NWell junction of the routed block as a line of its own
+       (doc/block.md, "Standby leakage").
    * - S4
      - ngspice knows the kit's devices only as subcircuits, so a bench that includes the CDL's
        M cards stops with "could not find a valid modelname".
@@ -242,6 +243,17 @@ Later readings of the plan and of the work items filed after it added these case
        Liberty, so each leakage fault costs one make leakage.
      - The times that CI prints: "characterisation took N s", "signoff run took N s", "make
        lvs took N s" and "make leakage took N s", and the run's total.
+   * - S15
+     - The routed counter held in reset sums to about 100 pW at typ, and the largest change any
+       one instance can make by taking another of its states is 1.2 pW (the hand-placed
+       hv_nand2_1 from A&B to !A&!B), so a 3 % test on the total passes with any single
+       instance in the wrong state.
+     - high
+     - The ngspice operating point of the whole block gives every instance a VDD source of its
+       own, and each instance must agree with the report within 3 %, as must the total.
+     - tests/standby.test spice-inverted, in which the report with that hv_nand2_1 inverted
+       keeps its total within 3 % (ratio 0.988) and fails on the instance alone; make standby
+       runs the comparison on the clean report.
    * - S16
      - One 49-point arc bench at slow with one thread takes about 4.1 s per device, so one
        session per corner with the four core cells added (hv_mux2_1 alone about 295 s for its
@@ -255,6 +267,22 @@ Later readings of the plan and of the work items filed after it added these case
        JOBS=2 in doc/characterisation.md, and tests/pool.test pool-identical, which
        characterises hv_inv_1, hv_nand2_1 and hv_tielo on one and on three sessions and
        compares the Liberty files byte for byte.
+   * - S17
+     - hv_dfrbp_1's model with RESET_B on hv_tiehi and CLK on hv_tielo prints Q=x in Icarus,
+       so the standby report finds no state for it, and silicon would power up either way.
+     - high
+     - A hand-placed flop takes rst_n on its RESET_B. The standby bench stops on any x or z and
+       names the instance and pin.
+     - tests/standby.test unreset-flop, which adds such a flop to a copy of the routed netlist
+       and must stop with "untied_flop (hv_dfrbp_1) pin Q is x", and output-x and output-z on
+       the bench's output. The block with hv_dfrbp_2 comes in build step 10.
+   * - S18
+     - A test of the NWell's area and perimeter alone passes a junction current taken from
+       the diode model with the perimeter counted twice or in a wrong unit.
+     - medium
+     - A test computes the junction line for a known rectangle by hand from the model's
+       parameters at both corners, within 10 %.
+     - tests/well_junction.test.
 
 The flip-flop's device sizes
 ----------------------------

@@ -37,22 +37,8 @@ proc draw_case {folder cell} {
     return [list $status $message]
 }
 
-# The first iverilog on the path and the vvp beside it. Output of one Icarus release does
-# not run in the vvp of another, and a machine can have two releases on PATH.
+# The first iverilog on the path and the vvp beside it
+source [file join $root block icarus.tcl]
 proc icarus {{path ""}} {
-    global env
-    if {$path eq ""} {
-        set path $env(PATH)
-    }
-    foreach folder [split $path :] {
-        set compiler [file join $folder iverilog]
-        if {$folder ne "" && [file executable $compiler] && ![file isdirectory $compiler]} {
-            set runner [file join $folder vvp]
-            if {![file executable $runner]} {
-                error "no vvp beside $compiler"
-            }
-            return [list $compiler $runner]
-        }
-    }
-    error "no iverilog on PATH"
+    return [icarus::tools $path]
 }

@@ -76,6 +76,9 @@ timed_make lvs-block
 # every leakage state simulated again (its budget is 2 minutes)
 timed_make leakage
 
+# the block's standby leakage by held state and its reset state in ngspice (2 minutes)
+timed_make standby
+
 # own tests, one tclsh per file
 set all_failures {}
 foreach file [lsort [glob -directory tests *.test]] {

@@ -1,0 +1,20 @@
+// One inverter and one NAND with their inputs on ties, for the standby report's hand case
+module aon_counter_top (clk, rst_n, clear, enable, terminal, count);
+ input clk;
+ input rst_n;
+ input clear;
+ input enable;
+ output terminal;
+ output [15:0] count;
+
+ wire high;
+ wire low;
+
+ hv_tiehi hand_tiehi (.L_HI(high));
+ hv_tielo hand_tielo (.L_LO(low));
+ hv_inv_1 hand_inv (.A(high),
+    .Y(inverted));
+ hv_nand2_1 hand_nand (.A(high),
+    .B(low),
+    .Y(nand_out));
+endmodule

@@ -33,7 +33,7 @@ proc near {value wanted share} {
 }
 
 set reset_hold [list [dict create name reset count 0 enable 0]]
-set hand_pins {hv_tiehi L_HI hv_tielo L_LO hv_inv_1 {A Y} hv_nand2_1 {A B Y}}
+set hand_pins {hv_tiehi L_HI hv_tielo L_LO hv_inv_1 {A Y} hv_nand2_1 {A B Y} hv_tap {} hv_fill_1 {}}
 
 proc hand_output {edit} {
     global cases
@@ -146,11 +146,11 @@ test median-even {the median of an even count} -body {
 
 # Hand case: hv_inv_1 with A at 1 and hv_nand2_1 with A at 1 and B at 0, against the figures
 # of the two states as they stand in both built Liberty files: 0.624891 and 0.0566062 pW at
-# typ, 98.4753 and 8.00136 pW at slow
+# typ, 98.4753 and 8.00136 pW at slow. The ties, the tap and the fill add 0.
 test hand-sum {two instances against their Liberty figures read by hand} -body {
     set netlist [netlist_reader::read_netlist [file join $cases hand_netlist.v]]
     set printed [hand_read [hand_output {}]]
-    set kinds [standby::kinds {hv_tiehi hv_tielo hv_inv_1 hv_nand2_1}]
+    set kinds [standby::kinds {hv_tiehi hv_tielo hv_inv_1 hv_nand2_1 hv_tap hv_fill_1}]
     set results {}
     foreach path [list $typical $slow] hand {0.6814972 106.47666} {
         set figures [standby::figures [dict get $netlist instances] [dict get $printed 0 0] \
@@ -160,7 +160,7 @@ test hand-sum {two instances against their Liberty figures read by hand} -body {
         lappend results [near $total $hand 0.001] [lmap figure $figures {lindex $figure 2}]
     }
     set results
-} -result {1 {{} {} A A&!B} 1 {{} {} A A&!B}}
+} -result {1 {{} {} A {} {} A&!B} 1 {{} {} A {} {} A&!B}}
 
 test missing-liberty {no Liberty in the folder} -body {
     standby::run [file join $root build block 6_final.v] [file join $root build block 6_final.gds] \

@@ -10,7 +10,7 @@ procedures running inside Magic with the kit's tech file, and sits on a row temp
 
 ```
 make        # draws every cell, characterises it, writes build/gds, build/lef, build/lib, build/verilog, the cell report and the datasheets, and routes the block
-make test   # make, then sign-off, our LVS of the cells and the block, the leakage check and our own tests
+make test   # make, then sign-off, our LVS of the cells and the block, the leakage check, the standby report and our own tests
 ```
 
 `make` also runs the flip-flop's function bench at both corners on sign-off's extraction of its
@@ -49,6 +49,13 @@ Liberty and places and routes it with OpenROAD-flow-scripts on our site into bui
 checks its cells and tap spacing and times it with OpenSTA at both corners. `make lvs-block`
 compares its GDS with its CDL in our KLayout deck. `doc/block.md` describes the block, the
 platform and the results.
+
+`make standby` takes the routed counter in Icarus into each of its held states (reset, zero,
+ones, two alternating counts and 64 drawn counts, each with CLK low and high) and sums every
+instance's Liberty leakage state at both corners into build/block/standby.txt, with the NWell's
+junction to the substrate as a line of its own. It then compares the reset state at typ with an
+ngspice operating point of the whole block, instance by instance. `make context` maps the
+counter's RTL onto the kit's 1.2 V cells and onto ours for the context table of doc/block.md.
 
 Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. Only a run whose
 last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
@@ -90,8 +97,8 @@ flip-flop's plan, and `doc/mux2_layout.md` the multiplexer's. The rest of the ce
 | IHP SG13G2 kit | found under `$PDK_ROOT/ihp-sg13g2` |
 | `signoff` | sign-off; its last line `SIGNOFF PASS` is the only sign-off |
 | Tcl 8.6 with tcltest | generator, characteriser, views and tests |
-| Yosys | synthesis of the block, and in tests reads the written Verilog back and maps a register onto the flip-flop |
-| Icarus Verilog | runs the flip-flop's model and the routed block in testbenches |
+| Yosys | synthesis of the block and of the context table, and in tests reads the written Verilog back and maps a register onto the flip-flop |
+| Icarus Verilog | runs the flip-flop's model and the routed block in testbenches, and takes the block into its held states |
 | OpenROAD-flow-scripts at `$FLOW_HOME` | the block's flow, with the kit's ihp-sg13g2 platform files |
 | OpenROAD, OpenSTA | place and route, and the block's timing at both corners |
 

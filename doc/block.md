@@ -155,6 +155,144 @@ whose Liberty gives Q and Q_N each the whole internal energy of a clock edge
 The whole flow took 56 s, against a budget of 10 minutes, and .ci/run prints the time of
 `make block`.
 
+## Standby leakage
+
+The always-on domain spends nearly all of its life with the clock stopped, so what a user pays
+is the current the counter draws in the states it can hold. `make standby` (block/standby.tcl)
+sums that current from the cells' Liberty leakage states, one held state at a time, and writes
+build/block/standby.txt.
+
+An Icarus testbench, written for the routed netlist by block/standby_bench.tcl, runs
+build/block/6_final.v with the cells' Verilog models (no path delays) into each held state and
+prints every pin of every instance, once with CLK held low and once with CLK held high. The
+counter is held in reset first, then released and counted up once through all the other holds
+in rising order of count, so every count is reached by clocking and the last, 16'hffff, by the
+65,535th clock. The rising edge before a CLK-high hold is taken with enable low, so that a hold
+with enable high keeps its count. Each instance then takes the one `leakage_power` group of its
+cell whose `when` its pins satisfy, read with views/liberty_reader.tcl and evaluated with the
+cell descriptions' own evaluator, and the report sums the instances. An x or z on any pin, a
+`when` that no group or two groups satisfy, a count other than the hold's and a line of the
+bench's output that cannot be read each stop the report with the instance named. A flop that
+nothing resets therefore stops it, rather than leaving a state out (S17 in the design review).
+
+| Hold | rst_n | Count | enable |
+|---|---|---|---|
+| reset | 0 | 16'h0000 | 0 |
+| zero | 1 | 16'h0000 | 0 |
+| ones | 1 | 16'hffff | 0 |
+| alternating_aaaa, alternating_5555 | 1 | 16'haaaa, 16'h5555 | 0 |
+| drawn_01 to drawn_64 | 1 | 64 distinct counts drawn with the seed 7919 | 1 for the first eight, else 0 |
+
+clear is low in every hold. In the CI run of commit 5e5f932 on this machine, the report took 8 s
+and the comparison with ngspice below 11 s.
+
+### Results
+
+The figures come from `make standby` on commit 5e5f932, whose block is that of 7a5d989.
+
+| Hold | CLK | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
+|---|---|---|---|
+| reset | low | 100.6 | 18017 |
+| reset | high | 105.2 | 17961 |
+| zero | low | 100.1 | 17955 |
+| zero | high | 104.5 | 17860 |
+| ones | low | 124.5 | 22462 |
+| ones | high | 116.6 | 20880 |
+| alternating_aaaa | low | 107.8 | 19014 |
+| alternating_aaaa | high | 106.0 | 18175 |
+| alternating_5555 | low | 108.0 | 19322 |
+| alternating_5555 | high | 106.2 | 18484 |
+| drawn, least | low | 103.9 | 18256 |
+| drawn, median | low | 109.2 | 19438 |
+| drawn, greatest | low | 119.0 | 21691 |
+| drawn, least | high | 103.8 | 17790 |
+| drawn, median | high | 107.0 | 18583 |
+| drawn, greatest | high | 113.4 | 20388 |
+
+The worst held state is `ones` with CLK low at both corners, 124.5 pW at typ and 22.46 nW at
+slow. In it the sixteen flip-flops draw the most (40.1 pW at typ), then the 28 hv_buf_2
+(25.8 pW) and the 37 hv_nand2_1 (25.7 pW). The held states span 100.1 to 124.5 pW at typ, which
+is 24 % from the least to the worst. OpenSTA's single figure of 164 pW at typ, from the signal
+probabilities that it assumes, lies above every one of them.
+
+### The NWell junction
+
+Magic extracts no well junction, so the cells' sum leaves out the leakage of the NWell to the
+substrate, and the report adds it as a line of its own at each corner. block/nwell.py flattens
+and merges the NWell (31/0) of the routed GDS, so that abutting cells count a shared edge once.
+The routed block has 9 NWell strips, one for each pair of rows, 4957.63 um2 with a perimeter of
+1750.32 um in all. One instance of the kit's `ddnwpsub`, the well-to-substrate junction of its
+isolation box (diodes.lib, through cornerDIO.lib), takes that area and perimeter with the NWell
+at the corner's VDD and the substrate at 0 V (block/well_junction.tcl). We chose it because it
+is the kit's only diode between an n-well and the p-substrate and is fitted in reverse bias far
+beyond 3.3 V, whereas `dantenna` models a shallow N+ diffusion. The line is an estimate. The
+model's bottom term was fitted on an isolation box, and its two capacitance-only diodes pass a
+fixed 1.2 fA at 25 C and 1.3 pA at 125 C through their soft breakdown, whatever the size. The
+bench sets gmin to 1e-24 S, because at the default of 1e-12 S every diode of the model would
+pass 3.3 pA.
+
+| Corner | Junction current | Power | Cells' worst held state |
+|---|---|---|---|
+| typ_3p30V_25C | 4.28e-14 A | 0.141 pW | 124.5 pW |
+| slow_3p00V_125C | 9.32e-9 A | 27969 pW | 22462 pW |
+
+Note that at 125 C the junction estimate is larger than the cells' sum. A user who budgets the
+domain's standby current at the hot corner must add both, about 50 nW for this block.
+
+### The reset state in ngspice
+
+A whole-block figure alone cannot show that every instance took its right state, because one
+instance moving to another of its states changes the total by at most 1.2 pW, about 1.2 %
+(S15). block/standby_spice.tcl therefore builds one ngspice deck of the routed netlist from the
+cells' extracted netlists (build/extracted), with the block's inputs at their reset levels, at
+typ and once for each clock level. Every instance has a VDD source of its own, so the operating
+point gives each instance's current. Each instance must agree with the report's figure for it
+within 3 %, as must the total. A tie cell's figure is 0 in the Liberty, while its supply in the
+block also carries what the inputs it holds draw, a few 1e-4 pW of either sign. An instance that
+the report gives 0 must therefore stay below 3 % of the least figure of the others, the smallest
+current that the comparison resolves (6.8e-4 pW here).
+
+| CLK | Report (pW) | ngspice (pW) | Ratio | Worst instance |
+|---|---|---|---|---|
+| low | 100.554 | 100.563 | 0.9999 | `_131_` (hv_nand2_1, `!A&!B`), 0.9769 |
+| high | 105.203 | 105.241 | 0.9996 | `_131_` (hv_nand2_1, `!A&!B`), 0.9795 |
+
+The worst instance is the hv_nand2_1 `_131_` in `!A&!B`, its two series NMOS off, while the
+twenty other NANDs in that state lie within 0.8 % of the Liberty. Its output drives four inputs.
+With its output moved to a node of its own and those four inputs on a source of 3.3 V, the same
+deck gives it 0.02277 pW, the Liberty's figure, so the 2.3 % is the gate current of the inputs
+that it drives. The cells' Liberty states leave that current out, since their benches drive
+every input from an ideal source, but over the whole block it comes to less than 0.04 %.
+
+## The kit's cells as context
+
+The kit's `sg13g2_stdcell` cells are 1.2 V cells built from thin-oxide devices (`sg13_lv_nmos`
+and `sg13_lv_pmos`) on 3.78 um rows. Their gate oxide is not rated for 3.3 V, so they cannot
+serve the always-on domain at all, and their figures only show what the same logic costs on the
+core supply. They are context, never a mark to pass, and nothing gates on them.
+
+`make context` maps `aon_counter` (block/rtl/aon_counter.v, without the hand-placed aon_cells)
+onto the kit's typical Liberty and onto ours with one Yosys script, block/context_synth.tcl,
+and writes build/block/context.txt. The script follows the flow's synthesis: `synth -flatten`,
+`dfflibmap`, `abc` and `hilomap` on each library's tie cells, with the `DONT_USE_CELLS` of each
+platform. abc runs its default script rather than the flow's speed script, so no buffers are
+added for drive and the counts differ from those of the routed block. block/context.tcl counts
+the instances of each mapped netlist and sums their area and their Liberty leakage, taking each
+cell's leakage as the mean of its `leakage_power` states. It refuses a total area that differs
+from Yosys's own `stat -liberty` by more than 1e-5 um2.
+
+| Library | Devices | Supply (V) | Cells | Cell area (um2) | Leakage (pW) |
+|---|---|---|---|---|---|
+| sg13g2_stdcell_typ_1p20V_25C | thin oxide | 1.2 | 65 | 1242.9 | 13552.1 |
+| zeox_hv_typ_3p30V_25C | thick oxide | 3.3 | 99 | 2641.8 | 66.7 |
+
+The figures come from `make context` on commit 5e5f932 with Yosys 0.69+post (git sha1 v0.69),
+at the typical corner and 25 C, each library at its own supply. Our counter takes 2.1 times the kit's cell area and leaks
+about a two-hundredth as much. The sixteen flip-flops are more than half of both: 1470.9 um2 and
+36.5 pW of hv_dfrbp_1 against 783.8 um2 and 8168.3 pW of the kit's sg13g2_dfrbpq_1. These are the
+cells' Liberty figures alone, without taps, fill, the hand-placed cells, the clock tree or the
+well junction, so they lie below the routed block's standby figures.
+
 ## Tests
 
 tests/block.test lists the routed cells against every row cell of the library and fails when
@@ -167,3 +305,33 @@ again at the highest period found and 0.02 ns below it, and `make block` with a 
 names hv_missing_1, which must stop before any stage runs. tests/lvs_block.test runs the deck
 of `make lvs-block` on the block and on a reference with two cells' outputs swapped, which must
 fail.
+
+tests/standby.test reads the bench's output for a hand netlist (tests/cases/standby) and must
+stop on a garbled pin line, an x, a z, a count other than the hold's, an instance or a pin left
+out, inputs other than the hold's and a bench that did not finish. It picks the worst state and
+the leading cell kinds with unequal totals in both orders, and must stop on a `when` that no
+group satisfies and on one that two groups satisfy. Its hand case sums hv_inv_1 with A at 1 and
+hv_nand2_1 with A at 1 and B at 0, beside two ties, a tap and a fill, against the two Liberty
+figures read by hand at both corners, within 0.1 %. It adds a flop with RESET_B on hv_tiehi and
+CLK on hv_tielo to a copy of the routed netlist, which must stop with that flop's Q named, and
+must stop on a missing Liberty or routed netlist. The comparison with ngspice is tested just
+past and just inside 3 % either way, in total, for a tie of either sign and with the worst
+instance in both orders, and it must fail on a report whose aon_cells hv_nand2_1 was taken from
+A&B to !A&!B, although that report's total stays within 3 % (ratio 0.988).
+
+tests/well_junction.test writes small GDS files at run time (tests/cases/standby/nwell_cases.py)
+and checks the merged NWell's area and perimeter for a rectangle, a T and an L, so that an edge
+counted twice fails, and refuses a GDS with no NWell, none in the placed cells, a missing or
+garbled file and a wrong top cell. It computes the junction line of a 10 by 4 um rectangle by
+hand from ddnwpsub's parameters, read from the kit's diodes.lib, with ngspice's level 1 diode
+equations and their temperature scaling. The line agrees with the hand figure within 0.03 % at
+both corners against a limit of 10 %, while a perimeter counted twice moves it by 24 % at typ
+and 79 % at slow (S18).
+
+tests/context.test sums a hand netlist on a small Liberty of its own and compares the count,
+area and leakage with a hand calculation within 0.1 %. Its cells' leakage states rise in one and
+fall in another, so any single state in place of the mean fails. It must refuse a missing
+Liberty, a leakage unit other than 1pW, a used cell with no `leakage_power` group, no area or no
+entry in the Liberty, a garbled stat report, a chip area 1.1e-5 um2 above or below the sum and a
+PATH without yosys. It then maps the counter onto both libraries and checks only that each has
+cells and area.

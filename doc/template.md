@@ -134,7 +134,9 @@ The fill cells `hv_fill_1` and `hv_fill_2` carry the rails and the three bands o
 Each of these cells has a bench in place of a logic check (`char/benches/`), which measures the DC
 current between the rails of the extracted netlist. Magic extracts no well junction, so the
 tap's bench reads the same 0 pA whatever its wells leak. The row catches an added device or a
-short between the rails, and nothing about the wells themselves.
+short between the rails, and nothing about the wells themselves. The wells' junction to the
+substrate is estimated for the routed block as a whole, in its standby report (doc/block.md,
+"The NWell junction").
 
 The tap pitch is 36 um at most in every row, with a tap at each end. LU.a and LU.b (section 7.2)
 allow 20 um from any diffusion to a tie of its own well, and a device midway between two taps

@@ -282,7 +282,9 @@ Later readings of the plan and of the work items filed after it added these case
      - medium
      - A test computes the junction line for a known rectangle by hand from the model's
        parameters at both corners, within 10 %.
-     - tests/well_junction.test.
+     - tests/well_junction.test line-hand, in which the line of a 10 by 4 um rectangle agrees
+       with the hand figure within 0.03 % at both corners, and line-hand-resolves, in which a
+       perimeter counted twice moves it by 24 % at typ and 79 % at slow.
 
 The flip-flop's device sizes
 ----------------------------

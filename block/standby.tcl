@@ -44,7 +44,7 @@ proc standby::holds {} {
             lappend counts $count
         }
     }
-    foreach count $counts index [standby_bench::lseq_indices $drawn] {
+    foreach count $counts index [standby_bench::indices $drawn] {
         lappend holds [dict create name [format "drawn_%02d" [expr {$index + 1}]] count $count \
             enable [expr {$index < $drawn_enabled}]]
     }
@@ -214,7 +214,7 @@ proc standby::summary {holds corners results junction} {
     set names [dict keys $corners]
     set lines [list "Standby leakage of $top by held state (pW), the sum of each instance's Liberty leakage_power state" ""]
     lappend lines [format "%-18s %-9s %-6s %-4s %s" state count enable clk [join [lmap name $names {format %16s $name}] ""]]
-    foreach hold $holds index [standby_bench::lseq_indices [llength $holds]] {
+    foreach hold $holds index [standby_bench::indices [llength $holds]] {
         foreach clock {0 1} {
             set row [format "%-18s 16'h%04x  %-6s %-4s" [dict get $hold name] [dict get $hold count] \
                 [dict get $hold enable] [clock_text $clock]]
@@ -230,7 +230,7 @@ proc standby::summary {holds corners results junction} {
     foreach name $names {
         foreach clock {0 1} {
             set values {}
-            foreach hold $holds index [standby_bench::lseq_indices [llength $holds]] {
+            foreach hold $holds index [standby_bench::indices [llength $holds]] {
                 if {[drawn $hold]} {
                     lappend values [total [dict get $results $name $index $clock]]
                 }
@@ -242,7 +242,7 @@ proc standby::summary {holds corners results junction} {
 
     foreach name $names {
         set rows {}
-        foreach hold $holds index [standby_bench::lseq_indices [llength $holds]] {
+        foreach hold $holds index [standby_bench::indices [llength $holds]] {
             foreach clock {0 1} {
                 lappend rows [list $index $clock [total [dict get $results $name $index $clock]]]
             }
@@ -271,7 +271,7 @@ proc standby::summary {holds corners results junction} {
 # Every instance's figure in the named holds, for the comparison with ngspice
 proc standby::instance_rows {holds corners results} {
     set lines [list "# hold clk corner instance cell when pW, from block/standby.tcl"]
-    foreach hold $holds index [standby_bench::lseq_indices [llength $holds]] {
+    foreach hold $holds index [standby_bench::indices [llength $holds]] {
         if {[drawn $hold]} {
             continue
         }
@@ -331,13 +331,13 @@ proc standby::run {netlist_path gds lib_dir verilog_dir out_dir} {
             }
         }
         set holds [holds]
-        lassign [standby_bench::run [file join $runs bench] $netlist_path $models $pins $holds] netlist output
+        set output [standby_bench::run [file join $runs bench] $netlist $netlist_path $models $pins $holds]
         set printed [standby_bench::read_output $output $netlist $pins $holds]
 
         # every instance's state at every corner
         set results [dict create]
         dict for {name corner} $corners {
-            foreach hold $holds index [standby_bench::lseq_indices [llength $holds]] {
+            foreach hold $holds index [standby_bench::indices [llength $holds]] {
                 foreach clock {0 1} {
                     if {[catch {figures [dict get $netlist instances] [dict get $printed $index $clock] \
                             [dict get $cells $name] $kinds} figures]} {

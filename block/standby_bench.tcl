@@ -91,7 +91,7 @@ proc standby_bench::verilog {netlist pins holds} {
 proc standby_bench::order {holds} {
     set reset {}
     set others {}
-    foreach hold $holds index [lseq_indices [llength $holds]] {
+    foreach hold $holds index [indices [llength $holds]] {
         if {[dict get $hold name] eq "reset"} {
             lappend reset $index
         } else {
@@ -104,7 +104,7 @@ proc standby_bench::order {holds} {
     return [concat $reset [lmap entry [lsort -integer -index 1 $others] {lindex $entry 0}]]
 }
 
-proc standby_bench::lseq_indices {count} {
+proc standby_bench::indices {count} {
     set indices {}
     for {set index 0} {$index < $count} {incr index} {
         lappend indices $index
@@ -112,9 +112,9 @@ proc standby_bench::lseq_indices {count} {
     return $indices
 }
 
-# Compiles and runs the bench in folder; returns what vvp printed
-proc standby_bench::run {folder netlist_path models pins holds} {
-    set netlist [netlist_reader::read_netlist $netlist_path]
+# Compiles and runs the bench in folder on the netlist read from netlist_path; returns what
+# vvp printed
+proc standby_bench::run {folder netlist netlist_path models pins holds} {
     lassign [icarus::tools] compiler runner
     file mkdir $folder
     set bench [file join $folder standby_bench.v]
@@ -136,7 +136,7 @@ proc standby_bench::run {folder netlist_path models pins holds} {
     set handle [open [file join $folder standby_bench.txt] w]
     puts -nonewline $handle $output
     close $handle
-    return [list $netlist $output]
+    return $output
 }
 
 # The bench's output as a dict by hold index and clock level of
@@ -236,7 +236,7 @@ proc standby_bench::read_output {text netlist pins holds} {
     if {!$finished} {
         error "the standby bench did not finish"
     }
-    foreach hold $holds index [lseq_indices [llength $holds]] {
+    foreach hold $holds index [indices [llength $holds]] {
         foreach clock {0 1} {
             if {![dict exists $printed $index $clock]} {
                 error "the standby bench printed no [dict get $hold name] with CLK [expr {$clock ? {high} : {low}}]"

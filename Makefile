@@ -8,9 +8,9 @@ PYTHON_EXE ?= python3
 FLOW_HOME ?= /opt/orfs/flow
 
 CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2 \
-             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1
+             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1 hv_nand3_1 hv_oai21_1 hv_dfrbp_2
 LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo \
-             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1
+             hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1 hv_nand3_1 hv_oai21_1 hv_dfrbp_2
 LIBERTY   := $(CELLS)
 CORNERS   := typ_3p30V_25C slow_3p00V_125C
 GENERATOR := $(wildcard generator/*.tcl)
@@ -112,7 +112,7 @@ $(DATASHEETS) &: views/datasheet.tcl views/liberty_reader.tcl views/lef_reader.t
 # in build/platform, then the cell list, the tap spacing, timing at both corners and a picture
 BLOCK_PLATFORM ?= block/platform
 BLOCK_DIR      ?= build/block
-BLOCK_SOURCES  := $(wildcard block/rtl/*.v) block/config.mk block/keep_cells.tcl block/flow.tcl
+BLOCK_SOURCES  := $(wildcard block/rtl/*.v) block/config.mk block/keep_cells.tcl block/release_cells.tcl block/flow.tcl
 BLOCK          := $(addprefix $(BLOCK_DIR)/,6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.def \
                   6_final.sdc 6_final.cdl stage_times.txt)
 PHYSICAL       := $(filter-out $(LOGIC),$(CELLS))

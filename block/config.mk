@@ -13,3 +13,4 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 
 export PRE_FLOORPLAN_TCL = $(ZEOX_ROOT)/block/keep_cells.tcl
+export POST_FLOORPLAN_TCL = $(ZEOX_ROOT)/block/release_cells.tcl

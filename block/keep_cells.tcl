@@ -8,8 +8,8 @@ global_connect
 # Their outputs reach no port, so eliminate_dead_logic at floorplan and remove_buffers at
 # global placement would delete them
 set kept [get_cells -hierarchical *keep_*]
-if {[llength $kept] != 10} {
-    error "keep_cells: [llength $kept] hand-placed cells found, where aon_cells holds 10"
+if {[llength $kept] != 13} {
+    error "keep_cells: [llength $kept] hand-placed cells found, where aon_cells holds 13"
 }
 set_dont_touch $kept
 puts "keep_cells: dont_touch on [llength $kept] hand-placed cells"

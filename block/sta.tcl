@@ -104,6 +104,9 @@ while {$high - $low > $period_resolution} {
         set low $middle
     }
 }
+
+# The period is printed rounded up to the resolution, since one rounded down may miss
+set high [expr {ceil($high / $period_resolution - 1e-9) * $period_resolution}]
 lappend summary [format "highest clock %s %.1f MHz, a period of %.2f ns" $slow [expr {1e3 / $high}] $high]
 file delete $env(RUN_DIR)/period.sdc
 

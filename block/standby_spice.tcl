@@ -8,6 +8,7 @@ source [file join [file dirname $block_dir] char characterise.tcl]
 
 namespace eval standby_spice {
     variable limits $characterise::limits
+    variable cells [file join [file dirname $block_dir] cells]
     variable hold reset
     variable corner typ_3p30V_25C
 
@@ -57,8 +58,10 @@ proc standby_spice::node {net} {
     return n_[regsub -all {[^A-Za-z0-9_]} $net _]
 }
 
-# The deck's lines and its measurements {id instance}
-proc standby_spice::deck {netlist ports corner_name corner clock} {
+# The deck's lines and its measurements {id instance kind port expression}, kind supply,
+# current or voltage. Each output of an instance reaches its net through a source of 0 V, so
+# that the current it delivers is known.
+proc standby_spice::deck {netlist ports outputs corner_name corner clock} {
     variable inputs
     variable hold
     set vdd [dict get $corner vdd]
@@ -107,24 +110,65 @@ proc standby_spice::deck {netlist ports corner_name corner clock} {
             error "$instance: no extracted netlist of $cell"
         }
         set line "X$index"
+        set sources {}
+        lappend measures [list m[llength $measures] $instance supply "" "i(v_vdd_$index)"]
         foreach port [dict get $ports $cell] {
             if {$port eq "VDD"} {
                 append line " vdd_$index"
             } elseif {$port eq "VSS"} {
                 append line " 0"
             } elseif {[dict exists $entry pins $port] && [dict get $entry pins $port] ne ""} {
-                append line " [node [dict get $entry pins $port]]"
+                set net [node [dict get $entry pins $port]]
+                if {$port in [dict get $outputs $cell]} {
+                    append line " out_${index}_$port"
+                    lappend sources "V_out_${index}_$port out_${index}_$port $net 0"
+                    lappend measures [list m[llength $measures] $instance current $port "i(v_out_${index}_$port)"]
+                    lappend measures [list m[llength $measures] $instance voltage $port "v($net)"]
+                } else {
+                    append line " $net"
+                }
             } else {
                 append line " open_${index}_$port"
             }
         }
-        lappend lines "* $instance" "V_vdd_$index vdd_$index 0 $vdd" "$line $cell"
-        lappend measures [list m$index $instance "i(v_vdd_$index)"]
+        lappend lines "* $instance" "V_vdd_$index vdd_$index 0 $vdd" {*}$sources "$line $cell"
     }
     return [list $lines $measures]
 }
 
-# Runs both clock levels side by side; returns {clock {instance pW}}
+# Each instance's supply current as pW, less what its outputs at VDD deliver to the inputs
+# they drive. The Liberty measures a cell with its output open, and the gate current of the
+# inputs it drives flows from its supply only while the output is high; a low output passes
+# what it takes in to VSS. Returns {instance pW} and {instance delivered_pW}.
+proc standby_spice::powers {values measures vdd} {
+    set found [dict create]
+    foreach measure $measures {
+        lassign $measure id instance kind port
+        dict set found $instance $kind $port [dict get $values $id]
+    }
+    set powers [dict create]
+    set delivered [dict create]
+    dict for {instance entry} $found {
+        set current [expr {-[dict get $entry supply {}]}]
+        set given 0.0
+        if {[dict exists $entry current]} {
+            dict for {port out} [dict get $entry current] {
+                set level [dict get $entry voltage $port]
+                if {$level > 0.9 * $vdd} {
+                    set given [expr {$given + $out}]
+                } elseif {$level >= 0.1 * $vdd} {
+                    error "$instance: output $port rests at $level V, neither high nor low"
+                }
+            }
+        }
+        dict set powers $instance [expr {($current - $given) * $vdd * 1e12}]
+        dict set delivered $instance [expr {$given * $vdd * 1e12}]
+    }
+    return [list $powers $delivered]
+}
+
+# Runs both clock levels side by side; returns {clock {instance pW}} and the power that each
+# instance's high outputs deliver, {clock {instance pW}}
 proc standby_spice::simulate {netlist extracted folder} {
     variable limits
     variable corner
@@ -136,10 +180,14 @@ proc standby_spice::simulate {netlist extracted folder} {
     set vdd [dict get $setting vdd]
 
     set ports [dict create]
+    variable cells
+    set outputs [dict create]
     dict for {instance entry} [dict get $netlist instances] {
         set cell [dict get $entry cell]
         if {![dict exists $ports $cell]} {
             dict set ports $cell [benches::ports $cell [file join $extracted $cell.spice]]
+            set description [describe::read $cell [file join $cells $cell.char]]
+            dict set outputs $cell [dict keys [dict get $description outputs]]
         }
     }
 
@@ -150,18 +198,18 @@ proc standby_spice::simulate {netlist extracted folder} {
         foreach cell [dict keys $ports] {
             file copy [file join $extracted $cell.spice] [file join $run $cell.spice]
         }
-        lassign [deck $netlist $ports $corner $setting $clock] lines measures
+        lassign [deck $netlist $ports $outputs $corner $setting $clock] lines measures
         set control {".control" "op"}
         set map [dict create]
         foreach measure $measures {
-            lassign $measure id instance current
-            lappend control "let $id = $current" "print $id"
-            dict set map $id $instance
+            lassign $measure id instance kind port expression
+            lappend control "let $id = $expression" "print $id"
+            dict set map $id [string trim "$instance $kind $port"]
         }
         lappend control ".endc" ".end"
         characterise::write_lines [file join $run block.sp] [concat $lines $control]
         dict set folders $clock $run
-        dict set maps $clock $map
+        dict set maps $clock [list $map $measures]
     }
 
     lassign [spice::run_all $folders block.sp] logs failures
@@ -169,14 +217,15 @@ proc standby_spice::simulate {netlist extracted folder} {
         error [join $failures \n]
     }
     set powers [dict create]
+    set delivered [dict create]
     foreach clock {0 1} {
-        set map [dict get $maps $clock]
+        lassign [dict get $maps $clock] map measures
         set values [characterise::read_values [dict get $logs $clock] $map]
-        dict for {id value} $values {
-            dict set powers $clock [dict get $map $id] [expr {-$value * $vdd * 1e12}]
-        }
+        lassign [powers $values $measures $vdd] found given
+        dict set powers $clock $found
+        dict set delivered $clock $given
     }
-    return $powers
+    return [list $powers $delivered]
 }
 
 # Failures and the summary of one clock level: every instance and the total within the
@@ -265,14 +314,15 @@ proc standby_spice::run {instances_path netlist_path extracted folder} {
         spice::check_kit
         set rows [read_rows $instances_path $hold $corner]
         set netlist [netlist_reader::read_netlist $netlist_path]
-        set powers [simulate $netlist $extracted $folder]
+        lassign [simulate $netlist $extracted $folder] powers delivered
         set failures {}
         foreach clock {0 1} {
             set label "$hold at $corner with CLK [expr {$clock ? {high} : {low}}]"
             lassign [judge [dict get $rows $clock] [dict get $powers $clock] $label] found text
             lappend failures {*}$found
             if {$text ne ""} {
-                puts $text
+                set given [tcl::mathop::+ 0.0 {*}[dict values [dict get $delivered $clock]]]
+                puts [format "%s; high outputs delivered %.3f pW to the inputs they drive" $text $given]
             }
         }
         foreach failure $failures {

@@ -63,10 +63,10 @@ test or run that shows it, or the build step that will bring that test.
      - medium
      - The fault fails drc by LU.b on row cells between patched taps, and a second entry runs
        the array LVS.
-     - The drc entry tap_substrate_contact_removed in signoff/zeox.toml. Sign-off's faults
-       check does not count it, because a drc item is renamed when it fails (the 'tool:' row
-       of signoff/pending), so the entry tap_substrate_contact_drc, which runs sign-off's drc
-       on the patched copy and expects LU.b, stands in. The entry tap_substrate_contact_lvs
+     - The drc entry tap_substrate_contact_removed in signoff/zeox.toml, which sign-off's
+       faults check counts as caught by LU.b on hv_aoi21_1 between the patched taps. That check
+       once missed a drc item that is renamed when it fails, and an entry running sign-off's
+       drc on the patched copy stood in until the check caught this one. The entry tap_substrate_contact_lvs
        runs make lvs-array in the patched copy, and sign-off's faults check counts it as
        caught by the tie count of every tap. tests/lvs.test shows the same fault with the
        ptap1 card removed too (tap-fault-card-removed), where the NMOS bodies on a floating

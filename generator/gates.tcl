@@ -1,9 +1,10 @@
 # Gate contacts that a plan places itself. Each column part gets its own,
 # so a column may carry one gate net in the NMOS row and another in the
 # PMOS row, and a column may carry two contacts of one net, one for the
-# wires below and one for the wires above.
+# wires below and one for the wires above. A strapped device has one
+# contact on its first finger, and poly joins the fingers between the rows.
 
-proc zeox::plan_gate_contacts {cell devices ngates pgates xs gates} {
+proc zeox::plan_gate_contacts {cell devices ngates pgates xs gates {straps {}} {activ {}}} {
     variable tpl
     set wanted [dict create]
     foreach gate $gates {
@@ -17,6 +18,44 @@ proc zeox::plan_gate_contacts {cell devices ngates pgates xs gates} {
     set half_pad [expr {$tpl(cont) / 2.0 + $tpl(cont_poly)}]
     set polys {}
     set contacts {}
+
+    # straps, each over neighbouring columns of one gate net
+    set strapped [dict create]
+    foreach strap $straps {
+        lassign $strap device track
+        if {[dict exists $wanted $device]} {
+            refuse $cell plan "strap $device: the device has gate contacts of its own"
+        }
+        set columns [lsearch -all -exact $ngates $device]
+        if {[llength $columns] == 0} {
+            set columns [lsearch -all -exact $pgates $device]
+        }
+        if {[llength $columns] < 2} {
+            refuse $cell plan "strap $device: a strap joins two fingers or more, and $device has [llength $columns]"
+        }
+        foreach k $columns {
+            if {[dict exists $strapped $k]} {
+                refuse $cell plan "strap $device: column $k is strapped already"
+            }
+            if {[dict get $devices [lindex $ngates $k] gate] ne [dict get $devices [lindex $pgates $k] gate]} {
+                refuse $cell plan "strap $device: column $k carries two gate nets"
+            }
+            dict set strapped $k {}
+        }
+        foreach left [lrange $columns 0 end-1] right [lrange $columns 1 end] {
+            if {$right != $left + 1} {
+                refuse $cell plan "strap $device: columns $left and $right are not neighbours"
+            }
+        }
+        dict set strapped [lindex $columns 0] $track
+        set rect [lrange [poly_strap [lindex $xs [lindex $columns 0]] [lindex $xs [lindex $columns end]] $track] 1 4]
+        foreach shape $activ {
+            if {[rect_space $rect [lrange $shape 1 4]] < $tpl(poly_activ) - 1e-6} {
+                refuse $cell Gat.d "the strap of $device on track $track comes closer than $tpl(poly_activ) um to Activ"
+            }
+        }
+        lappend polys [list poly {*}$rect]
+    }
     set k 0
     foreach n $ngates p $pgates x $xs {
         set nnet [dict get $devices $n gate]
@@ -28,9 +67,13 @@ proc zeox::plan_gate_contacts {cell devices ngates pgates xs gates} {
         set ntracks [expr {[dict exists $wanted $n] ? [dict get $wanted $n] : {}}]
         set ptracks [expr {[dict exists $wanted $p] ? [dict get $wanted $p] : {}}]
 
+        if {[dict exists $strapped $k]} {
+            lappend ntracks {*}[dict get $strapped $k]
+        }
+
         if {$nnet eq $pnet} {
             set tracks [lsort -real -unique [concat $ntracks $ptracks]]
-            if {[llength $tracks] == 0} {
+            if {[llength $tracks] == 0 && ![dict exists $strapped $k]} {
                 refuse $cell plan "column $k ($n and $p, gate $nnet) has no gate contact"
             }
             lappend polys {*}[poly_column $x $nspan $lnmos $pspan $lpmos ""]

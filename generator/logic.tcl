@@ -15,8 +15,9 @@ proc zeox::logic_layout {cell cdl plan} {
     if {$drawn && [dict size $routes]} {
         refuse $cell plan "a plan that draws its own wires takes no route"
     }
-    if {!$drawn && [llength [concat [dict get $plan gates] [dict get $plan drops] [dict get $plan jumpers]]]} {
-        refuse $cell plan "gate contacts, drops and jumpers come with the plan's own wires"
+    if {!$drawn && [llength [concat [dict get $plan gates] [dict get $plan straps] [dict get $plan drops] \
+            [dict get $plan jumpers]]]} {
+        refuse $cell plan "gate contacts, straps, drops and jumpers come with the plan's own wires"
     }
 
     foreach rail {VDD VSS} {
@@ -214,7 +215,8 @@ proc zeox::logic_layout {cell cdl plan} {
     # poly, gate contacts and Metal1
     if {$drawn} {
         set activ [lsearch -all -inline -regexp [concat $nshapes $pshapes] {^hv[np](diff|fet) }]
-        lassign [plan_gate_contacts $cell $devices $ngates $pgates $xs [dict get $plan gates]] polys contacts
+        lassign [plan_gate_contacts $cell $devices $ngates $pgates $xs [dict get $plan gates] \
+            [dict get $plan straps] $activ] polys contacts
         lassign [jumpers $cell [dict get $plan jumpers] $xs $halves $activ $polys] jumper_polys jumper_contacts
         set contacts [concat $contacts $jumper_contacts]
         check_poly_cuts $cell $contacts $activ

@@ -6,9 +6,9 @@ proc zeox::read_plan {cell path} {
         refuse $cell plan "no layout plan at $path"
     }
     set plan [dict create kind logic nmos {} pmos {} pins {} classes {} routes {} ties {} sites 0 columns {} \
-        gates {} wires {} drops {} jumpers {}]
+        gates {} straps {} wires {} drops {} jumpers {}]
     set sandbox [interp create -safe]
-    foreach command {kind nmos pmos pin route tie sites columns gate wire drop jumper} {
+    foreach command {kind nmos pmos pin route tie sites columns gate strap wire drop jumper} {
         $sandbox alias $command zeox::plan_$command $cell
     }
     set handle [open $path]
@@ -114,6 +114,13 @@ proc zeox::plan_place {what place} {
 proc zeox::plan_gate {cell device track} {
     variable plan_now
     dict lappend plan_now gates [list $device [plan_half_track "gate $device" $track]]
+}
+
+# strap DEVICE TRACK: one gate contact on the first finger of DEVICE and a
+# poly strap on TRACK that joins it to the device's other fingers
+proc zeox::plan_strap {cell device track} {
+    variable plan_now
+    dict lappend plan_now straps [list $device [plan_half_track "strap $device" $track]]
 }
 
 # wire NET TRACK FROM TO: a Metal1 bar of NET on TRACK between two places

@@ -11,7 +11,8 @@ set work [file join $root build tests block]
 file delete -force $work
 file mkdir $work
 
-set logic {hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_inv_2 hv_inv_4 hv_buf_2 hv_nor2_1 hv_mux2_1 hv_tiehi hv_tielo}
+set logic {hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_inv_2 hv_inv_4 hv_buf_2 hv_nor2_1 hv_mux2_1 hv_tiehi hv_tielo
+    hv_nand3_1 hv_oai21_1 hv_dfrbp_2}
 set physical {hv_tap hv_fill_1 hv_fill_2}
 set tap_width [dict get [zeox::lef_sites [file join $root build lef hv_tap.lef]] width]
 
@@ -42,15 +43,15 @@ test cells-routed {every row cell in 6_final.v or, for taps and fill, in 6_final
     set missing
 } -result {}
 
-test cells-kept {the ten hand-placed cells of aon_cells reach the routed netlist} -body {
+test cells-kept {the thirteen hand-placed cells of aon_cells reach the routed netlist} -body {
     llength [regexp -all -inline -line {^\s*hv_\w+\s+\\?cells\.keep_\w+\s} [read_text [file join $block 6_final.v]]]
-} -result 10
+} -result 13
 
 test cells-missing {a netlist without hv_tielo} -body {
     lassign [cell_list::judge [cell_list::netlist_counts [file join $cases cells_no_tielo.v]] \
         [cell_list::def_counts [file join $cases taps_36p00.def]] $logic {hv_tap}] rows missing
     set missing
-} -result {{hv_aoi21_1 (routed netlist)} {hv_dfrbp_1 (routed netlist)} {hv_inv_2 (routed netlist)} {hv_inv_4 (routed netlist)} {hv_buf_2 (routed netlist)} {hv_nor2_1 (routed netlist)} {hv_mux2_1 (routed netlist)} {hv_tielo (routed netlist)}}
+} -result {{hv_aoi21_1 (routed netlist)} {hv_dfrbp_1 (routed netlist)} {hv_inv_2 (routed netlist)} {hv_inv_4 (routed netlist)} {hv_buf_2 (routed netlist)} {hv_nor2_1 (routed netlist)} {hv_mux2_1 (routed netlist)} {hv_tielo (routed netlist)} {hv_nand3_1 (routed netlist)} {hv_oai21_1 (routed netlist)} {hv_dfrbp_2 (routed netlist)}}
 
 test cells-fill-missing {a DEF without fill} -body {
     lindex [cell_list::judge {} [cell_list::def_counts [file join $cases taps_36p00.def]] {} $physical] 1

@@ -64,7 +64,7 @@ proc page_row {text first} {
 # Every page of the library, written once for the tests that read them
 set pages [file join $work pages]
 set all {hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_tap hv_fill_1 hv_fill_2
-    hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1}
+    hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1 hv_nand3_1 hv_oai21_1 hv_dfrbp_2}
 lassign [writer $root $pages {*}$all] status text
 if {$status != 0} {
     error "the writer failed on the built library: $text"

@@ -203,7 +203,7 @@ test wired-with-route {plan with its own wires and a route} -body {
 
 test gate-without-wires {gate contact in a plan the generator wires} -body {
     lindex [draw_case tests/cases/generator gate_without_wires] 1
-} -match glob -result {*plan: gate contacts, drops and jumpers come with the plan's own wires}
+} -match glob -result {*plan: gate contacts, straps, drops and jumpers come with the plan's own wires}
 
 test jumper {inner net carried across the rails by a jumper} -body {
     refusal jumper
@@ -248,5 +248,37 @@ test drop {a vertical strip joining two bars of one net is drawn} -body {
 test drop-track-1-5 {a vertical strip reaching halfway between tracks 1 and 2} -body {
     refusal drop_track_1_5
 } -result {1 {{zeox: drop_track_1_5: wire:}}}
+
+test strap {two output fingers joined by a poly strap with one gate contact} -body {
+    refusal strap
+} -result {0 {}}
+
+test strap-single {strap on a device of one finger} -body {
+    lindex [draw_case tests/cases/generator strap_single] 1
+} -match glob -result {*plan: strap MN0: a strap joins two fingers or more, and MN0 has 1}
+
+test strap-with-gate {strapped device with gate contacts of its own} -body {
+    refusal strap_with_gate
+} -result {1 {{zeox: strap_with_gate: plan:}}}
+
+test strap-apart {strap over two fingers with a column between them} -body {
+    lindex [draw_case tests/cases/generator strap_apart] 1
+} -match glob -result {*plan: strap MN1: columns 0 and 2 are not neighbours}
+
+test strap-split {strap over a column with one gate net in each row} -body {
+    lindex [draw_case tests/cases/generator strap_split] 1
+} -match glob -result {*plan: strap MN1: column 1 carries two gate nets}
+
+test strap-gat-d {strap on track 3, 0.065 um from an NMOS 0.705 um wide (Gat.d)} -body {
+    refusal strap_gat_d
+} -result {1 {{zeox: strap_gat_d: Gat.d:}}}
+
+test strap-gat-d-inside {strap on track 3, 0.07 um from an NMOS 0.70 um wide} -body {
+    refusal strap_gat_d_inside
+} -result {0 {}}
+
+test strap-without-wires {strap in a plan that the generator wires} -body {
+    refusal strap_without_wires
+} -result {1 {{zeox: strap_without_wires: plan:}}}
 
 cleanupTests

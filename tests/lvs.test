@@ -37,7 +37,7 @@ proc array_own {name args} {
     set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
     return [run $python lvs/array.py {*}$args $work/$name hv_tap \
         hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo hv_fill_1 hv_fill_2 \
-        hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1]
+        hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1 hv_nand3_1 hv_oai21_1 hv_dfrbp_2]
 }
 
 proc lvs_array_own {name args} {
@@ -87,15 +87,16 @@ test clean-cell {hv_inv_1 against its CDL in cell mode} -body {
 } -result {0 MATCH}
 
 # by hand: each row holds hv_inv_1 2, hv_nand2_1 4, hv_aoi21_1 6, hv_dfrbp_1 28, hv_buf_2 4,
-# hv_tiehi 2, hv_tielo 2, hv_inv_2 2, hv_inv_4 2, hv_nor2_1 4 and hv_mux2_1 12 devices, 68, of
-# which 34 NMOS; two rows of thirteen cells and fourteen taps
+# hv_tiehi 2, hv_tielo 2, hv_inv_2 2, hv_inv_4 2, hv_nor2_1 4, hv_mux2_1 12, hv_nand3_1 6,
+# hv_oai21_1 6 and hv_dfrbp_2 28 devices, 108, of which 54 NMOS; two rows of sixteen cells and
+# seventeen taps
 test clean-array {the tap-flanked array in array mode, with its counts} -body {
     set output [lvs array build/array/array.gds array build/array/array.spice clean_array]
     list {*}[verdict $output] \
         [regexp -inline -line {^devices after combining: .*$} [report clean_array]] \
         [regexp -inline -line {^ties counted in .*$} [report clean_array]] \
         [body_findings [report clean_array]]
-} -result {0 MATCH {{devices after combining: layout 136, reference 136}} {{ties counted in 54 cell(s): ntap1 28, ptap1 28}} {{bodies: sg13_hv_nmos: layout 68 on VSS; reference 68 on VSS}}}
+} -result {0 MATCH {{devices after combining: layout 216, reference 216}} {{ties counted in 66 cell(s): ntap1 34, ptap1 34}} {{bodies: sg13_hv_nmos: layout 108 on VSS; reference 108 on VSS}}}
 
 # ---- the three failing cases
 
@@ -128,7 +129,7 @@ test wrong-rail-array {the same body in the array, through make lvs-array: both 
         {^\s*device (\S+) \((\S+)\) differs at B: layout \S+ on \S+, reference on (\S+)$} [lindex $output 1]] {
         list $device $model $net
     }] [body_findings [read_file build/lvs/own/array.txt]]
-} -result {2 {{R0_1.MN0 sg13_hv_nmos VDD} {R1_25.MN0 sg13_hv_nmos VDD}} {{bodies: sg13_hv_nmos: layout 68 on VSS; reference 2 on VDD, 66 on VSS}}}
+} -result {2 {{R0_1.MN0 sg13_hv_nmos VDD} {R1_31.MN0 sg13_hv_nmos VDD}} {{bodies: sg13_hv_nmos: layout 108 on VSS; reference 2 on VDD, 106 on VSS}}}
 
 # ---- references that cannot be read, and missing files
 
@@ -213,13 +214,13 @@ proc tie_findings {name} {
     return [list [llength $lines] $kinds]
 }
 
-test ties-more-cards {two ptap1 cards against one drawn substrate tie, in each of the 28 taps} -body {
+test ties-more-cards {two ptap1 cards against one drawn substrate tie, in each of the 34 taps} -body {
     list [lindex [lvs_array_own tap_extra --cdl hv_tap=$cases/hv_tap_extra_ptap1.cdl] 0] [tie_findings tap_extra]
-} -result {1 {28 {{ties: hv_tap has 1 P+ substrate tie(s) in the layout and 2 ptap1 card(s) in the reference}}}}
+} -result {1 {34 {{ties: hv_tap has 1 P+ substrate tie(s) in the layout and 2 ptap1 card(s) in the reference}}}}
 
 test ties-fewer-cards {no ptap1 card against one drawn substrate tie} -body {
     list [lindex [lvs_array_own tap_none --cdl hv_tap=$cases/hv_tap_no_ptap1.cdl] 0] [tie_findings tap_none]
-} -result {1 {28 {{ties: hv_tap has 1 P+ substrate tie(s) in the layout and 0 ptap1 card(s) in the reference}}}}
+} -result {1 {34 {{ties: hv_tap has 1 P+ substrate tie(s) in the layout and 0 ptap1 card(s) in the reference}}}}
 
 # hv_tap drawn by the generator from a copy of its plan with the fault's patch applied
 proc draw_faulty_tap {} {
@@ -244,14 +245,14 @@ test tap-fault {hv_tap without its substrate tie, its ptap1 card kept} -body {
     set gds [draw_faulty_tap]
     set status [lindex [lvs_array_own tap_fault_card_kept --gds hv_tap=$gds] 0]
     list $status [tie_findings tap_fault_card_kept] [body_findings [report tap_fault_card_kept]]
-} -result {1 {28 {{ties: hv_tap has 0 P+ substrate tie(s) in the layout and 1 ptap1 card(s) in the reference}}} {{bodies: sg13_hv_nmos: layout 68 on SUBSTRATE; reference 68 on VSS}}}
+} -result {1 {34 {{ties: hv_tap has 0 P+ substrate tie(s) in the layout and 1 ptap1 card(s) in the reference}}} {{bodies: sg13_hv_nmos: layout 108 on SUBSTRATE; reference 108 on VSS}}}
 
 # the card gone with the shape: the counts agree, and the NMOS bodies on a floating substrate carry it
 test tap-fault-card-removed {hv_tap without its substrate tie and without its ptap1 card} -body {
     set gds build/tests/hv_tap/gds/hv_tap.gds
     set status [lindex [lvs_array_own tap_fault_card_removed --gds hv_tap=$gds --cdl hv_tap=$cases/hv_tap_no_ptap1.cdl] 0]
     list $status [tie_findings tap_fault_card_removed] [body_findings [report tap_fault_card_removed]]
-} -result {1 {0 {}} {{bodies: sg13_hv_nmos: layout 68 on SUBSTRATE; reference 68 on VSS}}}
+} -result {1 {0 {}} {{bodies: sg13_hv_nmos: layout 108 on SUBSTRATE; reference 108 on VSS}}}
 
 # ---- the reader delegate alone (design review R6: tie cards joined in four terminals)
 
@@ -281,8 +282,8 @@ test array-labels {each signal pin is named in the top cell as the netlist names
     set handle [open $work/labels/array.spice]
     set text [read $handle]
     close $handle
-    list [regexp -inline -line {^Xr0_1 .*$} $text] [regexp -inline -line {^Xr1_25 .*$} $text]
-} -result {{{Xr0_1 r0_1_A r0_1_Y VDD VSS hv_inv_1}} {{Xr1_25 r1_25_A r1_25_Y VDD VSS hv_inv_1}}}
+    list [regexp -inline -line {^Xr0_1 .*$} $text] [regexp -inline -line {^Xr1_31 .*$} $text]
+} -result {{{Xr0_1 r0_1_A r0_1_Y VDD VSS hv_inv_1}} {{Xr1_31 r1_31_A r1_31_Y VDD VSS hv_inv_1}}}
 
 test array-missing-cdl {a CDL that is not there} -body {
     array_own missing_cdl --netlist-only --cdl hv_inv_1=$cases/absent.cdl

@@ -234,6 +234,49 @@ test rows-clock-missing {no rows with CLK high} -body {
     standby_spice::read_rows [file join $work low_only.txt] reset typ_3p30V_25C
 } -returnCodes error -match glob -result {*low_only.txt: no row of reset with CLK high at typ_3p30V_25C}
 
+# Each instance's supply less what its high outputs deliver: u1's output is high, u2's low
+proc powers_at {high low} {
+    set measures {{m0 u1 supply {} -} {m1 u1 current Y -} {m2 u1 voltage Y -}
+        {m3 u2 supply {} -} {m4 u2 current Y -} {m5 u2 voltage Y -}}
+    set values [dict create m0 -2e-14 m1 5e-16 m2 $high m3 -2e-14 m4 -5e-16 m5 $low]
+    lassign [standby_spice::powers $values $measures 3.3] powers delivered
+    return [lmap {instance value} [concat $powers $delivered] {format "%s %.5f" $instance $value}]
+}
+
+# by hand: (2e-14 - 5e-16) A x 3.3 V = 0.06435 pW for u1, and 2e-14 A x 3.3 V = 0.066 pW for u2
+test powers-outputs {a high output's current taken off its supply, a low output's not} -body {
+    powers_at 3.003 0.297
+} -result {{u1 0.06435} {u2 0.06600} {u1 0.00165} {u2 0.00000}}
+
+test powers-high-limit {an output at 89 % of VDD} -body {
+    powers_at 2.937 0.297
+} -returnCodes error -result {u1: output Y rests at 2.937 V, neither high nor low}
+
+test powers-low-limit {an output at 11 % of VDD} -body {
+    powers_at 3.003 0.363
+} -returnCodes error -result {u2: output Y rests at 0.363 V, neither high nor low}
+
+# A second simulation of the correction: hv_nand3_1 with every input low drives the D of four
+# flops held in reset with CLK low, whose open input gates draw current from D. After what it
+# delivers is taken off, it must draw what it draws with its output open.
+test spice-loaded-output {an instance's figure with four flops' D on its high output, against the output open} -body {
+    set ports {clk {input 1} rst_n {input 1} clear {input 1} enable {input 1}}
+    set loaded [dict create u1 {cell hv_nand3_1 pins {A rst_n B rst_n C rst_n Y y}}]
+    foreach load {u2 u3 u4 u5} {
+        dict set loaded $load {cell hv_dfrbp_1 pins {D y CLK rst_n RESET_B rst_n}}
+    }
+    set open [dict create u1 {cell hv_nand3_1 pins {A rst_n B rst_n C rst_n Y {}}}]
+    lassign [standby_spice::simulate [dict create name loaded ports $ports instances $loaded] \
+        [file join $root build extracted] [file join $work loaded]] loaded_powers delivered
+    lassign [standby_spice::simulate [dict create name open ports $ports instances $open] \
+        [file join $root build extracted] [file join $work open]] open_powers
+    set corrected [dict get $loaded_powers 0 u1]
+    set alone [dict get $open_powers 0 u1]
+    set raw [expr {$corrected + [dict get $delivered 0 u1]}]
+    puts [format "hv_nand3_1 !A&!B&!C: %.6g pW corrected, %.6g pW uncorrected, %.6g pW alone" $corrected $raw $alone]
+    list [expr {abs($corrected / $alone - 1) < 0.005}] [expr {$raw / $alone > 2}]
+} -result {1 1}
+
 # The routed block's report with the hand-placed hv_nand2_1 taken from A&B to !A&!B while CLK is
 # low. Its total moves 1.2 %, inside 3 %, so only the instance's own comparison sees it.
 test spice-inverted {the report with one hv_nand2_1 in the inverted state} -body {

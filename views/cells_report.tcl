@@ -23,6 +23,9 @@ namespace eval report {
         hv_tielo   sg13g2_tielo
         hv_fill_1  sg13g2_fill_1
         hv_fill_2  sg13g2_fill_2
+        hv_nand3_1 sg13g2_nand3_1
+        hv_oai21_1 sg13g2_o21ai_1
+        hv_dfrbp_2 sg13g2_dfrbp_2
     }
 }
 
@@ -390,12 +393,17 @@ proc report::flop_table {library cell kit kit_cell} {
     return [join $lines \n]
 }
 
+# A cell's size in words
+proc report::cell_area {cell lef_path cdl_path} {
+    set figures [figures $cell $lef_path $cdl_path]
+    return [format "%s is %d sites, %.2f um by 5.04 um, or %.2f um2." \
+        $cell [dict get $figures sites] [dict get $figures width] [dict get $figures area]]
+}
+
 # The flip-flop's size against the aim of 85 um2
 proc report::flip_flop_area {cell lef_path cdl_path} {
-    set figures [figures $cell $lef_path $cdl_path]
-    set area [dict get $figures area]
-    set text [format "%s is %d sites, %.2f um by 5.04 um, or %.2f um2." \
-        $cell [dict get $figures sites] [dict get $figures width] $area]
+    set area [dict get [figures $cell $lef_path $cdl_path] area]
+    set text [cell_area $cell $lef_path $cdl_path]
     if {$area > 85.0} {
         append text " The aim was 85 um2 or less; doc/dfrbp_layout.md, \"Area\", says what holds it larger."
     } else {
@@ -414,6 +422,7 @@ proc report::write {output cells} {
     set kit [read_liberty $kit_liberty "kit Liberty"]
     lassign [liberty_tables $cells $library] delays capacitances leakages
     set flop_table [flop_table $library hv_dfrbp_1 $kit [dict get $kit_cells hv_dfrbp_1]]
+    set flop_2_table [flop_table $library hv_dfrbp_2 $kit [dict get $kit_cells hv_dfrbp_2]]
     set text "<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
 # zeox cells
 
@@ -455,7 +464,7 @@ of the states.
 
 $leakages
 
-## Flip-flop
+## Flip-flops
 
 [flip_flop_area hv_dfrbp_1 [file join $root build lef hv_dfrbp_1.lef] [file join $root cells hv_dfrbp_1.cdl]]
 
@@ -476,12 +485,19 @@ flip-flop and are never a mark to pass.
 
 $flop_table
 
-The flip-flop's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
+[cell_area hv_dfrbp_2 [file join $root build lef hv_dfrbp_2.lef] [file join $root cells hv_dfrbp_2.cdl]]
+It is hv_dfrbp_1 with two fingers in each of the Q and Q_N output stages (doc/dfrbp_layout.md,
+\"hv_dfrbp_2\"), and the table below reads it in the same way, beside the kit's
+[dict get $kit_cells hv_dfrbp_2].
+
+$flop_2_table
+
+hv_dfrbp_1's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
 captures, holds and resets through the netlist that `signoff extract` writes from the layout.
 The figures below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and
 Q_N and 0.2 ns input ramps, measured between the 50 % points of the two edges. This bench is
 a second simulation, separate from the characterisation that writes the Liberty, so its
-clock to Q need not match the table above.
+clock to Q need not match the first table above.
 
 [timing_table hv_dfrbp_1 [file join $root build char hv_dfrbp_1_function_extracted.txt]]
 "

@@ -18,6 +18,8 @@ module aon_counter_top (
         .terminal (terminal)
     );
 
-    aon_cells cells ();
+    aon_cells cells (
+        .rst_n (rst_n)
+    );
 
 endmodule

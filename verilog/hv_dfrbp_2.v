@@ -1,0 +1,47 @@
+// hv_dfrbp_2: written by views/verilog.tcl from zeox_hv_typ_3p30V_25C.lib
+`timescale 1ns/1ps
+`celldefine
+module hv_dfrbp_2 (Q, Q_N, D, CLK, RESET_B);
+    output Q;
+    output Q_N;
+    input D;
+    input CLK;
+    input RESET_B;
+
+    reg IQ;
+    reg notifier;
+    wire IQN;
+
+    always @(posedge CLK or negedge RESET_B)
+        if (~RESET_B)
+            IQ <= 1'b0;
+        else
+            IQ <= D;
+
+    always begin
+        wait (~RESET_B);
+        IQ <= 1'b0;
+        @(RESET_B or IQ);
+    end
+
+    always @(notifier)
+        IQ <= 1'bx;
+
+    assign IQN = ~IQ;
+    assign Q = IQ;
+    assign Q_N = IQN;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.8442, 0.7398);
+        (negedge RESET_B => (Q +: RESET_B)) = 0.6629;
+        (posedge CLK => (Q_N -: D)) = (0.9557, 1.0705);
+        (negedge RESET_B => (Q_N -: RESET_B)) = 0.8733;
+        $setuphold(posedge CLK, posedge D, -0.0265, 0.2010, notifier);
+        $setuphold(posedge CLK, negedge D, 0.0380, 0.0160, notifier);
+        $recrem(posedge RESET_B, posedge CLK, -0.1355, 0.2240, notifier);
+        $width(posedge CLK, 0.5510, 0, notifier);
+        $width(negedge CLK, 0.4260, 0, notifier);
+        $width(negedge RESET_B, 0.6610, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine

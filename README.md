@@ -61,7 +61,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/zeox.toml`. 
 last line reads `SIGNOFF PASS` is signed off. Until then every open item stands as a row of
 `signoff/pending`, which `make test` prints.
 
-## Cells so far
+## Cells
 
 | Cell | Function | Width (sites) |
 |---|---|---|
@@ -74,6 +74,9 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 | hv_inv_4 | Y = !A, drive 4 | 10 |
 | hv_nor2_1 | Y = !(A \| B) | 6 |
 | hv_mux2_1 | X = S ? A1 : A0 | 16 |
+| hv_nand3_1 | Y = !(A & B & C) | 8 |
+| hv_oai21_1 | Y = !((A1 \| A2) & B1) | 8 |
+| hv_dfrbp_2 | hv_dfrbp_1 with two fingers in each output stage | 42 |
 | hv_tiehi | L_HI = 1 | 4 |
 | hv_tielo | L_LO = 0 | 4 |
 | hv_tap | well and substrate ties | 4 |
@@ -82,9 +85,8 @@ last line reads `SIGNOFF PASS` is signed off. Until then every open item stands 
 
 `doc/datasheets/` holds one page per cell with its function, pins, size, delays, leakage by
 state and a drawing of its LEF. `doc/cells.md` gives each cell's area, transistor count and gate
-width beside the kit's 1.2 V cell of the same function, and the flip-flop's timing. `doc/dfrbp_layout.md` explains the
-flip-flop's plan, and `doc/mux2_layout.md` the multiplexer's. The rest of the cells of the specification are rows of
-`signoff/pending`.
+width beside the kit's 1.2 V cell of the same function, and the flip-flops' timing. `doc/dfrbp_layout.md` explains the
+flip-flops' plans, and `doc/mux2_layout.md` the multiplexer's.
 
 ## Tools
 

@@ -22,6 +22,9 @@ finger.
 | hv_inv_4 | 10 | 4.80 | 24.19 | 8 | 11.20 | sg13g2_inv_4 | 10.89 |
 | hv_nor2_1 | 6 | 2.88 | 14.52 | 4 | 5.60 | sg13g2_nor2_1 | 7.26 |
 | hv_mux2_1 | 16 | 7.68 | 38.71 | 12 | 16.80 | sg13g2_mux2_1 | 18.14 |
+| hv_nand3_1 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_nand3_1 | 9.07 |
+| hv_oai21_1 | 8 | 3.84 | 19.35 | 6 | 8.40 | sg13g2_o21ai_1 | 9.07 |
+| hv_dfrbp_2 | 42 | 20.16 | 101.61 | 32 | 30.50 | sg13g2_dfrbp_2 | 54.43 |
 
 The kit cells are those of the 1.2 V `sg13g2_stdcell` library with the same function, on their
 3.78 um row, and their area is read from that library's LEF. They use thin-oxide devices at
@@ -55,6 +58,12 @@ are given in its own section.
 | hv_mux2_1 | A0 to X | 0.2683 | 0.3006 |
 | hv_mux2_1 | A1 to X | 0.3446 | 0.3174 |
 | hv_mux2_1 | S to X | 0.3356 | 0.3657 |
+| hv_nand3_1 | A to Y | 0.1406 | 0.2274 |
+| hv_nand3_1 | B to Y | 0.1521 | 0.2312 |
+| hv_nand3_1 | C to Y | 0.1594 | 0.2293 |
+| hv_oai21_1 | A1 to Y | 0.2179 | 0.1763 |
+| hv_oai21_1 | A2 to Y | 0.2173 | 0.2081 |
+| hv_oai21_1 | B1 to Y | 0.1356 | 0.2112 |
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
 mean of rise and fall, with the other inputs set so that the input's first arc passes and
@@ -80,6 +89,15 @@ with CLK low, because the open input transmission gate then adds the master's no
 | hv_mux2_1 | A0 | 6.50 |
 | hv_mux2_1 | A1 | 6.23 |
 | hv_mux2_1 | S | 13.13 |
+| hv_nand3_1 | A | 6.52 |
+| hv_nand3_1 | B | 6.38 |
+| hv_nand3_1 | C | 6.36 |
+| hv_oai21_1 | A1 | 6.34 |
+| hv_oai21_1 | A2 | 6.23 |
+| hv_oai21_1 | B1 | 6.55 |
+| hv_dfrbp_2 | D | 14.02 |
+| hv_dfrbp_2 | CLK | 4.44 |
+| hv_dfrbp_2 | RESET_B | 10.84 |
 
 Leakage is the supply current times VDD with the inputs held and the output open. The
 flip-flop's states also name the stored value Q. The Liberty's cell_leakage_power is the mean
@@ -142,8 +160,39 @@ of the states.
 | hv_mux2_1 | A0&A1&!S | 1.373 |
 | hv_mux2_1 | A0&A1&S | 1.594 |
 | hv_mux2_1 | mean | 1.228 |
+| hv_nand3_1 | !A&!B&!C | 0.01896 |
+| hv_nand3_1 | !A&!B&C | 0.02276 |
+| hv_nand3_1 | !A&B&!C | 0.02297 |
+| hv_nand3_1 | !A&B&C | 0.06272 |
+| hv_nand3_1 | A&!B&!C | 0.02652 |
+| hv_nand3_1 | A&!B&C | 0.05661 |
+| hv_nand3_1 | A&B&!C | 0.06053 |
+| hv_nand3_1 | A&B&C | 1.873 |
+| hv_nand3_1 | mean | 0.268 |
+| hv_oai21_1 | !A1&!A2&!B1 | 0.03064 |
+| hv_oai21_1 | !A1&!A2&B1 | 0.1031 |
+| hv_oai21_1 | !A1&A2&!B1 | 0.06275 |
+| hv_oai21_1 | !A1&A2&B1 | 0.9027 |
+| hv_oai21_1 | A1&!A2&!B1 | 0.06275 |
+| hv_oai21_1 | A1&!A2&B1 | 1.248 |
+| hv_oai21_1 | A1&A2&!B1 | 0.06274 |
+| hv_oai21_1 | A1&A2&B1 | 1.084 |
+| hv_oai21_1 | mean | 0.4446 |
+| hv_dfrbp_2 | !D&!CLK&!RESET_B&!Q | 2.671 |
+| hv_dfrbp_2 | !D&CLK&!RESET_B&!Q | 3.104 |
+| hv_dfrbp_2 | D&!CLK&!RESET_B&!Q | 2.457 |
+| hv_dfrbp_2 | D&CLK&!RESET_B&!Q | 2.933 |
+| hv_dfrbp_2 | !D&!CLK&RESET_B&!Q | 2.716 |
+| hv_dfrbp_2 | !D&!CLK&RESET_B&Q | 2.76 |
+| hv_dfrbp_2 | !D&CLK&RESET_B&!Q | 3.13 |
+| hv_dfrbp_2 | !D&CLK&RESET_B&Q | 3.212 |
+| hv_dfrbp_2 | D&!CLK&RESET_B&!Q | 3.494 |
+| hv_dfrbp_2 | D&!CLK&RESET_B&Q | 3.18 |
+| hv_dfrbp_2 | D&CLK&RESET_B&!Q | 2.959 |
+| hv_dfrbp_2 | D&CLK&RESET_B&Q | 2.83 |
+| hv_dfrbp_2 | mean | 2.954 |
 
-## Flip-flop
+## Flip-flops
 
 hv_dfrbp_1 is 38 sites, 18.24 um by 5.04 um, or 91.93 um2. The aim was 85 um2 or less; doc/dfrbp_layout.md, "Area", says what holds it larger.
 
@@ -179,12 +228,34 @@ flip-flop and are never a mark to pass.
 | Leakage, lowest state (pW) | 1.783 | 486.7 | - | - |
 | Leakage, highest state (pW) | 2.821 | 652.1 | - | - |
 
-The flip-flop's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
+hv_dfrbp_2 is 42 sites, 20.16 um by 5.04 um, or 101.61 um2.
+It is hv_dfrbp_1 with two fingers in each of the Q and Q_N output stages (doc/dfrbp_layout.md,
+"hv_dfrbp_2"), and the table below reads it in the same way, beside the kit's
+sg13g2_dfrbp_2.
+
+| Figure | hv_dfrbp_2 | sg13g2_dfrbp_2 | Kit read at | Kit grid around it |
+|---|---|---|---|---|
+| Clock to Q, Q rising (ns) | 0.8442 | 0.3242 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
+| Clock to Q, Q falling (ns) | 0.7398 | 0.2893 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
+| Setup, D rising (ns) | -0.0265 | 0.1414 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0380 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D rising (ns) | 0.2010 | -0.0849 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D falling (ns) | 0.0160 | -0.0537 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Recovery, RESET_B rising (ns) | -0.1355 | 0.1468 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Removal, RESET_B rising (ns) | 0.2240 | -0.1331 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Pulse width, CLK high (ns) | 0.5510 | 0.3979 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
+| Pulse width, CLK low (ns) | 0.4260 | 0.3938 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
+| Pulse width, RESET_B low (ns) | 0.6610 | 0.3836 | RESET_B 0.2 ns | RESET_B 0.0186 to 0.51636 ns |
+| Leakage, mean of the states (pW) | 2.954 | 686.1 | 12 states | - |
+| Leakage, lowest state (pW) | 2.457 | 606.9 | - | - |
+| Leakage, highest state (pW) | 3.494 | 769.1 | - | - |
+
+hv_dfrbp_1's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
 captures, holds and resets through the netlist that `signoff extract` writes from the layout.
 The figures below are from `make function-extracted` at typ_3p30V_25C, with 5 fF on Q and
 Q_N and 0.2 ns input ramps, measured between the 50 % points of the two edges. This bench is
 a second simulation, separate from the characterisation that writes the Liberty, so its
-clock to Q need not match the table above.
+clock to Q need not match the first table above.
 
 | Figure | Value (ns) |
 |---|---|

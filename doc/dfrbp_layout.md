@@ -76,3 +76,26 @@ contact. Fed from CLK directly, with one clock inverter, the cell would by our c
 column and a jumper and fit 35 sites,
 but then a slow CLK edge keeps both transmission gates partly open for longer, which we have
 not simulated.
+
+## hv_dfrbp_2
+
+hv_dfrbp_2 is hv_dfrbp_1 with two fingers in each output stage, so that Q and Q_N can drive a
+long net (MN12, MP12, MN13 and MP13 have m = 2 in its CDL, and its description gives Q and
+Q_N a drive of 2). Its plan is hv_dfrbp_1's up to column 11, and only the right end differs.
+The cell has 16 gate columns on 42 sites (20.16 um, 101.61 um2 in the LEF of `make`), four
+sites more than hv_dfrbp_1. The kit's sg13g2_dfrbp_2 is one site wider than its
+sg13g2_dfrbp_1.
+
+| Column | NMOS | PMOS | Stage |
+|---|---|---|---|
+| 11 | MN8 (c) | MP8 (c) | slave inverter |
+| 12, 13 | MN12 (c) | MP12 (c) | Q, two fingers on one Q contact |
+| 14, 15 | MN13 (dn) | MP13 (dn) | Q_N, two fingers on one Q_N contact |
+
+The rows break after column 13 instead of after column 12, and Q's jumper (tracks 3.5 and 5.5)
+stands in that gap, so dn still passes on track 4.5 on its way to column 14. The second finger
+of each stage has no gate contact. A poly strap between the rows joins it to the first finger,
+which carries the contact (the plan's `strap`: c on track 5.5, dn on track 4.5). A contact on
+column 13 would sit on Q's bar on track 5.5, and dn cannot reach column 15 in Metal1 because
+Q_N's contact column crosses every track between the rows. Q's bar on track 3 passes over the
+VSS contact after column 13, which keeps both of its cuts.

@@ -151,12 +151,12 @@ tests/cases/lvs/.
 
 | Case | Mode | Must |
 |---|---|---|
-| hv_inv_1 against its CDL; the clean array | cell; array | match, the array with 136 devices on each side, 28 ntap1 and 28 ptap1 ties, and 68 NMOS bodies on VSS |
+| hv_inv_1 against its CDL; the clean array | cell; array | match, the array with 216 devices on each side, 34 ntap1 and 34 ptap1 ties, and 108 NMOS bodies on VSS |
 | hv_buf_2_m_dropped.cdl | cell | fail: MN1 and MP1 differ in W and M |
 | hv_inv_1_w_split.cdl: one 2.00 um finger against 1.00 um with m = 2 | cell | fail: MP0 differs in M |
 | hv_buf_2_w_joined.cdl: two 0.80 um fingers against 1.60 um with m = 1 | cell | fail: MN1 differs in M |
 | hv_inv_1_body_on_vdd.cdl | cell | match, as the body is dropped |
-| the same CDL in the array | array | fail: R0_1.MN0 and R1_25.MN0 differ at B, reference on VDD |
+| the same CDL in the array | array | fail: R0_1.MN0 and R1_31.MN0 differ at B, reference on VDD |
 | hv_inv_1_w_inside_limit.cdl, hv_inv_1_w_past_limit.cdl | cell | W 0.95 % off matches, 1.05 % off fails |
 | hv_inv_1_l_inside_limit.cdl, hv_inv_1_l_past_limit.cdl | cell | L 0.83 % off matches, 1.17 % off fails |
 | hv_tap_extra_ptap1.cdl, hv_tap_no_ptap1.cdl | array | fail on the tie count, 1 tie against 2 cards and against 0 |

@@ -85,6 +85,7 @@ the gate contacts and the Metal1 itself, and the generator only turns places int
 | Command | Draws |
 |---|---|
 | `gate DEVICE J` | a gate contact on track J of the column part that holds DEVICE |
+| `strap DEVICE J` | a gate contact on track J of DEVICE's first finger, and poly on track J between the rows that joins it to the device's other fingers |
 | `wire NET J FROM TO` | a Metal1 bar of NET on track J between two column places |
 | `drop NET PLACE J1 J2` | a Metal1 strip of NET at a column place from track J1 to J2 |
 | `jumper NET K+ J1 J2...` | poly in the gap after column K, with a gate contact on each track |
@@ -107,7 +108,12 @@ other halfway between the gates, or 0.23 um past the wider finger's gate where t
 so that the wider finger keeps its drain extension (Act.c). hv_dfrbp_1 has such a step between
 its slave inverter and its Q inverter.
 
-The flip-flop's plan is described in doc/dfrbp_layout.md.
+A strap joins fingers of one device on neighbouring columns, each column on one gate net in
+both rows, and keeps Gat.d (0.07 um) from the Activ of the diffusion it passes over. It frees the
+Metal1 at the other fingers' columns for bars of other nets. hv_dfrbp_2 straps both fingers of
+each output stage.
+
+The flip-flops' plans are described in doc/dfrbp_layout.md.
 
 ## Tie cells
 

@@ -275,7 +275,9 @@ Later readings of the plan and of the work items filed after it added these case
        names the instance and pin.
      - tests/standby.test unreset-flop, which adds such a flop to a copy of the routed netlist
        and must stop with "untied_flop (hv_dfrbp_1) pin Q is x", and output-x and output-z on
-       the bench's output. The block with hv_dfrbp_2 comes in build step 10.
+       the bench's output. The standby report of the block with the hand-placed hv_dfrbp_2
+       (doc/block.md, Standby leakage, from commit 9037df1) finds that flop in
+       !D&!CLK&!RESET_B&!Q in reset and in !D&!CLK&RESET_B&!Q in every other hold.
    * - S18
      - A test of the NWell's area and perimeter alone passes a junction current taken from
        the diode model with the perimeter counted twice or in a wrong unit.
@@ -324,3 +326,45 @@ the design simulated the extracted cell at both corners and at five more (ff, sf
      - low
      - This section, and doc/dfrbp_layout.md, which states the departure.
      - This document.
+
+Found while building the second ring
+------------------------------------
+
+These faults were found while the second ring was built and routed, by the flow, the standby
+comparison and the block's tests, not by a reader of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - U1
+     - With hv_dfrbp_2 dont_touch and its RESET_B on rst_n, global placement stops with
+       RSZ-3006, since the resizer cannot buffer a net with a dont_touch load.
+     - high
+     - block/release_cells.tcl takes dont_touch off the flop after floorplan, once
+       eliminate_dead_logic has run.
+     - make block on 9037df1, and tests/block.test cells-kept, which finds all thirteen
+       hand-placed cells in the routed netlist.
+   * - U2
+     - The standby comparison charged the current that a high output delivers to the inputs
+       it drives to the driving cell, whose Liberty figure has the output open. An
+       hv_nand3_1 in !A&!B&!C then read 3.4 % high in the block of 9037df1.
+     - medium
+     - Each output reaches its net through a source of 0 V, and a high output's current is
+       taken off its cell's supply. An output between 10 % and 90 % of VDD stops the run.
+     - tests/standby.test spice-loaded-output, a second simulation in which the corrected
+       figure of an hv_nand3_1 driving four flops' D is within 0.5 % of its figure with the
+       output open and the uncorrected one above twice it, and powers-outputs,
+       powers-high-limit and powers-low-limit.
+   * - U3
+     - block/sta.tcl printed the highest clock's period rounded to 0.01 ns, and 6.36 ns,
+       rounded down, missed the slow corner by 2 ps.
+     - low
+     - The period is rounded up to the bisection's resolution.
+     - tests/block.test period-found, which failed on the period printed before the fix and
+       now meets the printed period and misses 0.02 ns below it.

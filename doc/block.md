@@ -23,15 +23,22 @@ marks the clock edge at which the count wraps.
 | terminal | output | high while count is 16'hffff and enable is high |
 
 The top, `aon_counter_top`, holds the counter and `aon_cells` (block/rtl/aon_cells.v), a
-structural module with one of each combinational cell and both ties. Sign-off's routed check
-needs every row cell in the block, and synthesis picks neither tie for a counter. The ties
-drive the inputs of the other hand-placed cells, which drive each other in a chain. Their
-outputs reach no port, so the flow's `eliminate_dead_logic` at floorplan and the buffer removal
-at global placement would delete them, and a Yosys `keep` does not reach the database.
-block/keep_cells.tcl, run from the flow's `PRE_FLOORPLAN_TCL` hook, therefore connects their
-supplies and sets `set_dont_touch` on them. The supplies come first because `global_connect`
-skips dont_touch instances. A dont_touch input on a functional net is avoided, because the
-resizer then cannot buffer that net (it stopped with RSZ-3006 on `rst_n` in a trial).
+structural module with one of each combinational cell, both ties and an hv_dfrbp_2. Sign-off's
+routed check needs every row cell in the block, and synthesis picks neither tie nor the larger
+flop for a counter. The ties drive the inputs of the other hand-placed cells, which drive each
+other in a chain that ends at the flop's D. The flop's CLK is on hv_tielo, so it never clocks,
+and its RESET_B is on `rst_n`, so that every held state of the standby report defines it (S17
+in the design review). The outputs of these cells reach no port, so the flow's
+`eliminate_dead_logic` at floorplan and the buffer removal at global placement would delete
+them, and a Yosys `keep` does not reach the database. block/keep_cells.tcl, run from the flow's
+`PRE_FLOORPLAN_TCL` hook, therefore connects their supplies and sets `set_dont_touch` on them.
+The supplies come first because `global_connect` skips dont_touch instances.
+
+A dont_touch load stops the resizer from buffering the net it sits on, and global placement
+stopped with RSZ-3006 on `rst_n` while the flop kept it. block/release_cells.tcl, run from
+`POST_FLOORPLAN_TCL`, therefore takes dont_touch off the flop again once `eliminate_dead_logic`
+has run. No later step deletes a cell that is not a buffer, and tests/block.test finds all
+thirteen hand-placed cells in the routed netlist.
 
 ## The flow
 
@@ -75,84 +82,95 @@ the block, run `make block` and open the PNG, or open build/block/6_final.gds in
 
 ## Results
 
-The figures below come from a run of `make block` on this machine (8 cores, four for the flow)
-on the cells and block sources of commit 7a5d989, the first with all fourteen drawn cells.
+The figures below come from `make block` in the CI run of commit 9037df1 on a clean clone on
+this machine (8 cores, four for the flow), the first commit with all seventeen cells of the
+specification.
 
 ### Cells
 
 | Cell | Instances | Added by aon_cells |
 |---|---|---|
 | hv_dfrbp_1 | 16 | |
-| hv_nand2_1 | 37 | 1 |
-| hv_nor2_1 | 34 | 1 |
-| hv_buf_2 | 28 | 1 |
-| hv_inv_1 | 24 | 1 |
-| hv_aoi21_1 | 10 | 1 |
-| hv_mux2_1 | 8 | 1 |
+| hv_dfrbp_2 | 1 | 1 |
+| hv_buf_2 | 27 | 1 |
+| hv_nand2_1 | 24 | 1 |
+| hv_inv_1 | 21 | 1 |
+| hv_nor2_1 | 19 | 1 |
+| hv_aoi21_1 | 15 | 1 |
+| hv_nand3_1 | 12 | 1 |
+| hv_oai21_1 | 8 | 1 |
+| hv_mux2_1 | 3 | 1 |
 | hv_inv_2 | 1 | 1 |
 | hv_inv_4 | 1 | 1 |
 | hv_tiehi | 1 | 1 |
 | hv_tielo | 1 | 1 |
-| hv_tap | 86 | |
-| hv_fill_2 | 717 | |
-| hv_fill_1 | 56 | |
+| hv_tap | 81 | |
+| hv_fill_2 | 623 | |
+| hv_fill_1 | 66 | |
 
-With NOR and mux cells to choose from, synthesis takes 33 hv_nor2_1 and 7 hv_mux2_1 where it
-took inverters and NANDs before (47 hv_inv_1 and 62 hv_nand2_1 on the cells of issue 17), and it
-never picks the larger inverters, so they stand in the block through aon_cells alone.
+With hv_nand3_1 and hv_oai21_1 to choose from, synthesis takes 11 and 7 of them in the carry
+chain, where the fourteen cells of 7a5d989 gave 36 hv_nand2_1, 33 hv_nor2_1 and 7 hv_mux2_1.
+The block has 150 logic instances against 161 then. Synthesis never picks the larger inverters
+or hv_dfrbp_2, so they stand in the block through aon_cells alone.
 
 ### Floorplan and routing
 
 | Figure | Value |
 |---|---|
-| die | 111.72 by 111.72 um |
-| core | 8273.7 um2, 18 rows of 190 sites |
-| cell area, taps included, fill not | 4669 um2, 56 % of the core |
-| taps | 86; the widest gap is 34.56 um, within 36 um |
-| wirelength | 3433 um after detailed routing, 2024 um on Metal2, 1405 um on Metal3 and 3 um on Metal4 |
-| detailed routing violations | 0, from 6 after the first round |
+| die | 110.86 by 110.86 um |
+| core | 7731.8 um2, 17 rows of 188 sites |
+| cell area, taps included, fill not | 4558 um2, 59 % of the core |
+| taps | 81; the widest gap is 34.56 um, within 36 um |
+| wirelength | 3556 um after detailed routing, 2100 um on Metal2 and 1455 um on Metal3 |
+| detailed routing violations | 0, from 12 after the first round |
 | antenna violations | 0 |
-| worst IR drop | 0.30 mV, on VSS |
+| worst IR drop | 0.11 mV, on VSS |
 
 ### Timing and power
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|
-| typ_3p30V_25C | 10.050 ns | 1.079 ns |
-| slow_3p00V_125C | 8.963 ns | 1.703 ns |
+| typ_3p30V_25C | 10.020 ns | 1.091 ns |
+| slow_3p00V_125C | 8.911 ns | 1.721 ns |
 
 The worst setup path at 20 ns runs from `enable` through the carry chain to `terminal`, an
 input to an output. At shorter periods the count's own path from flop to flop limits the
-block, and the slow corner meets the SDC's constraints up to 159.5 MHz (6.27 ns), found by
-bisection on the period to 0.01 ns, against 144.3 MHz on the cells of issue 17. Both corners
+block, and the slow corner meets the SDC's constraints up to 157.0 MHz (6.37 ns), found by
+bisection on the period to 0.01 ns and rounded up to it, against 159.5 MHz on the cells of
+7a5d989. Both corners
 read the same SPEF, since the kit's extraction rules hold one corner, so the slow corner's
 wires are at nominal RC.
 
-OpenSTA puts the block's power at typ and 50 MHz at 0.311 mW, with every input but the clock
-toggling 0.1 times per period. Internal power is 68 % of it, most of it in the flip-flops,
+OpenSTA puts the block's power at typ and 50 MHz at 0.290 mW, with every input but the clock
+toggling 0.1 times per period. Internal power is 69 % of it, most of it in the flip-flops,
 whose Liberty gives Q and Q_N each the whole internal energy of a clock edge
-(doc/characterisation.md), so this figure counts that energy twice. Leakage at typ is 164 pW.
+(doc/characterisation.md), so this figure counts that energy twice. The leakage in the same
+report, 283 pW, is not the typical corner's. block/sta.tcl reads the slow Liberty first, and
+OpenSTA then takes part of each flop's state-dependent leakage from it (a known issue, "Power
+inconsistent over corners", OpenSTA issue 62 on GitHub). A session that reads the typical
+Liberty alone gives the same internal and switching power and 99.1 pW of leakage, inside the
+span of the standby report below.
 
 ### DRC and LVS
 
 | Check | Result |
 |---|---|
 | sign-off's routed check, DRC in the kit's KLayout deck | no violation |
-| sign-off's routed check, LVS | 1056 devices match |
-| `make lvs-block`, our deck in four terminals against the CDL of `write_cdl`, taps and fill included | MATCH, 1056 devices on each side |
+| sign-off's routed check, LVS | 1052 devices match |
+| `make lvs-block`, our deck in four terminals against the CDL of `write_cdl`, taps and fill included | MATCH, 1051 devices on each side after combining |
 
 ### Run time
 
 | Stage | Time (s) |
 |---|---|
-| synthesis | 5.1 |
-| floorplan | 8.6 |
-| placement | 9.5 |
-| clock tree | 4.6 |
-| routing | 16.6 |
-| finish | 11.8 |
+| synthesis | 5.2 |
+| floorplan | 8.8 |
+| placement | 10.5 |
+| clock tree | 4.7 |
+| routing | 26.5 |
+| finish | 12.7 |
 
-The whole flow took 56 s, against a budget of 10 minutes, and .ci/run prints the time of
+The whole flow took 68 s (`make block` 70 s), against a budget of 10 minutes, and .ci/run prints the time of
 `make block`.
 
 ## Standby leakage
@@ -183,45 +201,49 @@ nothing resets therefore stops it, rather than leaving a state out (S17 in the d
 | alternating_aaaa, alternating_5555 | 1 | 16'haaaa, 16'h5555 | 0 |
 | drawn_01 to drawn_64 | 1 | 64 distinct counts drawn with the seed 7919 | 1 for the first eight, else 0 |
 
-clear is low in every hold. In the CI run of commit 5e5f932 on this machine, the report took 8 s
-and the comparison with ngspice below 11 s.
+clear is low in every hold. In the CI run of commit 9037df1 on this machine, the report took 7 s
+and the comparison with ngspice 9 s.
 
 ### Results
 
-The figures come from `make standby` on commit 5e5f932, whose block is that of 7a5d989.
+The figures come from `make standby` in the CI run of commit 9037df1, on the block of the same
+commit with all seventeen cells.
 
 | Hold | CLK | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
 |---|---|---|---|
-| reset | low | 100.6 | 18017 |
-| reset | high | 105.2 | 17961 |
-| zero | low | 100.1 | 17955 |
-| zero | high | 104.5 | 17860 |
-| ones | low | 124.5 | 22462 |
-| ones | high | 116.6 | 20880 |
-| alternating_aaaa | low | 107.8 | 19014 |
-| alternating_aaaa | high | 106.0 | 18175 |
-| alternating_5555 | low | 108.0 | 19322 |
-| alternating_5555 | high | 106.2 | 18484 |
-| drawn, least | low | 103.9 | 18256 |
-| drawn, median | low | 109.2 | 19438 |
-| drawn, greatest | low | 119.0 | 21691 |
-| drawn, least | high | 103.8 | 17790 |
-| drawn, median | high | 107.0 | 18583 |
-| drawn, greatest | high | 113.4 | 20388 |
+| reset | low | 96.3 | 17626 |
+| reset | high | 101.5 | 17659 |
+| zero | low | 95.9 | 17572 |
+| zero | high | 100.8 | 17565 |
+| ones | low | 118.7 | 21058 |
+| ones | high | 111.4 | 19564 |
+| alternating_aaaa | low | 103.4 | 18064 |
+| alternating_aaaa | high | 102.2 | 17313 |
+| alternating_5555 | low | 103.1 | 18024 |
+| alternating_5555 | high | 101.8 | 17273 |
+| drawn, least | low | 99.6 | 17622 |
+| drawn, median | low | 104.3 | 18435 |
+| drawn, greatest | low | 113.2 | 20491 |
+| drawn, least | high | 100.6 | 17089 |
+| drawn, median | high | 103.2 | 17729 |
+| drawn, greatest | high | 108.5 | 19367 |
 
-The worst held state is `ones` with CLK low at both corners, 124.5 pW at typ and 22.46 nW at
-slow. In it the sixteen flip-flops draw the most (40.1 pW at typ), then the 28 hv_buf_2
-(25.8 pW) and the 37 hv_nand2_1 (25.7 pW). The held states span 100.1 to 124.5 pW at typ, which
-is 24 % from the least to the worst. OpenSTA's single figure of 164 pW at typ, from the signal
-probabilities that it assumes, lies above every one of them.
+The worst held state is `ones` with CLK low at both corners, 118.7 pW at typ and 21.06 nW at
+slow. In it the sixteen counter flip-flops draw the most (40.1 pW at typ), then the 27 hv_buf_2
+(23.9 pW) and the 24 hv_nand2_1 (16.7 pW). The held states span 95.9 to 118.7 pW at typ, which
+is 24 % from the least to the worst. The hand-placed hv_dfrbp_2 takes `!D&!CLK&!RESET_B&!Q` in
+reset (2.67 pW at typ) and `!D&!CLK&RESET_B&!Q` in every other hold (2.72 pW), so rst_n defines
+it throughout. OpenSTA's leakage of the typical Liberty alone, 99.1 pW from the signal
+probabilities that it assumes, lies inside that span. The cells of 7a5d989 gave 100.1 to
+124.5 pW. Synthesis now needs fewer cells, and the hand-placed cells add the flop.
 
 ### The NWell junction
 
 Magic extracts no well junction, so the cells' sum leaves out the leakage of the NWell to the
 substrate, and the report adds it as a line of its own at each corner. block/nwell.py flattens
 and merges the NWell (31/0) of the routed GDS, so that abutting cells count a shared edge once.
-The routed block has 9 NWell strips, one for each pair of rows, 4957.63 um2 with a perimeter of
-1750.32 um in all. One instance of the kit's `ddnwpsub`, the well-to-substrate junction of its
+The routed block of 9037df1 has 9 NWell strips, one for each pair of rows or for the last row,
+4661.80 um2 with a perimeter of 1727.64 um in all. One instance of the kit's `ddnwpsub`, the well-to-substrate junction of its
 isolation box (diodes.lib, through cornerDIO.lib), takes that area and perimeter with the NWell
 at the corner's VDD and the substrate at 0 V (block/well_junction.tcl). We chose it because it
 is the kit's only diode between an n-well and the p-substrate and is fitted in reverse bias far
@@ -233,11 +255,11 @@ pass 3.3 pA.
 
 | Corner | Junction current | Power | Cells' worst held state |
 |---|---|---|---|
-| typ_3p30V_25C | 4.28e-14 A | 0.141 pW | 124.5 pW |
-| slow_3p00V_125C | 9.32e-9 A | 27969 pW | 22462 pW |
+| typ_3p30V_25C | 4.16e-14 A | 0.137 pW | 118.7 pW |
+| slow_3p00V_125C | 9.06e-9 A | 27178 pW | 21058 pW |
 
 Note that at 125 C the junction estimate is larger than the cells' sum. A user who budgets the
-domain's standby current at the hot corner must add both, about 50 nW for this block.
+domain's standby current at the hot corner must add both, about 48 nW for this block.
 
 ### The reset state in ngspice
 
@@ -247,22 +269,28 @@ instance moving to another of its states changes the total by at most 1.2 pW, ab
 cells' extracted netlists (build/extracted), with the block's inputs at their reset levels, at
 typ and once for each clock level. Every instance has a VDD source of its own, so the operating
 point gives each instance's current. Each instance must agree with the report's figure for it
-within 3 %, as must the total. A tie cell's figure is 0 in the Liberty, while its supply in the
-block also carries what the inputs it holds draw, a few 1e-4 pW of either sign. An instance that
-the report gives 0 must therefore stay below 3 % of the least figure of the others, the smallest
-current that the comparison resolves (6.8e-4 pW here).
+within 3 %, as must the total.
 
-| CLK | Report (pW) | ngspice (pW) | Ratio | Worst instance |
-|---|---|---|---|---|
-| low | 100.554 | 100.563 | 0.9999 | `_131_` (hv_nand2_1, `!A&!B`), 0.9769 |
-| high | 105.203 | 105.241 | 0.9996 | `_131_` (hv_nand2_1, `!A&!B`), 0.9795 |
+The Liberty measures a cell with its output open, while in the block an output also feeds the
+inputs it drives. A high output passes that current from its own cell's supply, and a low one
+passes what it takes in to VSS. Each output therefore reaches its net through a source of 0 V,
+and the current that a high output delivers (an output between 10 % and 90 % of VDD stops the
+run) is taken off its cell's supply before the comparison. Without this step an hv_nand3_1 in
+`!A&!B&!C` came out 3.4 % above its Liberty figure in the block of 9037df1. The flip-flops'
+open input gates draw the most, about 0.05 pW at each D held high, more than twice the whole
+leakage of that hv_nand3_1. In reset nearly every D is low, so the correction is small there. A tie cell's figure is 0 in the Liberty, and an instance that the report
+gives 0 must stay below 3 % of the least figure of the others, the smallest current that the
+comparison resolves (6.8e-4 pW here).
 
-The worst instance is the hv_nand2_1 `_131_` in `!A&!B`, its two series NMOS off, while the
-twenty other NANDs in that state lie within 0.8 % of the Liberty. Its output drives four inputs.
-With its output moved to a node of its own and those four inputs on a source of 3.3 V, the same
-deck gives it 0.02277 pW, the Liberty's figure, so the 2.3 % is the gate current of the inputs
-that it drives. The cells' Liberty states leave that current out, since their benches drive
-every input from an ideal source, but over the whole block it comes to less than 0.04 %.
+| CLK | Report (pW) | ngspice (pW) | Ratio | Worst instance | Delivered by high outputs (pW) |
+|---|---|---|---|---|---|
+| low | 96.272 | 96.276 | 1.0000 | `_149_` (hv_nand2_1, `!A&!B`), 0.9955 | 0.002 |
+| high | 101.493 | 101.529 | 0.9996 | `_123_` (hv_nand2_1, `!A&!B`), 0.9964 | 0.002 |
+
+These come from the same run on 9037df1. tests/standby.test checks the correction by a second
+simulation: an hv_nand3_1 with every input low that drives the D of four flops in reset gives
+0.018963 pW after the correction against 0.018956 pW with its output open, and 0.219 pW
+without it.
 
 ## The kit's cells as context
 
@@ -284,11 +312,12 @@ from Yosys's own `stat -liberty` by more than 1e-5 um2.
 | Library | Devices | Supply (V) | Cells | Cell area (um2) | Leakage (pW) |
 |---|---|---|---|---|---|
 | sg13g2_stdcell_typ_1p20V_25C | thin oxide | 1.2 | 65 | 1242.9 | 13552.1 |
-| zeox_hv_typ_3p30V_25C | thick oxide | 3.3 | 99 | 2641.8 | 66.7 |
+| zeox_hv_typ_3p30V_25C | thick oxide | 3.3 | 84 | 2554.7 | 61.8 |
 
-The figures come from `make context` on commit 5e5f932 with Yosys 0.69+post (git sha1 v0.69),
-at the typical corner and 25 C, each library at its own supply. Our counter takes 2.1 times the kit's cell area and leaks
-about a two-hundredth as much. The sixteen flip-flops are more than half of both: 1470.9 um2 and
+The figures come from `make context` on commit 9037df1 with Yosys 0.69+post (git sha1 v0.69),
+at the typical corner and 25 C, each library at its own supply. Our counter takes 2.1 times the
+kit's cell area and leaks about a two-hundredth as much. On the fourteen cells of 5e5f932 it
+took 99 cells and 2641.8 um2, and hv_nand3_1 and hv_oai21_1 save the difference. The sixteen flip-flops are more than half of both: 1470.9 um2 and
 36.5 pW of hv_dfrbp_1 against 783.8 um2 and 8168.3 pW of the kit's sg13g2_dfrbpq_1. These are the
 cells' Liberty figures alone, without taps, fill, the hand-placed cells, the clock tree or the
 well junction, so they lie below the routed block's standby figures.
@@ -317,7 +346,9 @@ CLK on hv_tielo to a copy of the routed netlist, which must stop with that flop'
 must stop on a missing Liberty or routed netlist. The comparison with ngspice is tested just
 past and just inside 3 % either way, in total, for a tie of either sign and with the worst
 instance in both orders, and it must fail on a report whose aon_cells hv_nand2_1 was taken from
-A&B to !A&!B, although that report's total stays within 3 % (ratio 0.988).
+A&B to !A&!B, although that report's total stays within 3 % (ratio 0.987). The correction for
+high outputs is tested by hand figures with an output just inside and just past 90 % and 10 %
+of VDD, and by the second simulation of hv_nand3_1 above.
 
 tests/well_junction.test writes small GDS files at run time (tests/cases/standby/nwell_cases.py)
 and checks the merged NWell's area and perimeter for a rectangle, a T and an L, so that an edge

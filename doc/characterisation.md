@@ -74,8 +74,9 @@ leakage 00 01 10 11
 The output line gives the Liberty function and the drive. The drive is the output's weakest
 path to a rail in W/L against hv_inv_1's. hv_nand2_1 pulls down through two 0.80/0.60 um
 devices in series and so has 0.5, as does hv_aoi21_1, whose pull-up from A1 or A2 runs through
-two 2.00/0.50 um devices in series. hv_buf_2's output stage has two fingers on each side and has
-2. The reader checks each arc's sense against the function and refuses an arc that the output
+two 2.00/0.50 um devices in series, and hv_oai21_1, the dual. hv_nand3_1 has three NMOS in
+series, a third of the inverter's W/L, and is given 0.33. hv_buf_2's output stage has two fingers
+on each side and has 2, as do Q and Q_N of hv_dfrbp_2. The reader checks each arc's sense against the function and refuses an arc that the output
 never follows. A leakage state is one bit per input in order, and every state must be listed.
 Tie cells have an output with a constant function and one leakage state; tap and fill cells
 say `nologic tap` or `nologic fill`.
@@ -296,18 +297,25 @@ tests/verilog_flop.test reset-from-start runs that case in Icarus with and witho
 
 ## Run time
 
-A full `make lib` of the fourteen drawn cells, 90 units with 8920 measurements of the fixed
-benches per corner, was timed on this machine (8 cores, `nproc` 8) at commit dfa8f12, with the
-machine otherwise idle. Both runs wrote Liberty files byte for byte equal to the committed ones.
+A full `make lib` of the seventeen cells, 136 units with 13494 measurements of the fixed
+benches per corner, took 588 s with 8 sessions (`nproc` 8) in the CI run of commit 9037df1 on
+a clean clone, against the budget of 15 minutes. The machine has run slower since the fourteen
+drawn cells, 90 units with 8920 measurements per corner, were timed at commit dfa8f12 with
+the machine otherwise idle. The same fourteen cells took 429 s in the CI run of 37aa827.
 
-| Sessions | Characterisation |
-|---|---|
-| 8 (`nproc`, the default) | 159 s |
-| 2 (`JOBS=2`) | 608 s |
+| Cells | Run | Sessions | Time |
+|---|---|---|---|
+| 14 | dfa8f12, idle machine | 8 (`nproc`, the default) | 159 s |
+| 14 | dfa8f12, idle machine | 2 (`JOBS=2`) | 608 s |
+| 14 | CI of 37aa827 | 8 | 429 s (`make lib`) |
+| 17 | CI of 9037df1 | 8 | 588 s |
 
 At the default the longest units set the time. The mux's three arcs, two benches of 49
-instances of twelve devices each, take about 95 to 120 s apiece and start first, and the
+instances of twelve devices each, take about 95 to 120 s apiece at dfa8f12's pace (about 205 s
+in the run of 9037df1) and start first, and the
 flop's constraint tables fill the other sessions meanwhile. A unit runs about a third slower
 with eight sessions busy than with four, so the gain is less than the number of sessions. On a
-2-core machine the run takes about the JOBS=2 time. The budget is 15 minutes. CI prints "make
+2-core machine the fourteen cells take about the JOBS=2 time, and the seventeen, with half as
+many measurements again, would pass 15 minutes even at dfa8f12's pace. The budget of 15
+minutes is stated for this machine's 8 cores. CI prints "make
 lib took N s with nproc M" after the characteriser's own "characterisation took N s".

@@ -265,6 +265,10 @@ test strap-apart {strap over two fingers with a column between them} -body {
     lindex [draw_case tests/cases/generator strap_apart] 1
 } -match glob -result {*plan: strap MN1: columns 0 and 2 are not neighbours}
 
+test strap-twice {a device strapped twice} -body {
+    lindex [draw_case tests/cases/generator strap_twice] 1
+} -match glob -result {*plan: strap MN1: column 1 is strapped already}
+
 test strap-split {strap over a column with one gate net in each row} -body {
     lindex [draw_case tests/cases/generator strap_split] 1
 } -match glob -result {*plan: strap MN1: column 1 carries two gate nets}

@@ -99,3 +99,10 @@ which carries the contact (the plan's `strap`: c on track 5.5, dn on track 4.5).
 column 13 would sit on Q's bar on track 5.5, and dn cannot reach column 15 in Metal1 because
 Q_N's contact column crosses every track between the rows. Q's bar on track 3 passes over the
 VSS contact after column 13, which keeps both of its cuts.
+
+The second fingers load c and dn as well, so at light loads hv_dfrbp_2 is the slower of the
+two. Read from the typical Liberty of 9037df1 at 0.2 ns on CLK, its clock to Q (rise and fall)
+is 0.844 and 0.740 ns at 10 fF against hv_dfrbp_1's 0.811 and 0.701 ns, 0.981 and 0.875 ns at
+40 fF against 1.023 and 0.908 ns, and 1.182 and 1.073 ns at 100 fF (between two of its grid
+points) against 1.346 and 1.232 ns.
+Q and Q_N carry up to 200 fF, twice hv_dfrbp_1's limit.

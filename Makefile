@@ -12,7 +12,7 @@ CELLS     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tiel
 LOGIC     := hv_inv_1 hv_nand2_1 hv_aoi21_1 hv_dfrbp_1 hv_buf_2 hv_tiehi hv_tielo \
              hv_inv_2 hv_inv_4 hv_nor2_1 hv_mux2_1 hv_nand3_1 hv_oai21_1 hv_dfrbp_2
 LIBERTY   := $(CELLS)
-CORNERS   := typ_3p30V_25C slow_3p00V_125C
+CORNERS   := typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C
 GENERATOR := $(wildcard generator/*.tcl)
 
 MAG := $(CELLS:%=build/mag/%.mag)
@@ -40,11 +40,12 @@ build/gds/%.gds build/lef/%.lef: build/mag/%.mag
 
 report: build/doc/cells.md
 
-KIT_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_LIBERTY      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KIT_FAST_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
-build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) generator/cdl.tcl generator/lef_sites.tcl \
-        build/char/hv_dfrbp_1_function_extracted.txt build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/liberty_reader.tcl \
-        $(KIT_LIBERTY)
+build/doc/cells.md: views/cells_report.tcl $(LEF) $(CELLS:%=cells/%.cdl) $(GENERATOR) char/config.tcl \
+        build/char/hv_dfrbp_1_function_extracted.txt $(LIB) views/verilog.tcl views/liberty_reader.tcl \
+        char/corners.tcl signoff/zeox.toml signoff/zeox.limits.toml $(KIT_LIBERTY) $(KIT_FAST_LIBERTY)
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) views/cells_report.tcl $@ $(CELLS)
 
 build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
@@ -53,7 +54,7 @@ build/lef/zeox_hv_site.lef: lef/zeox_hv_site.lef
 
 # ngspice copies of the CDL, and the flip-flop's function bench on its copy and on its extraction
 SPICE    := $(patsubst cells/%.cdl,build/spice/%.spice,$(wildcard cells/*.cdl))
-FUNCTION := char/function.tcl char/spice.tcl char/spiceinit char/benches/hv_dfrbp_1_function.sp \
+FUNCTION := char/function.tcl char/corners.tcl char/spice.tcl char/spiceinit char/benches/hv_dfrbp_1_function.sp \
             signoff/zeox.limits.toml
 .PHONY: spice function function-extracted
 
@@ -80,13 +81,13 @@ LIB     := $(CORNERS:%=build/lib/zeox_hv_%.lib)
 VERILOG := $(LIBERTY:%=build/verilog/%.v)
 CHAR    := char/characterise.tcl char/config.tcl char/describe.tcl char/benches.tcl char/liberty.tcl \
            char/liberty_flop.tcl char/session.tcl char/search.tcl char/flop_benches.tcl \
-           char/flop_constraints.tcl char/flop_tables.tcl char/spice.tcl char/function.tcl char/spiceinit \
-           signoff/zeox.limits.toml
+           char/flop_constraints.tcl char/flop_tables.tcl char/spice.tcl char/function.tcl char/corners.tcl \
+           char/spiceinit signoff/zeox.toml signoff/zeox.limits.toml
 
 lib: $(LIB)
 verilog: $(VERILOG)
 
-# JOBS ngspice sessions share the benches of both corners (make lib JOBS=4); nproc when unset
+# JOBS ngspice sessions share the benches of every corner (make lib JOBS=4); nproc when unset
 $(LIB) &: $(patsubst %,build/extracted/%.spice,$(filter $(LOGIC),$(LIBERTY))) $(LIBERTY:%=cells/%.char) \
         $(LIBERTY:%=build/lef/%.lef) $(CHAR) generator/lef_sites.tcl
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/characterise.tcl $(if $(JOBS),-jobs $(JOBS)) build/lib $(LIBERTY)
@@ -99,17 +100,22 @@ $(VERILOG) &: build/lib/zeox_hv_typ_3p30V_25C.lib views/verilog.tcl views/libert
 leakage:
 	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/leakage_check.tcl build/lib
 
+# OpenSTA's power of each flop at typ against the energy that ngspice draws from its extraction
+.PHONY: flop-power
+flop-power: build/lib/zeox_hv_typ_3p30V_25C.lib build/extracted/hv_dfrbp_1.spice build/extracted/hv_dfrbp_2.spice
+	PDK_ROOT=$(PDK_ROOT) $(TCLSH) char/flop_power.tcl $< hv_dfrbp_1 hv_dfrbp_2
+
 # One datasheet and one drawing per cell, from the Liberty, the LEF and the CDL
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.svg)
 datasheets: $(DATASHEETS)
 
 $(DATASHEETS) &: views/datasheet.tcl views/liberty_reader.tcl views/lef_reader.tcl views/cells_report.tcl \
-        views/verilog.tcl $(LIB) $(LEF) $(CELLS:%=cells/%.cdl) $(GENERATOR) char/config.tcl \
-        char/benches/hv_tap_leakage.sp char/benches/hv_fill_rails.sp
+        views/verilog.tcl $(LIB) $(LEF) $(CELLS:%=cells/%.cdl) $(GENERATOR) char/config.tcl char/corners.tcl \
+        signoff/zeox.toml signoff/zeox.limits.toml char/benches/hv_tap_leakage.sp char/benches/hv_fill_rails.sp
 	$(TCLSH) views/datasheet.tcl build/datasheets $(CELLS)
 
 # The demonstrator block: synthesis to final with OpenROAD-flow-scripts on a platform assembled
-# in build/platform, then the cell list, the tap spacing, timing at both corners and a picture
+# in build/platform, then the cell list, the tap spacing, timing at every corner, power and a picture
 BLOCK_PLATFORM ?= block/platform
 BLOCK_DIR      ?= build/block
 BLOCK_SOURCES  := $(wildcard block/rtl/*.v) block/config.mk block/keep_cells.tcl block/release_cells.tcl block/flow.tcl
@@ -118,7 +124,8 @@ BLOCK          := $(addprefix $(BLOCK_DIR)/,6_final.odb 6_final.gds 6_final.v 6_
 PHYSICAL       := $(filter-out $(LOGIC),$(CELLS))
 LAYER_COLOURS  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-block: $(BLOCK) $(BLOCK_DIR)/cells.txt $(BLOCK_DIR)/taps.txt $(BLOCK_DIR)/timing.txt $(BLOCK_DIR)/aon_counter.png
+block: $(BLOCK) $(BLOCK_DIR)/cells.txt $(BLOCK_DIR)/taps.txt $(BLOCK_DIR)/timing.txt $(BLOCK_DIR)/power.txt \
+       $(BLOCK_DIR)/aon_counter.png
 
 $(BLOCK) &: $(BLOCK_SOURCES) $(wildcard $(BLOCK_PLATFORM)/*) $(LIB) $(LEF) $(GDS) build/lef/zeox_hv_site.lef \
         $(CELLS:%=cells/%.cdl)
@@ -134,11 +141,19 @@ $(BLOCK_DIR)/taps.txt: $(BLOCK_DIR)/6_final.def build/lef/hv_tap.lef block/tap_s
 	$(TCLSH) block/tap_spacing.tcl $(BLOCK_DIR)/6_final.def build/lef/hv_tap.lef > $@.part || { cat $@.part; exit 1; }
 	mv $@.part $@
 
-$(BLOCK_DIR)/timing.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.spef $(LIB) block/sta.tcl $(BLOCK_PLATFORM)/constraint.sdc
+$(BLOCK_DIR)/timing.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.spef $(LIB) block/sta.tcl char/corners.tcl \
+        signoff/zeox.toml signoff/zeox.limits.toml $(BLOCK_PLATFORM)/constraint.sdc
 	ZEOX_BUILD=build BLOCK_DIR=$(BLOCK_DIR) SDC=$(BLOCK_PLATFORM)/constraint.sdc RUN_DIR=$(BLOCK_DIR) \
 	    sta -no_init -exit block/sta.tcl > $@.part 2>&1 || { tail -20 $@.part >&2; exit 1; }
 	mv $@.part $@
 	@sed -n '/^setup slack/,$$p' $@
+
+$(BLOCK_DIR)/power.txt: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.spef build/lib/zeox_hv_typ_3p30V_25C.lib \
+        block/power.tcl $(BLOCK_PLATFORM)/constraint.sdc
+	ZEOX_BUILD=build BLOCK_DIR=$(BLOCK_DIR) SDC=$(BLOCK_PLATFORM)/constraint.sdc \
+	    sta -no_init -exit block/power.tcl > $@.part 2>&1 || { tail -20 $@.part >&2; exit 1; }
+	mv $@.part $@
+	@sed -n '/^power /p' $@
 
 $(BLOCK_DIR)/aon_counter.png: $(BLOCK_DIR)/6_final.gds block/picture.py
 	$(PYTHON_EXE) block/picture.py $< $(LAYER_COLOURS) $@
@@ -147,7 +162,7 @@ $(BLOCK_DIR)/aon_counter.png: $(BLOCK_DIR)/6_final.gds block/picture.py
 # of its own, then the reset state at typ against one ngspice operating point of the whole block
 STANDBY := block/standby.tcl block/standby_bench.tcl block/netlist_reader.tcl block/icarus.tcl \
            block/well_junction.tcl block/nwell.py block/standby_spice.tcl views/liberty_reader.tcl \
-           char/describe.tcl char/function.tcl char/spice.tcl char/spiceinit signoff/zeox.limits.toml
+           char/describe.tcl char/function.tcl char/corners.tcl char/spice.tcl char/spiceinit signoff/zeox.limits.toml
 .PHONY: standby
 standby: $(BLOCK_DIR)/6_final.v $(BLOCK_DIR)/6_final.gds $(LIB) $(VERILOG) $(EXTRACTED) $(STANDBY)
 	PDK_ROOT=$(PDK_ROOT) PYTHON_EXE=$(PYTHON_EXE) $(TCLSH) block/standby.tcl $(BLOCK_DIR)/6_final.v \

@@ -1,4 +1,4 @@
-# OpenSTA on the routed block at both corners, with its parasitics
+# OpenSTA on the routed block at every corner of the sign-off configuration, with its parasitics
 # Usage: ZEOX_BUILD=build BLOCK_DIR=build/block SDC=block/platform/constraint.sdc RUN_DIR=DIR \
 #        sta -no_init -exit block/sta.tcl
 
@@ -8,14 +8,18 @@ foreach name {ZEOX_BUILD BLOCK_DIR SDC RUN_DIR} {
         exit 1
     }
 }
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root char corners.tcl]
 set library_dir $env(ZEOX_BUILD)/lib
 set block $env(BLOCK_DIR)
-set corners {typ_3p30V_25C slow_3p00V_125C}
+set corners [dict keys [corners::settings [file join $root signoff zeox.toml]]]
 set slow slow_3p00V_125C
-set typical typ_3p30V_25C
-
-# toggles per clock period at every input but the clock, for the power report
-set input_activity 0.1
+foreach corner [list $slow] {
+    if {$corner ni $corners} {
+        puts stderr "sta: the sign-off configuration has no corner $corner"
+        exit 1
+    }
+}
 
 # the clock search: bounds and resolution in ns
 set period_low 1.0
@@ -24,19 +28,33 @@ set period_resolution 0.01
 # Design and corners; the slow Liberty is read first, and the SDC takes its buffer as the driver
 define_corners {*}$corners
 read_liberty -corner $slow $library_dir/zeox_hv_$slow.lib
-read_liberty -corner $typical $library_dir/zeox_hv_$typical.lib
+foreach corner $corners {
+    if {$corner ne $slow} {
+        read_liberty -corner $corner $library_dir/zeox_hv_$corner.lib
+    }
+}
 read_verilog $block/6_final.v
 link_design aon_counter_top
 read_sdc $env(SDC)
 set_propagated_clock [all_clocks]
 
-# The kit's extraction rules hold one corner, so both corners read the same parasitics
+# The kit's extraction rules hold one corner, so every corner reads the same parasitics
 foreach corner $corners {
     read_spef -corner $corner $block/6_final.spef
 }
 
 proc slack {corner check} {
     return [expr {[sta::worst_slack_scene [sta::find_scene $corner] $check] * 1e9}]
+}
+
+# Start and end of the worst path of a check at a corner
+proc worst_path {corner check} {
+    set paths [find_timing_paths -scenes $corner -path_delay $check -group_path_count 1 -sort_by_slack]
+    if {[llength $paths] == 0} {
+        return "no path"
+    }
+    set path [lindex $paths 0]
+    return "from [get_full_name [get_property $path startpoint]] to [get_full_name [get_property $path endpoint]]"
 }
 
 # The SDC again, with another clock period; its I/O delays follow the period
@@ -57,36 +75,29 @@ proc constrain {period} {
 }
 
 # Slack at the SDC's period
-set failures 0
+set failures {}
 set summary {}
 foreach corner $corners {
     foreach check {max min} name {setup hold} {
         set value [slack $corner $check]
         lappend summary [format "%s slack %s %.3f ns" $name $corner $value]
         if {$value < 0} {
-            incr failures
+            lappend failures [format "%s at %s: slack %.3f ns %s" $name $corner $value [worst_path $corner $check]]
         }
     }
 }
-set period [lindex [get_property [get_clocks clk] period] 0]
 
-# Paths in full, and the design rule checks
+# Paths in full, with the slew and load of every pin, and the design rule checks
 foreach corner $corners {
-    report_checks -scenes $corner -path_delay max -digits 3
-    report_checks -scenes $corner -path_delay min -digits 3
+    foreach check {max min} {
+        report_checks -scenes $corner -path_delay $check -fields {slew cap input_pins} -digits 3
+    }
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
-# Power at typ
-set_power_activity -input -activity $input_activity
-report_power -scene $typical
-set power [sta::design_power [sta::find_scene $typical]]
-lappend summary [format "power %s %.4f mW at %g MHz, inputs toggling %g times per period" \
-    $typical [expr {[lindex $power 3] * 1e3}] [expr {1e3 / $period}] $input_activity]
-
 # Highest clock that the slow corner meets, by bisection on the period
 set low $period_low
-set high $period
+set high [lindex [get_property [get_clocks clk] period] 0]
 constrain $low
 if {[slack $slow max] >= 0} {
     error "the slow corner meets even a $low ns period"
@@ -114,7 +125,10 @@ puts ""
 foreach line $summary {
     puts $line
 }
-if {$failures > 0} {
-    puts stderr "sta: $failures corners and checks with negative slack"
+if {[llength $failures] > 0} {
+    foreach failure $failures {
+        puts stderr "sta: $failure"
+    }
+    puts stderr "sta: [llength $failures] corners and checks with negative slack"
     exit 1
 }

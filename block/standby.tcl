@@ -300,7 +300,7 @@ proc standby::run {netlist_path gds lib_dir verilog_dir out_dir} {
     variable top
     set start [clock milliseconds]
     try {
-        set corners [function::corners $limits]
+        set corners [corners::settings $limits]
         set cells [dict create]
         dict for {name corner} $corners {
             set path [file join $lib_dir zeox_hv_$name.lib]

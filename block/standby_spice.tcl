@@ -7,7 +7,7 @@ source [file join $block_dir netlist_reader.tcl]
 source [file join [file dirname $block_dir] char characterise.tcl]
 
 namespace eval standby_spice {
-    variable limits $characterise::limits
+    variable limits [file join $spice::root signoff zeox.limits.toml]
     variable cells [file join [file dirname $block_dir] cells]
     variable hold reset
     variable corner typ_3p30V_25C
@@ -172,7 +172,7 @@ proc standby_spice::powers {values measures vdd} {
 proc standby_spice::simulate {netlist extracted folder} {
     variable limits
     variable corner
-    set corners [function::corners $limits]
+    set corners [corners::settings $limits]
     if {![dict exists $corners $corner]} {
         error "$limits has no corner $corner"
     }

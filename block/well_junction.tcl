@@ -201,7 +201,7 @@ proc well_junction::run {gds top folder} {
     set well [measure $gds $top]
     puts [format "NWell of %s in %s: %.2f um2, perimeter %.2f um, %d polygons" $top $gds \
         [dict get $well area] [dict get $well perimeter] [dict get $well polygons]]
-    set lines [line [dict get $well area] [dict get $well perimeter] [function::corners $limits] $folder]
+    set lines [line [dict get $well area] [dict get $well perimeter] [corners::settings $limits] $folder]
     dict for {name line} $lines {
         puts [format "%-18s %10.3f pW, %.4g A at %g V reverse bias and %g C (%s)" $name \
             [dict get $line power] [dict get $line current] [dict get $line vdd] [dict get $line temp] \

@@ -88,8 +88,6 @@ proc benches::arc_point {point sense load vdd} {
             lappend commands transition_$key "trig v($out) val=$high fall=1 targ v($out) val=$low fall=1"
         }
     }
-    lappend commands static_in_rise "find i($supply) at=${before_rise}n"
-    lappend commands static_in_fall "find i($supply) at=${before_fall}n"
     lappend commands charge_in_rise "integ i($supply) from=${before_rise}n to=${before_fall}n"
     lappend commands charge_in_fall "integ i($supply) from=${before_fall}n to=${config::stop}n"
     return $commands

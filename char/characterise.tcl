@@ -19,7 +19,7 @@ source [file join $spice::root generator lef_sites.tcl]
 
 namespace eval characterise {
     variable root $spice::root
-    variable limits [file join $root signoff zeox.limits.toml]
+    variable configuration [file join $root signoff zeox.toml]
     variable netlists [file join $root build extracted]
     variable lefs [file join $root build lef]
     variable runs [file join $root build char lib]
@@ -154,8 +154,9 @@ proc characterise::prepare {folder corner_name corner cells} {
             foreach bench [flop::fixed_benches $context $description] {
                 lassign $bench name lines stop measures
                 set instances [expr {$name eq "leakage" ? [llength [dict get $description leakage]] : 1}]
-                dict lappend groups [lindex [split $name _] 0] \
-                    [list ${cell}_$name.sp $lines [flop::tran $stop] $measures $instances]
+                set kind [lindex [split $name _] 0]
+                set step [expr {$kind eq "clock" ? $config::flop_clock_max_step : ""}]
+                dict lappend groups $kind [list ${cell}_$name.sp $lines [flop::tran $stop $step] $measures $instances]
             }
             dict for {kind benches} $groups {
                 lappend units [bench_unit $folder $corner_name $cell $kind $devices $benches]
@@ -263,6 +264,13 @@ proc characterise::read_values {text map} {
     set number 0
     foreach line [split $text \n] {
         incr number
+
+        # Once source stepping fails, ngspice finds the operating point by a transient run of
+        # its own and says it finished, but with abstol at 1e-16 and the Sparse solver that
+        # gave a nand3 state at 47 pA for 1.6 fA
+        if {[string match "Warning: source stepping failed*" $line]} {
+            error "line $number: an operating point did not converge, and ngspice fell back on a transient op"
+        }
         if {![regexp {^\s*(m\d+)\s*=\s*(\S*)} $line -> id value]} {
             continue
         }
@@ -408,6 +416,32 @@ proc characterise::leakage_power {current vdd} {
     return $power
 }
 
+# An arc's figures by side state with each window's static current: the leakage unit's current
+# in the state that the window's edge leaves. A mean over a stretch of the arc's own bench would
+# take the tail of a slow output at the largest load, nanoamperes against picoamperes of leakage.
+proc characterise::with_statics {description from states figures_by_state currents} {
+    foreach values $states state [benches::range [llength $states]] {
+        set after [dict create]
+        foreach edge {in_rise in_fall} level {1 0} {
+            set bits [join [lmap pin [dict get $description inputs] {
+                expr {$pin eq $from ? $level : [dict get $values $pin]}
+            }] ""]
+            if {![dict exists $currents $bits]} {
+                error "no leakage figure for the state $bits"
+            }
+            dict set after $edge [dict get $currents $bits]
+        }
+        dict for {i row} [dict get $figures_by_state $state] {
+            dict for {j point} $row {
+                foreach edge {in_rise in_fall} {
+                    dict set figures_by_state $state $i $j static_$edge [dict get $after $edge]
+                }
+            }
+        }
+    }
+    return $figures_by_state
+}
+
 # Cell figures for the Liberty writer
 proc characterise::cell_figures {cell description figures vdd} {
     set result [dict create]
@@ -423,7 +457,8 @@ proc characterise::cell_figures {cell description figures vdd} {
         set max [max_capacitance [dict get $description outputs $to]]
         set states [describe::side_states $description $from $to $sense]
         set senses [lmap values $states {describe::state_sense $description $from $to $values}]
-        set figures_by_state [dict get $mine arc $from $to]
+        set figures_by_state [with_statics $description $from $states [dict get $mine arc $from $to] \
+            [dict get $mine leakage]]
         if {[catch {arc_tables $figures_by_state $senses $vdd $max} tables]} {
             error "$cell: $from to $to: $tables"
         }
@@ -474,7 +509,7 @@ proc characterise::run_unit {unit total session} {
 }
 
 proc characterise::run {out_dir cells {sessions ""}} {
-    variable limits
+    variable configuration
     variable runs
     variable ended 0
     set start [clock milliseconds]
@@ -487,7 +522,7 @@ proc characterise::run {out_dir cells {sessions ""}} {
         if {![string is integer -strict $sessions] || $sessions < 1} {
             error "the number of sessions must be a whole number of 1 or more, not '$sessions'"
         }
-        set corners [function::corners $limits]
+        set corners [corners::settings $configuration]
         set gathered [gather $cells]
 
         # every unit of both corners, the costliest first, and units of equal cost in their own

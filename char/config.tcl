@@ -19,10 +19,12 @@ namespace eval config {
     variable reference_transition 0.2
     variable reference_load 0.01
 
-    # one input pulse per bench (ns): the rise starts at edge_rise, the fall at edge_fall
+    # one input pulse per bench (ns): the rise starts at edge_rise, the fall at edge_fall. The
+    # slowest point, hv_inv_4 at slow with a 2 ns input and its largest load, lost 0.22 % of its
+    # energy in a window of 7 ns against one of 18 ns, and 1.9 % in one of 6 ns.
     variable edge_rise 1.0
-    variable edge_fall 11.0
-    variable stop 21.0
+    variable edge_fall 8.0
+    variable stop 15.0
 
     # print step and largest time step (ns); a 5 ps step keeps a 22 ps transition within
     # 0.2 ps of a 0.5 ps run at a ninth of its time
@@ -33,14 +35,22 @@ namespace eval config {
     # 1e-18 A of either sign, below what the simulator resolves
     variable leakage_floor 1e-4
 
-    # static current is read this long before each edge (ns)
+    # each window starts this long before its edge (ns)
     variable settle 0.05
+
+    # a flop window's static current is the mean over its last static_span (ns)
+    variable static_span 0.5
 }
 
 # Flip-flop benches (ns). A 20 ps largest step kept clock to Q within 0.1 ps of a 5 ps run
 # at a third of its time; edges of the set-up sequences take fast_transition.
 namespace eval config {
     variable flop_max_step 0.02
+
+    # clock to Q takes 10 ps steps: at fast, hv_dfrbp_2's Q_N falls in 36.5 ps at 2 fF with 1 ps
+    # steps, and read 41.1 ps with 20 ps steps and 37.8 ps with 10 ps
+    variable flop_clock_max_step 0.01
+
     variable fast_transition 0.02
     variable reset_release 0.2
     variable flop_start 1.0
@@ -88,6 +98,10 @@ namespace eval config {
 namespace eval config {
     variable leakage_tolerance 0.03
     variable leakage_mean_tolerance 0.001
+
+    # a state simulated below this (pW) is held to the tolerance times this floor, not times
+    # itself; the least state, hv_nand3_1's !A&!B&!C at fast, is 0.0056 pW
+    variable leakage_compare_floor 1e-3
 
     # a state against the model's off-current per um times the widths that are off, as a
     # factor either way, and the states again with gmin at 1e-15 and abstol at 1e-16

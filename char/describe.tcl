@@ -10,9 +10,9 @@ proc describe::read {cell path} {
         error "$cell: no description at $path"
     }
     variable now [dict create kind logic inputs {} outputs {} arcs {} leakage {} has_leakage 0 \
-        constraints {} pulses {} capacitance {}]
+        constraints {} pulses {} capacitance {} energy {}]
     set sandbox [interp create -safe]
-    foreach command {input output arc leakage nologic ff constraint pulse capacitance} {
+    foreach command {input output arc leakage nologic ff constraint pulse capacitance energy} {
         $sandbox alias $command describe::command_$command
     }
     set handle [open $path]
@@ -107,6 +107,16 @@ proc describe::command_capacitance {pin values} {
     dict set now capacitance $pin $values
 }
 
+# A further state in which a flop input's internal power is measured: the other inputs and the
+# stored value
+proc describe::command_energy {pin values stored} {
+    variable now
+    if {[llength $values] % 2} {
+        error "energy $pin: the values are not pin and value pairs"
+    }
+    dict lappend now energy [list $pin $values $stored]
+}
+
 proc describe::command_leakage {args} {
     variable now
     dict set now leakage $args
@@ -137,8 +147,8 @@ proc describe::check {cell} {
         check_flop $cell
         return
     }
-    if {[llength [dict get $cell constraints]] || [llength [dict get $cell pulses]]} {
-        error "constraints and pulse widths belong to a flop, and there is no ff"
+    if {[llength [dict get $cell constraints]] || [llength [dict get $cell pulses]] || [llength [dict get $cell energy]]} {
+        error "constraints, pulse widths and energy states belong to a flop, and there is no ff"
     }
     dict for {pin output} [dict get $cell outputs] {
         if {$pin in $inputs} {
@@ -292,6 +302,29 @@ proc describe::check_flop {cell} {
         }
         if {[lsort [concat $pin [dict keys $values]]] ne [lsort $inputs]} {
             error "capacitance $pin: the state does not give every other input"
+        }
+    }
+
+    # a stored 1 is clocked in from the data input at 1, with the clear released
+    set data [dict get $pins next_state]
+    foreach entry [dict get $cell energy] {
+        lassign $entry pin values stored
+        if {$pin ni $inputs} {
+            error "energy $pin: $pin is no input"
+        }
+        foreach {other value} $values {
+            if {$other ni $inputs || $other eq $pin || $value ni {0 1}} {
+                error "energy $pin: '$other $value' is no other input at 0 or 1"
+            }
+        }
+        if {[lsort [concat $pin [dict keys $values]]] ne [lsort $inputs]} {
+            error "energy $pin: the state does not give every other input"
+        }
+        if {$stored ni {0 1}} {
+            error "energy $pin: the stored value '$stored' is neither 0 nor 1"
+        }
+        if {$stored && ($pin in [list $data $clear] || [dict get $values $data] != 1 || [dict get $values $clear] != 1)} {
+            error "energy $pin: a stored 1 needs $data at 1 and $clear released while $pin is pulsed"
         }
     }
 

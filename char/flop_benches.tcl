@@ -130,7 +130,7 @@ proc flop::clock_bench {context transition load} {
             lappend measures [list $event $output delay [delay_command $clock rise $number $net $direction 1 $context]]
             lappend measures [list $event $output transition [transition_command $net $direction 1 $context]]
         }
-        lappend measures [list $event static "find i(vvdd) at=${begin}n"]
+        lappend measures [list $event static [static_command $end]]
         lappend measures [list $event charge "integ i(vvdd) from=${begin}n to=${end}n"]
         lappend measures [list $event window [expr {($end - $begin) * 1e-9}]]
     }
@@ -161,27 +161,44 @@ proc flop::reset_bench {context transition load clock_level} {
         lappend measures [list clear $output delay [delay_command $clear fall 1 $net $direction 1 $context]]
         lappend measures [list clear $output transition [transition_command $net $direction 1 $context]]
     }
-    lappend measures [list clear static "find i(vvdd) at=${begin}n"]
+    lappend measures [list clear static [static_command $stop]]
     lappend measures [list clear charge "integ i(vvdd) from=${begin}n to=${stop}n"]
     lappend measures [list clear window [expr {($stop - $begin) * 1e-9}]]
     return [list $lines [expr {$stop + $config::settle}] $measures]
 }
 
 # One input pulsed, up and then down, in a state that changes no output: its charge gives the
-# capacitance and the supply's energy the input's internal power
-proc flop::input_bench {context pin values transition} {
+# capacitance and the supply's energy the input's internal power. A stored 1 is clocked in by a
+# fast clock pulse first, and the clock then stays at its level in the state.
+proc flop::input_bench {context pin values transition {stored 0}} {
     set ramp [ramp $transition]
     set phase [expr {$ramp + $config::flop_settle}]
-    set rise [expr {$config::flop_start + $ramp / 2}]
-    set fall [expr {$rise + $phase}]
+    set start $config::flop_start
     set fast $config::fast_transition
+    set clock [dict get $context clock]
     set clear [dict get $context clear]
+    set capture {}
+    if {$stored} {
+        set capture [list [list $start $fast]]
+        if {$pin eq $clock || ![dict get $values $clock]} {
+            lappend capture [list [expr {$start + $config::flop_settle / 2}] $fast]
+        }
+        set start [expr {$start + $config::flop_settle}]
+    }
+    set rise [expr {$start + $ramp / 2}]
+    set fall [expr {$rise + $phase}]
     set stimuli [dict create]
     foreach input [dict get $context inputs] {
         if {$input eq $pin} {
-            dict set stimuli $input [list 0 [list [list $rise $transition] [list $fall $transition]]]
+            set edges [list [list $rise $transition] [list $fall $transition]]
+            if {$pin eq $clock} {
+                set edges [concat $capture $edges]
+            }
+            dict set stimuli $input [list 0 $edges]
         } elseif {$input eq $clear && [dict get $values $input]} {
             dict set stimuli $input [list 0 [list [list $config::reset_release $fast]]]
+        } elseif {$input eq $clock && $stored} {
+            dict set stimuli $input [list 0 $capture]
         } else {
             dict set stimuli $input [list [dict get $values $input] {}]
         }
@@ -192,11 +209,11 @@ proc flop::input_bench {context pin values transition} {
     set stop [expr {$fall + $phase - $ramp}]
     set net [string tolower $pin]
     set measures [list \
-        [list rise static "find i(vvdd) at=${begin}n"] \
+        [list rise static [static_command $middle]] \
         [list rise charge "integ i(vvdd) from=${begin}n to=${middle}n"] \
         [list rise input "integ i(v_$net) from=${begin}n to=${middle}n"] \
         [list rise window [expr {($middle - $begin) * 1e-9}]] \
-        [list fall static "find i(vvdd) at=${middle}n"] \
+        [list fall static [static_command $stop]] \
         [list fall charge "integ i(vvdd) from=${middle}n to=${stop}n"] \
         [list fall input "integ i(v_$net) from=${middle}n to=${stop}n"] \
         [list fall window [expr {($stop - $middle) * 1e-9}]]]
@@ -271,11 +288,21 @@ proc flop::leakage_flop {context index state stimuli hold} {
 
 # The transient to a stop time in ns; one past a microsecond is a leakage hold, whose steps
 # grow with it
-proc flop::tran {stop} {
+proc flop::tran {stop {max_step ""}} {
     if {$stop > 1e3} {
         return [format "tran %gn %gn 0 %gn" $config::step $stop [expr {$stop / 100.0}]]
     }
-    return [format "tran %gn %gn 0 %gn" $config::step $stop $config::flop_max_step]
+    if {$max_step eq ""} {
+        set max_step $config::flop_max_step
+    }
+    return [format "tran %gn %gn 0 %gn" $config::step $stop $max_step]
+}
+
+# The static current of a window: the supply's mean over the window's quiet end, since the first
+# window of a bench starts soon after the clear is released. With 20 ps steps a reading at one
+# point took 3.1 uA of the trapezoidal rule's ringing at fast.
+proc flop::static_command {end} {
+    return [format "avg i(vvdd) from=%.10gn to=%.10gn" [expr {$end - $config::static_span}] $end]
 }
 
 proc flop::delay_command {trigger trigger_direction trigger_number target direction number context} {
@@ -295,6 +322,19 @@ proc flop::transition_command {net direction number context} {
 
 # Every fixed bench of a flop: {name lines stop measures} with measures {key... command}, and
 # a measure whose command is a number is a constant of the bench
+# The states of an input's energy benches, each {values stored}: that of its capacitance, then
+# those of the description's energy lines
+proc flop::energy_states {description pin} {
+    set states [list [list [dict get $description capacitance $pin] 0]]
+    foreach entry [dict get $description energy] {
+        lassign $entry name values stored
+        if {$name eq $pin} {
+            lappend states [list $values $stored]
+        }
+    }
+    return $states
+}
+
 proc flop::fixed_benches {context description} {
     set benches {}
     set max [dict get $context max_capacitance]
@@ -310,9 +350,12 @@ proc flop::fixed_benches {context description} {
             }
         }
         foreach pin [dict get $context inputs] {
-            set values [dict get $description capacitance $pin]
-            lassign [input_bench $context $pin $values $transition] lines stop measures
-            lappend benches [list input_${pin}_$i $lines $stop [lmap measure $measures {concat input $pin $i $measure}]]
+            foreach entry [energy_states $description $pin] state [benches::range [llength [energy_states $description $pin]]] {
+                lassign $entry values stored
+                lassign [input_bench $context $pin $values $transition $stored] lines stop measures
+                lappend benches [list input_${pin}_${state}_$i $lines $stop \
+                    [lmap measure $measures {concat input $pin $state $i $measure}]]
+            }
         }
     }
     lassign [leakage_bench $context $description $config::leakage_hold] lines stop measures

@@ -3,10 +3,11 @@
 namespace eval flop {}
 
 # Energy (pJ) of one event: the supply's charge less its static current over the window, and
-# less the CV2 of the one output that rises in every event
-proc flop::energy {figures vdd load} {
+# less the CV2 of the one output that rises in every event. Q and Q_N switch in every event and
+# a timer adds the internal power of both, so each output's table carries an equal share.
+proc flop::energy {figures vdd load shares} {
     set charge [expr {[dict get $figures charge] - [dict get $figures static] * [dict get $figures window]}]
-    return [expr {(-$vdd * $charge - $load * 1e-12 * $vdd * $vdd) * 1e12}]
+    return [expr {(-$vdd * $charge - $load * 1e-12 * $vdd * $vdd) * 1e12 / $shares}]
 }
 
 # Tables of the clock, clear and preset arcs, inputs and leakage, from one corner's figures
@@ -16,6 +17,7 @@ proc flop::figures {context description mine constraints} {
     set rows [llength $config::transitions]
     set columns [llength $config::load_shares]
     set loads [lmap share $config::load_shares {expr {$share * $max}}]
+    set shares [llength [dict get $context outputs]]
     set result [dict create]
 
     # clock to Q and Q_N: Q rises at the first capture and falls at the second
@@ -30,8 +32,8 @@ proc flop::figures {context description mine constraints} {
                 dict lappend row rise_transition [expr {[dict get $point $rise $output transition] * 1e9}]
                 dict lappend row cell_fall [expr {[dict get $point $fall $output delay] * 1e9}]
                 dict lappend row fall_transition [expr {[dict get $point $fall $output transition] * 1e9}]
-                dict lappend row rise_power [energy [dict get $point $rise] $vdd [lindex $loads $j]]
-                dict lappend row fall_power [energy [dict get $point $fall] $vdd [lindex $loads $j]]
+                dict lappend row rise_power [energy [dict get $point $rise] $vdd [lindex $loads $j] $shares]
+                dict lappend row fall_power [energy [dict get $point $fall] $vdd [lindex $loads $j] $shares]
             }
             dict for {name values} $row {
                 dict lappend tables $name $values
@@ -52,7 +54,7 @@ proc flop::figures {context description mine constraints} {
                     set point [dict get $reset $level $i $j clear]
                     dict lappend row cell_$edge [expr {[dict get $point $output delay] * 1e9}]
                     dict lappend row ${edge}_transition [expr {[dict get $point $output transition] * 1e9}]
-                    dict lappend row ${edge}_power [energy $point $vdd [lindex $loads $j]]
+                    dict lappend row ${edge}_power [energy $point $vdd [lindex $loads $j] $shares]
                 }
                 dict for {name values} $row {
                     dict lappend tables $name $values
@@ -77,24 +79,30 @@ proc flop::figures {context description mine constraints} {
     set reference [lsearch -real $config::transitions $config::reference_transition]
     set margin [expr {$config::level_margin * $vdd}]
     foreach pin [dict get $context inputs] {
-        set input [dict get $mine input $pin]
-        set power [dict create rise_power {} fall_power {}]
-        foreach i [benches::range $rows] {
-            foreach edge {rise fall} {
-                set figures [dict get $input $i $edge]
-                foreach output [dict get $context outputs] {
-                    set level [dict get $figures level_[string tolower $output]]
-                    set high [expr {$output ne [dict get $context q]}]
-                    if {$high ? $level < $vdd - $margin : $level > $margin} {
-                        error [format "%s pulsed at %g ns moves %s to %.3f V" $pin [lindex $config::transitions $i] \
-                            $output $level]
+        set groups {}
+        foreach entry [energy_states $description $pin] state [benches::range [llength [energy_states $description $pin]]] {
+            lassign $entry values stored
+            set input [dict get $mine input $pin $state]
+            set power [dict create rise_power {} fall_power {}]
+            foreach i [benches::range $rows] {
+                foreach edge {rise fall} {
+                    set figures [dict get $input $i $edge]
+                    foreach output [dict get $context outputs] {
+                        set level [dict get $figures level_[string tolower $output]]
+                        set high [expr {($output eq [dict get $context q]) == $stored}]
+                        if {$high ? $level < $vdd - $margin : $level > $margin} {
+                            error [format "%s pulsed at %g ns moves %s to %.3f V" $pin [lindex $config::transitions $i] \
+                                $output $level]
+                        }
                     }
+                    set charge [expr {[dict get $figures charge] - [dict get $figures static] * [dict get $figures window]}]
+                    dict lappend power ${edge}_power [expr {-$vdd * $charge * 1e12}]
                 }
-                set charge [expr {[dict get $figures charge] - [dict get $figures static] * [dict get $figures window]}]
-                dict lappend power ${edge}_power [expr {-$vdd * $charge * 1e12}]
             }
+            lappend groups [list [liberty::input_state $description $pin $values $stored] $power]
         }
-        dict set result power $pin $power
+        dict set result power $pin $groups
+        set input [dict get $mine input $pin 0]
         set rise [expr {-[dict get $input $reference rise input] / $vdd * 1e12}]
         set fall [expr {[dict get $input $reference fall input] / $vdd * 1e12}]
         if {$rise <= 0 || $fall <= 0} {

@@ -2,6 +2,7 @@
 # Usage: tclsh char/function.tcl NETLIST OUTPUT
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
 namespace eval function {
     variable root $spice::root
@@ -35,63 +36,6 @@ namespace eval function {
     # A delay must end before the level check after its edge. The shortest such gap in the
     # bench is 1.4 ns, from the reset at 27 ns to its check at 28.4 ns.
     variable delay_max 1.4e-9
-}
-
-# Corners of the specification: name, then process, vdd and temp
-proc function::corners {path} {
-    if {![file readable $path]} {
-        error "no limits file at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set blocks {}
-    set corner ""
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend blocks $corner
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set corner [dict create]
-            continue
-        }
-        if {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            dict set corner $key $value
-        }
-    }
-    if {$inside} {
-        lappend blocks $corner
-    }
-    if {[llength $blocks] == 0} {
-        error "$path names no corner"
-    }
-
-    set corners [dict create]
-    foreach corner $blocks {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key]} {
-                error "$path: a corner has no $key"
-            }
-        }
-        set name [dict get $corner name]
-        if {[dict get $corner process] ni {tt ss ff sf fs}} {
-            error "$path: corner $name has the process '[dict get $corner process]'"
-        }
-        foreach key {vdd temp} {
-            if {![string is double -strict [dict get $corner $key]]} {
-                error "$path: corner $name has the $key '[dict get $corner $key]'"
-            }
-        }
-        dict set corners $name [dict filter $corner key process vdd temp]
-    }
-    return $corners
 }
 
 # The netlist must define hv_dfrbp_1 with the ports in the order that the bench connects
@@ -221,7 +165,7 @@ proc function::run {netlist output} {
         spice::check_ngspice
         spice::check_kit
         check_netlist $netlist
-        set corners [corners $limits]
+        set corners [corners::settings $limits]
         file delete $output
         set base [file rootname $output]
 

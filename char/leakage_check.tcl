@@ -5,10 +5,10 @@ source [file join [file dirname [file normalize [info script]]] characterise.tcl
 source [file join $spice::root views liberty_reader.tcl]
 source [file join $spice::root char leakage_benches.tcl]
 
-# the characteriser's limits file and netlists
+# the characteriser's sign-off configuration and netlists
 namespace eval leakage {
     variable root $spice::root
-    variable limits $characterise::limits
+    variable configuration $characterise::configuration
     variable netlists $characterise::netlists
     variable runs [file join $root build leakage]
 }
@@ -195,9 +195,15 @@ proc leakage::judge {liberty descriptions simulated} {
                 if {$worst eq "" || abs($ratio - 1) > abs([lindex $worst 0] - 1)} {
                     set worst [list $ratio $corner $cell $when $value $power]
                 }
-                if {abs($ratio - 1) > $config::leakage_tolerance} {
-                    lappend failures [format "%s %s: Liberty %s pW, simulated %.6g pW, ratio %.4f" \
-                        $where $when $value $power $ratio]
+                set allowed [expr {$config::leakage_tolerance * max($power, $config::leakage_compare_floor)}]
+                if {abs($value - $power) > $allowed} {
+                    if {$power < $config::leakage_compare_floor} {
+                        lappend failures [format "%s %s: Liberty %s pW, simulated %.6g pW, %.3g pW apart, past %.3g pW" \
+                            $where $when $value $power [expr {abs($value - $power)}] $allowed]
+                    } else {
+                        lappend failures [format "%s %s: Liberty %s pW, simulated %.6g pW, ratio %.4f" \
+                            $where $when $value $power $ratio]
+                    }
                 }
             }
         }
@@ -269,13 +275,13 @@ proc leakage::descriptions {paths} {
 }
 
 proc leakage::run {lib_dir} {
-    variable limits
+    variable configuration
     variable runs
     set start [clock milliseconds]
     try {
         spice::check_ngspice
         spice::check_kit
-        set corners [function::corners $limits]
+        set corners [corners::settings $configuration]
         set paths [dict create]
         dict for {corner setting} $corners {
             set path [file join $lib_dir zeox_hv_$corner.lib]

@@ -89,13 +89,16 @@ proc liberty::flop_cell {cell description results} {
             }
             lappend lines "      \}"
         }
-        set when [describe::flop_when $description [input_state $description $pin]]
-        set power [dict get $results power $pin]
-        lappend lines "      internal_power () \{" "        when : \"[remove_pin $when $pin]\";"
-        foreach name {rise_power fall_power} {
-            lappend lines {*}[row_table 8 $name $passive $config::transitions [dict get $power $name]]
+        foreach group [dict get $results power $pin] {
+            lassign $group state power
+            set when [describe::flop_when $description $state]
+            lappend lines "      internal_power () \{" "        when : \"[remove_pin $when $pin]\";"
+            foreach name {rise_power fall_power} {
+                lappend lines {*}[row_table 8 $name $passive $config::transitions [dict get $power $name]]
+            }
+            lappend lines "      \}"
         }
-        lappend lines "      \}" "    \}"
+        lappend lines "    \}"
     }
     lappend lines "  \}"
     return $lines
@@ -124,15 +127,14 @@ proc liberty::leakage_lines {description results} {
     return $lines
 }
 
-# The state of an input's own bench: the other inputs as its description gives them, its
-# own value 0 and nothing stored
-proc liberty::input_state {description pin} {
-    set values [dict get $description capacitance $pin]
+# The state of an input's own bench: the other inputs at their values, its own value 0 and the
+# stored value
+proc liberty::input_state {description pin values stored} {
     set state ""
     foreach input [dict get $description inputs] {
         append state [expr {$input eq $pin ? 0 : [dict get $values $input]}]
     }
-    return ${state}0
+    return $state$stored
 }
 
 # A when condition without the terms of one pin

@@ -368,3 +368,69 @@ comparison and the block's tests, not by a reader of the plan.
      - The period is rounded up to the bisection's resolution.
      - tests/block.test period-found, which failed on the period printed before the fix and
        now meets the printed period and misses 0.02 ns below it.
+
+Found while adding the fast corner
+----------------------------------
+
+The reader of build step 11 found no fault in it. Sign-off's report on this machine gives
+fast_3p60V_m40C items for every logic cell in its logic, liberty and arcs checks, and all of
+them pass. The faults below were found while the fast corner was characterised and
+signed off, by sign-off's arcs check at fast, by the leakage runs and by the comparison of
+OpenSTA's power with ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - V1
+     - Q and Q_N each carried the whole internal energy of a clock or reset edge, so OpenSTA,
+       which adds both, counted the flops' internal energy twice in the block's power. Sign-off's
+       energy items of Q and Q_N passed with the whole energy and with half, so they cannot
+       tell the two apart.
+     - medium
+     - Each output carries half of the edge's energy, less the CV² of the output that rises.
+     - tests/flop_power.test typical-within, and whole-energy-fails, in which a copy with the
+       output tables doubled back fails for both flops.
+   * - V2
+     - A flop window's static current was read at one point, where the trapezoidal rule rings:
+       3.1 uA at fast with 20 ps steps. D's energy came out at 208.1 fJ against sign-off's 138.3
+       fJ, past its factor of 1.35, for both flops.
+     - medium
+     - A flop window's static current is the mean over its last 0.5 ns, and a combinational
+       window's is the leakage unit's current in the state after its edge.
+     - sign-off's arcs items hv_dfrbp_1/fast_3p60V_m40C/energy/D and hv_dfrbp_2's.
+   * - V3
+     - With 20 ps steps the clock-to-Q benches read Q_N of hv_dfrbp_1 rising in 53.5 ps at
+       200 ps and 5 fF at fast, against 50.8 ps in sign-off's simulation, and Q of hv_dfrbp_2
+       falling 5.8 % long.
+     - low
+     - The clock-to-Q benches take 10 ps steps.
+     - sign-off's arcs items hv_dfrbp_1/fast_3p60V_m40C/slew/CLK-Q_N/rise and
+       hv_dfrbp_2/fast_3p60V_m40C/slew/CLK-Q/fall.
+   * - V4
+     - CLK's internal power had one ``when``, with D and Q low, which OpenSTA weights by a
+       probability of 0.25. OpenSTA's power of one flop clocked at 10 MHz came out 15 % below
+       ngspice's, on the limit, and a clock fall costs its energy whatever D and Q are.
+     - low
+     - CLK is also pulsed with D and Q high, and its second group carries that state's ``when``.
+     - tests/flop_power.test typical-within.
+   * - V5
+     - When source stepping fails, ngspice finds the operating point by a transient run and
+       reports success. With abstol at 1e-16 and the Sparse solver, hv_nand3_1's states at fast
+       came out at 47 pA for 1.6 fA, and the runs gave no error.
+     - medium
+     - The characteriser and the leakage check stop on "source stepping failed" in a log.
+     - tests/char.test values-no-operating-point, and tests/leakage_hand.test
+       gmin-fast-no-convergence.
+   * - V6
+     - The seventeen cells at three corners took 913 s on 8 sessions, past the budget of 15
+       minutes.
+     - medium
+     - The arc benches end at 15 ns instead of 21 ns, with 7 ns windows, and ngspice uses KLU.
+     - CI's "make lib took N s with nproc 8" line; doc/characterisation.md, "Run time".
+

@@ -190,4 +190,123 @@ test flop-combinational-tables {the flip-flop in the delay and capacitance table
     list [llength [split $delays \n]] [column $capacitances 2] [column $capacitances 3]
 } -result {2 {D CLK RESET_B} {10.50 3.10 4.40}}
 
+# Corners
+
+set work [file join $root build tests cells_report]
+file delete -force $work
+file mkdir $work
+
+# The corner table of one flip-flop from the built Liberty of every corner and the kit's fast
+# Liberty, read once
+proc corner_table {cell kit_cell} {
+    global root env corner_tables
+    if {![info exists corner_tables($cell)]} {
+        set settings [corners::settings [file join $root signoff zeox.toml]]
+        set libraries [report::corner_libraries $settings [file join $root build lib]]
+        set kit_fast [report::read_liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+            sg13g2_stdcell_fast_1p32V_m40C.lib] "kit Liberty"]
+        set corner_tables($cell) [report::corner_flop_table $libraries $cell $kit_fast $kit_cell]
+    }
+    return $corner_tables($cell)
+}
+
+# Runs the report in a run folder shaped like the repository, with the writer's own sources
+# and copies of the named files; returns its exit code, what it printed and whether it wrote
+proc report_run {name files} {
+    global root work env
+    set folder [file join $work $name]
+    set sources {views/cells_report.tcl views/verilog.tcl views/liberty_reader.tcl char/config.tcl
+        char/corners.tcl signoff/zeox.toml signoff/zeox.limits.toml build/char/hv_dfrbp_1_function_extracted.txt}
+    foreach path [lsort [glob -directory [file join $root generator] *.tcl]] {
+        lappend sources generator/[file tail $path]
+    }
+    foreach cell {hv_inv_1 hv_dfrbp_1 hv_dfrbp_2} {
+        lappend sources build/lef/$cell.lef cells/$cell.cdl
+    }
+    foreach file [concat $sources $files] {
+        file mkdir [file join $folder [file dirname $file]]
+        file copy [file join $root $file] [file join $folder $file]
+    }
+    set output [file join $folder build doc cells.md]
+    set status 0
+    try {
+        set text [exec [info nameofexecutable] [file join $folder views cells_report.tcl] $output \
+            hv_inv_1 hv_dfrbp_1 hv_dfrbp_2 2>@1]
+    } trap CHILDSTATUS {text options} {
+        set status [lindex [dict get $options -errorcode] 2]
+        regsub {\nchild process exited abnormally$} $text {} text
+    }
+    return [list $status [string map [list $folder/ {}] $text] [file exists $output]]
+}
+
+test corner-columns {a column for each corner of the configuration, in its order, then the kit's} -body {
+    lindex [split [corner_table hv_dfrbp_1 sg13g2_dfrbp_1] \n] 0
+} -result {| Figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C | sg13g2_dfrbp_1, fast_1p32V_m40C | Kit read at | Kit grid around it |}
+
+test corner-rows {clock to Q, setup and hold, and no other figure} -body {
+    column [corner_table hv_dfrbp_1 sg13g2_dfrbp_1] 1
+} -result {{Clock to Q, Q rising (ns)} {Clock to Q, Q falling (ns)} {Setup, D rising (ns)} {Setup, D falling (ns)} {Hold, D rising (ns)} {Hold, D falling (ns)}}
+
+test corner-typ-column {the typ column is the typical table's} -body {
+    set typ [column [report::flop_table [report::read_liberty [file join $root build lib zeox_hv_typ_3p30V_25C.lib] Liberty] \
+        hv_dfrbp_1 $kit sg13g2_dfrbp_1] 2]
+    expr {[column [corner_table hv_dfrbp_1 sg13g2_dfrbp_1] 2] eq [lrange $typ 0 5]}
+} -result 1
+
+# The fast Liberty read by hand: hv_dfrbp_1, pin Q, the timing group from CLK, cell_rise at
+# row 0.2 ns (the fourth of index_1) and column 0.01 pF (the third of index_2), a grid point
+proc fast_clock_to_q_rise {} {
+    global root
+    set handle [open [file join $root build lib zeox_hv_fast_3p60V_m40C.lib]]
+    set text [read $handle]
+    close $handle
+    set cell [string range $text [string first "cell (hv_dfrbp_1)" $text] end]
+    set pin [string range $cell [string first "pin (Q)" $cell] end]
+    set timing [string range $pin [string first {related_pin : "CLK";} $pin] end]
+    set table [string range $timing [string first "cell_rise" $timing] end]
+    set table [string range $table 0 [string first ");\n        \}" $table]]
+    set quoted [lmap field [regexp -all -inline {"[^"]*"} $table] {split [string trim $field \"] ,}]
+    lassign $quoted index_1 index_2
+    if {[string trim [lindex $index_1 3]] != 0.2 || [string trim [lindex $index_2 2]] != 0.01} {
+        error "the grid point is not 0.2 ns and 0.01 pF"
+    }
+    return [format %.4f [string trim [lindex $quoted 2+3 2]]]
+}
+
+test corner-ours-fast {hv_dfrbp_1's clock to Q, Q rising, in the fast column} -body {
+    set hand [fast_clock_to_q_rise]
+    set column [lindex [column [corner_table hv_dfrbp_1 sg13g2_dfrbp_1] 4] 0]
+    expr {$column eq $hand ? "agree" : "report $column, Liberty $hand"}
+} -result agree
+
+# sg13g2_stdcell_fast_1p32V_m40C.lib by hand: sg13g2_dfrbp_1, Q's cell_rise from CLK. CLK at
+# 0.2 ns is t = (0.2 - 0.174) / (0.3294 - 0.174) = 0.1673 of the way from the third row to the
+# fourth, and Q at 10 fF is u = (0.01 - 0.001) / (0.0234 - 0.001) = 0.4018 from the first
+# column to the second. The third row gives 0.176665 + (0.214622 - 0.176665) u = 0.191916,
+# the fourth 0.204152 + (0.242055 - 0.204152) u = 0.219381, and between them 0.191916
+# + (0.219381 - 0.191916) t = 0.1965. With the axes swapped, CLK would be read at the first
+# row and Q between 180 and 300 fF, 0.4759.
+test corner-kit-fast {the kit's fast clock to Q, Q rising, between its grid points} -body {
+    set table [corner_table hv_dfrbp_1 sg13g2_dfrbp_1]
+    list [lindex [column $table 5] 0] [lindex [column $table 6] 0] [lindex [column $table 7] 0]
+} -result {0.1965 {CLK 0.2 ns, Q 10 fF} {CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF}}
+
+test corner-flop-2 {hv_dfrbp_2 beside the kit's sg13g2_dfrbp_2} -body {
+    lindex [split [corner_table hv_dfrbp_2 sg13g2_dfrbp_2] \n] 0
+} -match glob -result {| Figure | typ_3p30V_25C | * | sg13g2_dfrbp_2, fast_1p32V_m40C | *}
+
+test corner-liberty-absent {a corner whose Liberty is missing} -body {
+    set settings [corners::settings [file join $root signoff zeox.toml]]
+    report::corner_libraries $settings [file join $cases absent]
+} -returnCodes error -match glob -result {*absent/zeox_hv_typ_3p30V_25C.lib: no Liberty}
+
+test report-every-corner {the report in a run folder with the Liberty of every corner} -body {
+    report_run every_corner {build/lib/zeox_hv_typ_3p30V_25C.lib build/lib/zeox_hv_slow_3p00V_125C.lib
+        build/lib/zeox_hv_fast_3p60V_m40C.lib}
+} -result {0 {} 1}
+
+test report-no-fast {the same run folder without the fast Liberty: exit 1 and no report} -body {
+    report_run no_fast {build/lib/zeox_hv_typ_3p30V_25C.lib build/lib/zeox_hv_slow_3p00V_125C.lib}
+} -result {1 {cells_report: build/lib/zeox_hv_fast_3p60V_m40C.lib: no Liberty} 0}
+
 cleanupTests

@@ -66,6 +66,22 @@ test describe-no-drive {an output with inputs and no drive} -body {
     refusal no_drive
 } -result {output Y has no drive}
 
+test describe-energy-data {a stored 1 asked for while D, the data input, is pulsed} -body {
+    refusal flop_energy_data
+} -result {energy D: a stored 1 needs D at 1 and RESET_B released while D is pulsed}
+
+test describe-energy-cleared {a stored 1 asked for with the clear held} -body {
+    refusal flop_energy_cleared
+} -result {energy CLK: a stored 1 needs D at 1 and RESET_B released while CLK is pulsed}
+
+test describe-energy-partial {an energy state that leaves out an input} -body {
+    refusal flop_energy_partial
+} -result {energy CLK: the state does not give every other input}
+
+test describe-energy-logic {an energy state on a cell with no ff} -body {
+    refusal energy_logic
+} -result {constraints, pulse widths and energy states belong to a flop, and there is no ff}
+
 # ---- side states and when conditions
 
 test side-states-b1 {B1 of the aoi21 passes with A1 A2 at 00, 01 and 10} -body {
@@ -111,6 +127,22 @@ proc grid_of {point} {
 proc corner_points {tables} {
     lmap name {cell_rise cell_fall} {lindex [dict get $tables $name] 0 0}
 }
+
+# Each window's static current is that of the state its edge leaves: A rising with B high
+# leaves 11, A falling leaves 01
+test statics-states {an arc's static currents from the leakage states after each edge} -body {
+    set nand [describe::read hv_nand2_1 [file join $root cells hv_nand2_1.char]]
+    set states [describe::side_states $nand A Y negative_unate]
+    set figures [characterise::with_statics $nand A $states [dict create 0 [grid_of [one_point 1e-10 1e-10]]] \
+        [dict create 00 -1e-12 01 -2e-12 10 -3e-12 11 -4e-12]]
+    list $states [dict get $figures 0 6 6 static_in_rise] [dict get $figures 0 0 0 static_in_fall]
+} -result {{{B 1}} -4e-12 -2e-12}
+
+test statics-missing {an arc whose state after an edge has no leakage figure} -body {
+    set nand [describe::read hv_nand2_1 [file join $root cells hv_nand2_1.char]]
+    characterise::with_statics $nand A [describe::side_states $nand A Y negative_unate] \
+        [dict create 0 [grid_of [one_point 1e-10 1e-10]]] [dict create 00 -1e-12 01 -2e-12]
+} -returnCodes error -result {no leakage figure for the state 11}
 
 set mux [describe::read hv_mux2_1 [file join $root cells hv_mux2_1.char]]
 set mux_states [describe::side_states $mux S X non_unate]
@@ -167,6 +199,10 @@ test values-twice {a measurement given twice} -body {
 test values-foreign {a measurement the run did not ask for} -body {
     characterise::read_values [read_text [file join $cases foreign.out]] $map3
 } -returnCodes error -result {line 5: m4 is no measurement of this run}
+
+test values-no-operating-point {a run whose operating point needed ngspice's transient op} -body {
+    characterise::read_values [read_text [file join $cases transient_op.out]] $map3
+} -returnCodes error -result {line 6: an operating point did not converge, and ngspice fell back on a transient op}
 
 test netlist-missing {no extracted netlist} -body {
     benches::ports hv_inv_1 [file join $cases absent.spice]

@@ -8,7 +8,7 @@ set work [file join $root build tests datasheet]
 file delete -force $work
 file mkdir $work
 
-set corners {typ_3p30V_25C slow_3p00V_125C}
+set corners {typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C}
 
 # Runs the writer as make does, from the folder given; returns its exit code and what it printed
 proc writer {folder args} {
@@ -27,11 +27,12 @@ proc writer {folder args} {
     return [list $status $text]
 }
 
-# A run folder shaped like the repository, with copies of the named files only
+# A run folder shaped like the repository, with the sign-off configuration that names the
+# corners and copies of the named files only
 proc run_folder {name files} {
     global root work
     set folder [file join $work $name]
-    foreach file $files {
+    foreach file [concat {signoff/zeox.toml signoff/zeox.limits.toml} $files] {
         file mkdir [file join $folder [file dirname $file]]
         file copy [file join $root $file] [file join $folder $file]
     }
@@ -87,6 +88,30 @@ test no-liberty-file {the slow Liberty missing} -body {
     list [writer $folder out hv_inv_1] [file exists [file join $folder out]]
 } -result {{1 {datasheet: build/lib/zeox_hv_slow_3p00V_125C.lib: no Liberty}} 0}
 
+test no-fast-liberty {the fast Liberty missing, the other two present} -body {
+    set folder [run_folder no_fast {build/lib/zeox_hv_typ_3p30V_25C.lib build/lib/zeox_hv_slow_3p00V_125C.lib
+        build/lef/hv_inv_1.lef cells/hv_inv_1.cdl}]
+    list [writer $folder out hv_inv_1] [file exists [file join $folder out]]
+} -result {{1 {datasheet: build/lib/zeox_hv_fast_3p60V_m40C.lib: no Liberty}} 0}
+
+test no-configuration {no sign-off configuration to name the corners} -body {
+    set folder [file join $work no_configuration]
+    file mkdir $folder
+    list [writer $folder out hv_inv_1] [file exists [file join $folder out]]
+} -result {{1 {datasheet: no configuration at signoff/zeox.toml}} 0}
+
+# A configuration of the two corners of the limits alone, so no fast Liberty is needed
+test corners-from-configuration {the pages give the corners the configuration names} -body {
+    set folder [run_folder two_corners [list {*}[lmap corner [lrange $corners 0 1] {string cat build/lib/zeox_hv_$corner.lib}] \
+        build/lef/hv_inv_1.lef cells/hv_inv_1.cdl]]
+    file copy -force [file join $cases two_corners.toml] [file join $folder signoff zeox.toml]
+    set result [writer $folder out hv_inv_1]
+    set text [read_text [file join $folder out hv_inv_1.md]]
+    list $result [lmap line [regexp -all -inline -line {^\| A to Y \| [^|]+ \| 0\.2 \|} $text] {
+        string trim [lindex [split $line |] 2]
+    }]
+} -result {{0 {}} {typ_3p30V_25C slow_3p00V_125C}}
+
 test usage {no cell named} -body {
     writer $root $pages
 } -result {2 {datasheet: usage: tclsh views/datasheet.tcl OUT_DIR CELL...}}
@@ -98,13 +123,13 @@ test inv-size {sites, width, height and area of the page against the LEF's SIZE}
 } -result {4 1.92 5.04 9.68}
 
 test inv-capacitance {A's capacitance on the page is the Liberty's at each corner, in fF} -body {
-    set page [lrange [page_row [read_text [file join $pages hv_inv_1.md]] A] 3 4]
+    set page [lrange [page_row [read_text [file join $pages hv_inv_1.md]] A] 3 end]
     set liberty [lmap corner $corners {
         set library [liberty_reader::read_liberty [file join $root build lib zeox_hv_$corner.lib]]
         set pin [lindex [liberty_reader::groups [dict get $library cells hv_inv_1] pin] end]
         format %.2f [expr {[liberty_reader::attribute [lindex $pin 3] capacitance] * 1000}]
     }]
-    expr {$page eq $liberty && [llength $page] == 2 ? "agree" : "page $page, Liberty $liberty"}
+    expr {$page eq $liberty && [llength $page] == 3 ? "agree" : "page $page, Liberty $liberty"}
 } -result agree
 
 # The reference row at 0.2 ns on CLK and D, against the cell report's own reading
@@ -118,6 +143,19 @@ test flop-setup {the setup of D at the reference point} -body {
     set found [lrange [lmap cell [split [lindex $rows 0] |] {string trim $cell}] 5 6]
     expr {$found eq $expected ? "agree" : "page $found, Liberty $expected"}
 } -result agree
+
+# build/lib/zeox_hv_fast_3p60V_m40C.lib by hand: hv_inv_1, pin Y, timing from A, cell_rise
+# at row 0.2 ns (index_1) and column 0.01 pF (index_2), 0.103967
+test inv-fast-delay {A to Y's rise delay at the reference point at the fast corner} -body {
+    set rows [regexp -all -inline -line {^\| A to Y \| fast_3p60V_m40C \| 0\.2 \| 10 \| .*$} \
+        [read_text [file join $pages hv_inv_1.md]]]
+    list [llength $rows] [string trim [lindex [split [lindex $rows 0] |] 5]]
+} -result {1 0.1040}
+
+test inv-corners {the corner table of the page, from the sign-off configuration} -body {
+    set text [read_text [file join $pages hv_inv_1.md]]
+    lmap corner $corners {lrange [page_row $text $corner] 1 end}
+} -result {{tt 3.30 25} {ss 3.00 125} {ff 3.60 -40}}
 
 test tap-bench {the tap's page names its bench and what the bench cannot see} -body {
     set text [read_text [file join $pages hv_tap.md]]

@@ -11,7 +11,7 @@ source [file join $root views verilog.tcl]
 set cases [file join $root tests cases char]
 set typical [file join $root build lib zeox_hv_typ_3p30V_25C.lib]
 set corner_name typ_3p30V_25C
-set corner [dict get [function::corners [file join $root signoff zeox.limits.toml]] $corner_name]
+set corner [dict get [corners::settings [file join $root signoff zeox.limits.toml]] $corner_name]
 set description [dict get [characterise::gather hv_dfrbp_1] hv_dfrbp_1]
 set context [flop::context hv_dfrbp_1 $description $corner]
 
@@ -182,17 +182,26 @@ test pulse-levels-none {the reset pulse passes at both levels when neither fails
 
 # ---- energy of an event, by hand: the supply gives -1e-13 C, of which -1e-6 A leaks over
 # 1 ns, so 3.3 V x 0.99e-13 C = 0.3267 pJ, less 10 fF x 3.3 V x 3.3 V = 0.1089 pJ for the output
-# that rises: 0.2178 pJ
+# that rises: 0.2178 pJ, of which each of the two outputs carries half, 0.1089 pJ
 
 test energy-hand {an edge's energy against the hand figure} -body {
-    format %.4f [flop::energy {charge -1e-13 static -1e-6 window 1e-9} 3.3 0.01]
+    format %.4f [flop::energy {charge -1e-13 static -1e-6 window 1e-9} 3.3 0.01 1]
 } -result 0.2178
+
+test energy-hand-shared {an edge's energy shared between Q and Q_N} -body {
+    format %.4f [flop::energy {charge -1e-13 static -1e-6 window 1e-9} 3.3 0.01 2]
+} -result 0.1089
 
 # ---- the tables from a corner's figures, on made-up measurements
 
 # Every measurement of the fixed benches through the characteriser's own units: currents and
 # charges of -1e-13, delays of 1e-10, and each output's level where reset leaves it, with one
 # figure replaced by the caller's
+proc entry_state {entry} {
+    global description
+    return [lindex [flop::energy_states $description [lindex $entry 2]] [lindex $entry 3]]
+}
+
 proc made_up_figures {key value} {
     global root corner description
     set folder [file join $root build tests flop made_up]
@@ -208,8 +217,14 @@ proc made_up_figures {key value} {
             switch -glob -- $name {
                 static - charge - current { set number -1e-13 }
                 input { set number [expr {"rise" in $entry ? -3e-14 : 3e-14}] }
-                level_q_n { set number 3.3 }
-                level_q { set number 0.0 }
+                level_q_n - level_q {
+                    # an input bench's outputs stand where its state's stored value leaves them
+                    set stored 0
+                    if {[lindex $entry 1] eq "input"} {
+                        lassign [entry_state $entry] values stored
+                    }
+                    set number [expr {($name eq "level_q") == $stored ? 3.3 : 0.0}]
+                }
                 level { set number [expr {[string index [lindex $entry 2] end] ? 3.3 : 0.0}] }
                 default { set number 1e-10 }
             }
@@ -233,7 +248,7 @@ test figures-made-up {made-up figures give the capacitance of 3e-14 C over 3.3 V
 } -result 0.009
 
 test figures-input-moves-q {an input bench in which Q ends at 0.34 V is refused} -body {
-    flop::figures $context $description [made_up_figures {input CLK 3 fall level_q} 0.34] $no_constraints
+    flop::figures $context $description [made_up_figures {input CLK 0 3 fall level_q} 0.34] $no_constraints
 } -returnCodes error -result {CLK pulsed at 0.2 ns moves Q to 0.340 V}
 
 test figures-state-lost {a leakage state that has lost its stored 1 is refused} -body {
@@ -251,6 +266,24 @@ proc flop_group {} {
     set library [liberty_reader::read_liberty $typical]
     return [dict get $library cells hv_dfrbp_1]
 }
+
+# CLK's internal power in its two states, with D and Q both low and both high
+test clock-energy-states {the when conditions of CLK's internal_power groups} -body {
+    set whens {}
+    foreach pin [liberty_reader::groups [flop_group] pin] {
+        if {[lindex $pin 2 0] ne "CLK"} {
+            continue
+        }
+        foreach group [liberty_reader::groups [lindex $pin 3] internal_power] {
+            lappend whens [liberty_reader::attribute [lindex $group 3] when]
+        }
+    }
+    set whens
+} -result {!D&RESET_B&!Q D&RESET_B&Q}
+
+test clock-energy-stored {CLK pulsed with 1 stored, in a bench where Q falls, is refused} -body {
+    flop::figures $context $description [made_up_figures {input CLK 1 2 rise level_q} 0.2] $no_constraints
+} -returnCodes error -result {CLK pulsed at 0.1 ns moves Q to 0.200 V}
 
 # the legal states of the architecture: eight with RESET_B high, D, CLK and Q free, and four
 # with RESET_B low and Q at 0

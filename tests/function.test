@@ -227,7 +227,7 @@ test clock-to-q-waves {clock-to-Q at typ from the same run's waveforms, within 1
             dict lappend data $name $value
         }
     }
-    set half [expr {[dict get [function::corners $function::limits] typ_3p30V_25C vdd] / 2.0}]
+    set half [expr {[dict get [corners::settings $function::limits] typ_3p30V_25C vdd] / 2.0}]
     set mismatches {}
     foreach {name after direction} {clock_to_q_rise 4e-9 rise clock_to_q_fall 14e-9 fall} {
         set edge [crossing [dict get $data time] [dict get $data clk] $half $after rise]

@@ -61,6 +61,36 @@ test state-low-2p9 {a state 2.9 % below its simulation passes} -body {
     failures inv_low_2p9.lib
 } -result {}
 
+# Below the floor of 1e-3 pW a state is held to 3 % of the floor, 3e-5 pW, either way. The cases
+# 2.9e-5 pW off are 3.2 % off by ratio and pass; just above the floor the ratio holds again.
+test small-equal {states below and just above the floor, each as simulated} -body {
+    failures small_equal.lib simulated_small.txt
+} -result {}
+
+test small-below-high-inside {0.0009 pW simulated, 2.9e-5 pW more in the Liberty} -body {
+    failures small_below_high_inside.lib simulated_small.txt
+} -result {}
+
+test small-below-high-past {0.0009 pW simulated, 3.1e-5 pW more in the Liberty} -body {
+    failures small_below_high_past.lib simulated_small.txt
+} -result {{hv_nand2_1 typ_3p30V_25C !A&!B: Liberty 0.000931 pW, simulated 0.0009 pW, 3.1e-05 pW apart, past 3e-05 pW}}
+
+test small-below-low-inside {0.0009 pW simulated, 2.9e-5 pW less in the Liberty} -body {
+    failures small_below_low_inside.lib simulated_small.txt
+} -result {}
+
+test small-below-low-past {0.0009 pW simulated, 3.1e-5 pW less in the Liberty} -body {
+    failures small_below_low_past.lib simulated_small.txt
+} -result {{hv_nand2_1 typ_3p30V_25C !A&!B: Liberty 0.000869 pW, simulated 0.0009 pW, 3.1e-05 pW apart, past 3e-05 pW}}
+
+test small-above-high-past {0.0011 pW simulated, 3.1 % more in the Liberty} -body {
+    failures small_above_high_past.lib simulated_small.txt
+} -result {{hv_nand2_1 typ_3p30V_25C !A&B: Liberty 0.0011341 pW, simulated 0.0011 pW, ratio 1.0310}}
+
+test small-above-low-past {0.0011 pW simulated, 3.1 % less in the Liberty} -body {
+    failures small_above_low_past.lib simulated_small.txt
+} -result {{hv_nand2_1 typ_3p30V_25C !A&B: Liberty 0.0010659 pW, simulated 0.0011 pW, ratio 0.9690}}
+
 # The worst ratio, with the two cells off by unequal amounts in both orders
 test worst-inverter {hv_inv_1 2 % high, hv_nand2_1 1 % low} -body {
     check_case worst_inv.lib

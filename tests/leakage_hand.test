@@ -8,7 +8,7 @@ set work [file join $root build tests leakage_hand]
 file delete -force $work
 file mkdir $work
 
-set corners [function::corners $leakage::limits]
+set corners [corners::settings $leakage::configuration]
 set typical typ_3p30V_25C
 set vdd [dict get $corners $typical vdd]
 set library [liberty_reader::read_liberty [file join $root build lib zeox_hv_$typical.lib]]
@@ -172,6 +172,44 @@ test gmin-options-read {loose reltol and vntol move hv_nand2_1's A&B state} -bod
     set figure [dict get $loose $typical hv_nand2_1 11]
     expr {abs($figure / [liberty_state hv_nand2_1 A&B] - 1) > $config::leakage_gmin_tolerance}
 } -result 1
+
+# At fast the NMOS-off states of hv_nand3_1 come down to 0.0056 pW. gmin at 1e-15, or abstol at
+# 1e-15 or 1e-16, leaves all eight states within 1 %. With the Sparse solver in place of the KLU
+# of char/spiceinit, abstol at 1e-16 leaves no operating point that converges, and the check
+# refuses ngspice's fallback.
+set fast fast_3p60V_m40C
+proc nand3_fast {name options} {
+    global work corners fast
+    set description [leakage::description hv_nand3_1]
+    set fast_only [dict create $fast [dict get $corners $fast]]
+    set wanted [dict create $fast [dict create hv_nand3_1 [dict get $description leakage]]]
+    set simulated [leakage::simulate [file join $work $name] $fast_only [dict create hv_nand3_1 $description] \
+        $wanted $options]
+    return [dict get $simulated $fast hv_nand3_1]
+}
+
+test gmin-fast {hv_nand3_1's eight states at fast within 1 % with gmin at 1e-15 and abstol at 1e-15 and 1e-16} -body {
+    set default [nand3_fast fast_default {}]
+    set runs [list gmin 1e-15 [nand3_fast fast_gmin [list ".option gmin=1e-15"]] \
+        abstol 1e-15 [nand3_fast fast_abstol [list ".option abstol=1e-15"]] \
+        abstol 1e-16 [nand3_fast fast_abstol_tight [list ".option abstol=1e-16"]]]
+    set results {}
+    dict for {state first} $default {
+        set line [format "hv_nand3_1 %s at fast: %.6g pW by default" $state $first]
+        set within 1
+        foreach {option value figures} $runs {
+            append line [format ", %.6g with %s %s" [dict get $figures $state] $option $value]
+            set within [expr {$within && abs([dict get $figures $state] / $first - 1) <= $config::leakage_gmin_tolerance}]
+        }
+        puts $line
+        lappend results $within
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
+test gmin-fast-no-convergence {Sparse and abstol at 1e-16 at fast: no operating point, and the check stops} -body {
+    nand3_fast fast_sparse [list ".option sparse abstol=1e-16"]
+} -returnCodes error -match glob -result {*an operating point did not converge, and ngspice fell back on a transient op}
 
 test gmin-deck {the tighter options stand in the deck that ngspice ran} -body {
     set handle [open [file join $work gmin $typical hv_nand2_1_leakage.sp]]

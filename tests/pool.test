@@ -34,27 +34,27 @@ proc characterise {jobs out options cells} {
 set one [characterise 1 jobs_1 {} $cells]
 set three [characterise 3 jobs_3 {} $cells]
 
-test pool-runs {both runs end, from 16 units on one session and on three} -body {
+test pool-runs {both runs end, from 24 units on one session and on three} -body {
     list [lindex $one 0] [regexp -all -inline -line {^\d+ units on \d+ ngspice sessions?$} [lindex $one 1]] \
         [lindex $three 0] [regexp -all -inline -line {^\d+ units on \d+ ngspice sessions?$} [lindex $three 1]]
-} -result {0 {{16 units on 1 ngspice session}} 0 {{16 units on 3 ngspice sessions}}}
+} -result {0 {{24 units on 1 ngspice session}} 0 {{24 units on 3 ngspice sessions}}}
 
 test pool-identical {each corner's Liberty from three sessions is byte for byte that of one} -body {
     set compared {}
-    foreach corner [dict keys [function::corners $characterise::limits]] {
+    foreach corner [dict keys [corners::settings $characterise::configuration]] {
         set file zeox_hv_$corner.lib
         set first [read_binary [file join $work jobs_1 $file]]
         lappend compared $corner [expr {[string length $first] > 0 && $first eq [read_binary [file join $work jobs_3 $file]]}]
     }
     set compared
-} -result {typ_3p30V_25C 1 slow_3p00V_125C 1}
+} -result {typ_3p30V_25C 1 slow_3p00V_125C 1 fast_3p60V_m40C 1}
 
 test pool-progress {a line for each unit as it ends, then the total time} -body {
     set text [lindex $three 1]
-    set lines [regexp -all -inline -line {^hv_\S+ \S+ [^:]+: \d+ simulations? in [0-9.]+ s \(\d+ of 16 units\)$} $text]
+    set lines [regexp -all -inline -line {^hv_\S+ \S+ [^:]+: \d+ simulations? in [0-9.]+ s \(\d+ of 24 units\)$} $text]
     list [llength $lines] [llength [lsort -unique [lmap line $lines {lindex [split $line :] 0}]]] \
         [regexp -line {^characterisation took \d+ s$} [lindex [split [string trimright $text] \n] end]]
-} -result {16 16 1}
+} -result {24 24 1}
 
 # ---- a unit that cannot run
 

@@ -11,7 +11,7 @@ file mkdir $work
 set gds [file join $work gds]
 exec [well_junction::python] [file join $cases nwell_cases.py] $gds
 
-set corners [function::corners $well_junction::limits]
+set corners [corners::settings $well_junction::limits]
 
 proc measured {name {top ""}} {
     global gds

@@ -32,9 +32,9 @@ module hv_dfrbp_1 (Q, Q_N, D, CLK, RESET_B);
     assign Q_N = IQN;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.8107, 0.7011);
+        (posedge CLK => (Q +: D)) = (0.8105, 0.7010);
         (negedge RESET_B => (Q +: RESET_B)) = 0.6047;
-        (posedge CLK => (Q_N -: D)) = (0.8227, 0.9381);
+        (posedge CLK => (Q_N -: D)) = (0.8224, 0.9377);
         (negedge RESET_B => (Q_N -: RESET_B)) = 0.7227;
         $setuphold(posedge CLK, posedge D, -0.0320, 0.2000, notifier);
         $setuphold(posedge CLK, negedge D, 0.0440, 0.0125, notifier);

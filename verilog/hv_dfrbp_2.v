@@ -34,7 +34,7 @@ module hv_dfrbp_2 (Q, Q_N, D, CLK, RESET_B);
     specify
         (posedge CLK => (Q +: D)) = (0.8442, 0.7398);
         (negedge RESET_B => (Q +: RESET_B)) = 0.6629;
-        (posedge CLK => (Q_N -: D)) = (0.9557, 1.0705);
+        (posedge CLK => (Q_N -: D)) = (0.9557, 1.0707);
         (negedge RESET_B => (Q_N -: RESET_B)) = 0.8733;
         $setuphold(posedge CLK, posedge D, -0.0265, 0.2010, notifier);
         $setuphold(posedge CLK, negedge D, 0.0380, 0.0160, notifier);

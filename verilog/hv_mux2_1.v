@@ -11,8 +11,8 @@ module hv_mux2_1 (X, A0, A1, S);
 
     specify
         (A0 => X) = (0.2683, 0.3006);
-        (A1 => X) = (0.3446, 0.3174);
-        (S => X) = (0.3356, 0.3657);
+        (A1 => X) = (0.3446, 0.3173);
+        (S => X) = (0.3355, 0.3657);
     endspecify
 endmodule
 `endcelldefine

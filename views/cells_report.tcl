@@ -1,4 +1,4 @@
-# Writes doc/cells.md from the built LEF and the CDL of each cell, the typical Liberty,
+# Writes doc/cells.md from the built LEF and the CDL of each cell, the Liberty of every corner,
 # the flip-flop's function bench on sign-off's extraction, and the kit's LEF and Liberty
 # Usage: tclsh views/cells_report.tcl OUTPUT CELL...
 
@@ -6,6 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root generator cell.tcl]
 source [file join $root generator lef_sites.tcl]
 source [file join $root views verilog.tcl]
+source [file join $root char corners.tcl]
 
 namespace eval report {
     # nearest cell of the kit's 1.2 V library, shown as context only
@@ -393,6 +394,45 @@ proc report::flop_table {library cell kit kit_cell} {
     return [join $lines \n]
 }
 
+# A, B and C
+proc report::words {items} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] and [lindex $items end]"
+}
+
+# The Liberty of every corner, by corner name in the order of the settings
+proc report::corner_libraries {settings lib_dir} {
+    set libraries [dict create]
+    foreach corner [dict keys $settings] {
+        dict set libraries $corner [read_liberty [file join $lib_dir zeox_hv_$corner.lib] Liberty]
+    }
+    return $libraries
+}
+
+# Clock to Q, setup and hold of our flip-flop at every corner, beside the kit's fast Liberty
+# read within its own axes
+proc report::corner_flop_table {libraries cell kit kit_cell} {
+    set corners [dict keys $libraries]
+    set kit_corner [regsub {^sg13g2_stdcell_} [file rootname [file tail [dict get $kit source]]] ""]
+    set lines {}
+    lappend lines "| Figure | [join $corners { | }] | $kit_cell, $kit_corner | Kit read at | Kit grid around it |"
+    lappend lines "|[string repeat ---| [expr {[llength $corners] + 4}]]"
+    foreach {words kind pin type related name} [flop_figures] {
+        if {$type ni {rising_edge setup_rising hold_rising}} {
+            continue
+        }
+        set ours [lmap corner $corners {
+            format %.4f [dict get [flop_reading [dict get $libraries $corner] $cell $kind $pin $type $related $name 0] value]
+        }]
+        set theirs [flop_reading $kit $kit_cell $kind $pin $type $related $name 1]
+        lappend lines [format "| %s (ns) | %s | %.4f | %s | %s |" $words [join $ours { | }] \
+            [dict get $theirs value] [dict get $theirs point] [dict get $theirs grid]]
+    }
+    return [join $lines \n]
+}
+
 # A cell's size in words
 proc report::cell_area {cell lef_path cdl_path} {
     set figures [figures $cell $lef_path $cdl_path]
@@ -417,13 +457,27 @@ proc report::write {output cells} {
     variable kit_cells
     set kit_lef [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg13g2_stdcell.lef]
     set table [table $cells [file join $root build lef] [file join $root cells] $kit_lef]
-    set library [read_liberty [file join $root build lib zeox_hv_typ_3p30V_25C.lib] Liberty]
-    set kit_liberty [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib sg13g2_stdcell_typ_1p20V_25C.lib]
+    set configuration signoff/zeox.toml
+    set settings [corners::settings [file join $root $configuration]]
+    set libraries [corner_libraries $settings [file join $root build lib]]
+    if {![dict exists $libraries typ_3p30V_25C]} {
+        error "$configuration has no corner typ_3p30V_25C"
+    }
+    set library [dict get $libraries typ_3p30V_25C]
+    set kit_dir [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
+    set kit_liberty [file join $kit_dir sg13g2_stdcell_typ_1p20V_25C.lib]
     set kit [read_liberty $kit_liberty "kit Liberty"]
+    set kit_fast_liberty [file join $kit_dir sg13g2_stdcell_fast_1p32V_m40C.lib]
+    set kit_fast [read_liberty $kit_fast_liberty "kit Liberty"]
     lassign [liberty_tables $cells $library] delays capacitances leakages
     set flop_table [flop_table $library hv_dfrbp_1 $kit [dict get $kit_cells hv_dfrbp_1]]
     set flop_2_table [flop_table $library hv_dfrbp_2 $kit [dict get $kit_cells hv_dfrbp_2]]
-    set text "<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
+    set corner_table [corner_flop_table $libraries hv_dfrbp_1 $kit_fast [dict get $kit_cells hv_dfrbp_1]]
+    set corner_2_table [corner_flop_table $libraries hv_dfrbp_2 $kit_fast [dict get $kit_cells hv_dfrbp_2]]
+    set corner_words [lmap {corner setting} $settings {
+        format "%s (%s, %.1f V, %g C)" $corner [dict get $setting process] [dict get $setting vdd] [dict get $setting temp]
+    }]
+    set text "<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the Liberty of every corner; `make views` copies it here. -->
 # zeox cells
 
 Each figure below comes from the cell's LEF outline and its CDL, as `make` builds them. The
@@ -485,12 +539,25 @@ flip-flop and are never a mark to pass.
 
 $flop_table
 
+The next table gives the clock to Q, setup and hold of hv_dfrbp_1 with a column for each
+corner of $configuration, read at the same points as above from the Liberty that `make lib`
+writes for the corner. The corners are
+[words $corner_words].
+The fast corner is our own, added for hold beside the two corners of the specification. The
+kit column is [dict get $kit_cells hv_dfrbp_1] from [file tail $kit_fast_liberty], the fast
+Liberty of the kit's 1.2 V set, read in the same way as the typical kit column above and only
+as context.
+
+$corner_table
+
 [cell_area hv_dfrbp_2 [file join $root build lef hv_dfrbp_2.lef] [file join $root cells hv_dfrbp_2.cdl]]
 It is hv_dfrbp_1 with two fingers in each of the Q and Q_N output stages (doc/dfrbp_layout.md,
-\"hv_dfrbp_2\"), and the table below reads it in the same way, beside the kit's
+\"hv_dfrbp_2\"), and the two tables below read it in the same way, beside the kit's
 [dict get $kit_cells hv_dfrbp_2].
 
 $flop_2_table
+
+$corner_2_table
 
 hv_dfrbp_1's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
 captures, holds and resets through the netlist that `signoff extract` writes from the layout.

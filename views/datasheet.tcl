@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] char config.tcl]
+source [file join [file dirname $here] char corners.tcl]
 source [file join $here cells_report.tcl]
 source [file join $here lef_reader.tcl]
 unset here
@@ -11,10 +12,14 @@ namespace eval datasheet {
     namespace path ::liberty_reader
 
     # inputs, relative to the repository root that make runs us from
-    variable corners {typ_3p30V_25C slow_3p00V_125C}
+    variable configuration signoff/zeox.toml
     variable liberty_path {build/lib/zeox_hv_%s.lib}
     variable lef_dir build/lef
     variable cdl_dir cells
+
+    # corner name to process, vdd and temp in the configuration's order, set by libraries
+    variable settings {}
+    variable corners {}
 
     # the reference point of the tables: input transition in ns, load in pF
     variable transition $config::reference_transition
@@ -114,9 +119,14 @@ proc datasheet::table_lines {header rows} {
 
 # Liberty
 
+# The Liberty of every corner of the sign-off configuration
 proc datasheet::libraries {} {
+    variable configuration
+    variable settings
     variable corners
     variable liberty_path
+    set settings [corners::settings $configuration]
+    set corners [dict keys $settings]
     set libraries [dict create]
     foreach corner $corners {
         dict set libraries $corner [report::read_liberty [format $liberty_path $corner] Liberty]
@@ -552,6 +562,23 @@ proc datasheet::function_section {bodies pins} {
     return $lines
 }
 
+# The corners of the sign-off configuration that every figure below is given at
+proc datasheet::corner_section {} {
+    variable configuration
+    variable settings
+    variable liberty_path
+    set rows [lmap {corner setting} $settings {
+        list $corner [dict get $setting process] [format %.2f [dict get $setting vdd]] \
+            [format %g [dict get $setting temp]]
+    }]
+    set lines [list "## Corners" ""]
+    lappend lines "Each figure below is given at every corner of $configuration, read from the\
+        corner's Liberty ([format $liberty_path CORNER]). The process names the kit's section\
+        of cornerMOShv.lib (tt for mos_tt)." ""
+    lappend lines {*}[table_lines {Corner Process {VDD (V)} {Temperature (C)}} $rows] ""
+    return $lines
+}
+
 # Every pin of the LEF, with the capacitance of the inputs at each corner
 proc datasheet::pin_section {cell lef bodies pins} {
     variable corners
@@ -617,9 +644,11 @@ proc datasheet::size_section {layout} {
 }
 
 # The bench that stands in for a logic check, with what it can and cannot see
-proc datasheet::bench_section {cell body} {
+proc datasheet::bench_section {cell bodies} {
     variable benches
     variable bench_texts
+    variable corners
+    set body [lindex $bodies 0]
     if {![dict exists $benches $cell]} {
         error "$cell: a cell with no pins and no bench in views/datasheet.tcl"
     }
@@ -637,11 +666,16 @@ proc datasheet::bench_section {cell body} {
             lappend marks $attribute
         }
     }
+    set leakages [lmap corner $corners body $bodies {attribute $body cell_leakage_power}]
+    if {[llength [lsort -unique $leakages]] == 1} {
+        set leakage "[lindex $leakages 0] at every corner"
+    } else {
+        set leakage [words [lmap corner $corners value $leakages {string cat "$value at $corner"}]]
+    }
     set lines [list "## Bench" ""]
     lappend lines "In place of a logic check, sign-off runs the bench $deck (\"$title\").\
         [regsub -all {\s+} [dict get $bench_texts $kind] { }]" ""
-    lappend lines "The Liberty marks $cell [words $marks] and gives it a cell_leakage_power of\
-        [attribute $body cell_leakage_power]." ""
+    lappend lines "The Liberty marks $cell [words $marks] and gives it a cell_leakage_power of $leakage." ""
     return $lines
 }
 
@@ -825,6 +859,9 @@ proc datasheet::page {cell libraries} {
     set lines [list "<!-- $cell: written by views/datasheet.tcl from the Liberty, the LEF and the CDL -->"]
     lappend lines "# $cell" "" [opening $cell $layout $pins] ""
     lappend lines {*}[function_section $bodies $pins]
+    if {[dict size $pins]} {
+        lappend lines {*}[corner_section]
+    }
     lappend lines {*}[pin_section $cell $lef $bodies $pins]
     lappend lines {*}[size_section $layout]
     if {[dict size $pins]} {
@@ -832,7 +869,7 @@ proc datasheet::page {cell libraries} {
         lappend lines {*}[check_section $cell $libraries]
         lappend lines {*}[leakage_section $cell $libraries $bodies]
     } else {
-        lappend lines {*}[bench_section $cell [lindex $bodies 0]]
+        lappend lines {*}[bench_section $cell $bodies]
     }
     lappend lines {*}[drawing_section $cell $lef]
     set markdown "[join [lrange $lines 0 end-1] \n]\n"

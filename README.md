@@ -22,11 +22,14 @@ row cell, which `make array` writes with its reference netlist. `make lvs-cell C
 and `make lvs-array REF=FILE` compare against a reference of one's own. `doc/lvs.md` describes
 the deck, its tolerances and its cases.
 
-`make lib` characterises the cells at both corners into build/lib (doc/characterisation.md), on
+`make lib` characterises the cells at the three corners of `signoff/zeox.toml` (the
+specification's typical and slow corners, and our own fast one) into build/lib
+(doc/characterisation.md), on
 as many ngspice sessions as `nproc` gives or on N with `make lib JOBS=N`, and
 `make verilog` writes build/verilog from the typical Liberty. `make leakage` simulates every
 leakage state of the built Liberty files again and fails when one is more than 3 % off; it never
-remakes the Liberty. `make datasheets` writes one page and one drawing of the LEF per cell into
+remakes the Liberty. `make flop-power` compares OpenSTA's power of each flip-flop with the
+energy that ngspice draws from its extraction. `make datasheets` writes one page and one drawing of the LEF per cell into
 build/datasheets, from the Liberty, the LEF and the CDL only. `make views` copies the built LEF,
 Liberty, Verilog and datasheets into `lef/`, `lib/`, `verilog/` and `doc/datasheets/`, and the
 cell report into `doc/`, for a commit. GDS and extraction output are never committed.
@@ -46,7 +49,8 @@ argument and `$width`. Synthesis maps onto the Liberty, which the model does not
 
 `make block` synthesises the demonstrator block, a 16-bit always-on counter, onto the typical
 Liberty and places and routes it with OpenROAD-flow-scripts on our site into build/block, then
-checks its cells and tap spacing and times it with OpenSTA at both corners. `make lvs-block`
+checks its cells and tap spacing, times it with OpenSTA at every corner (block/sta.tcl) and
+reports its power at typ in a session of its own (block/power.tcl). `make lvs-block`
 compares its GDS with its CDL in our KLayout deck. `doc/block.md` describes the block, the
 platform and the results.
 
@@ -102,7 +106,7 @@ flip-flops' plans, and `doc/mux2_layout.md` the multiplexer's.
 | Yosys | synthesis of the block and of the context table, and in tests reads the written Verilog back and maps a register onto the flip-flop |
 | Icarus Verilog | runs the flip-flop's model and the routed block in testbenches, and takes the block into its held states |
 | OpenROAD-flow-scripts at `$FLOW_HOME` | the block's flow, with the kit's ihp-sg13g2 platform files |
-| OpenROAD, OpenSTA | place and route, and the block's timing at both corners |
+| OpenROAD, OpenSTA | place and route, the block's timing at every corner, and power |
 
 `.ci/run` installs the Debian packages (tcl, tcllib, make, patch, rsync, and iverilog where the
 machine has no Icarus), checks that the other tools are on the machine, that `$PYTHON_EXE`

@@ -75,10 +75,11 @@ Liberty, so there the typical hv_buf_2 stands in.
 
 After the flow, `make block` writes build/block/cells.txt (the cells of the routed netlist and
 the taps and fill of the final DEF, block/cell_list.tcl), build/block/taps.txt (the tap spacing
-of every row, block/tap_spacing.tcl), build/block/timing.txt (OpenSTA at both corners,
-block/sta.tcl) and a picture, build/block/aon_counter.png, drawn by KLayout with the kit's layer
-colours (block/picture.py). The picture and the routed results are not committed. To look at
-the block, run `make block` and open the PNG, or open build/block/6_final.gds in KLayout.
+of every row, block/tap_spacing.tcl), build/block/timing.txt (OpenSTA at every corner,
+block/sta.tcl), build/block/power.txt (OpenSTA's power at typ, block/power.tcl) and a picture,
+build/block/aon_counter.png, drawn by KLayout with the kit's layer colours (block/picture.py).
+The picture and the routed results are not committed. To look at the block, run `make block`
+and open the PNG, or open build/block/6_final.gds in KLayout.
 
 ## Results
 
@@ -128,28 +129,54 @@ or hv_dfrbp_2, so they stand in the block through aon_cells alone.
 
 ### Timing and power
 
+block/sta.tcl times the routed block at the three corners of signoff/zeox.toml, and every setup
+and hold check meets at each. The figures are those of `make block` on this machine with the
+three corners' Liberty, whose flow routed the same block as 9037df1, so the figures above
+still hold.
+
 | Corner | Setup slack | Hold slack |
 |---|---|---|
 | typ_3p30V_25C | 10.020 ns | 1.091 ns |
 | slow_3p00V_125C | 8.911 ns | 1.721 ns |
+| fast_3p60V_m40C | 10.613 ns | 0.758 ns |
 
 The worst setup path at 20 ns runs from `enable` through the carry chain to `terminal`, an
 input to an output. At shorter periods the count's own path from flop to flop limits the
 block, and the slow corner meets the SDC's constraints up to 157.0 MHz (6.37 ns), found by
-bisection on the period to 0.01 ns and rounded up to it, against 159.5 MHz on the cells of
-7a5d989. Both corners
-read the same SPEF, since the kit's extraction rules hold one corner, so the slow corner's
-wires are at nominal RC.
+bisection on the period to 0.01 ns and rounded up to it. Every corner reads the same SPEF,
+since the kit's extraction rules hold one corner, so the slow corner's wires are at nominal RC
+and the fast corner's too.
 
-OpenSTA puts the block's power at typ and 50 MHz at 0.290 mW, with every input but the clock
-toggling 0.1 times per period. Internal power is 69 % of it, most of it in the flip-flops,
-whose Liberty gives Q and Q_N each the whole internal energy of a clock edge
-(doc/characterisation.md), so this figure counts that energy twice. The leakage in the same
-report, 283 pW, is not the typical corner's. block/sta.tcl reads the slow Liberty first, and
-OpenSTA then takes part of each flop's state-dependent leakage from it (a known issue, "Power
-inconsistent over corners", OpenSTA issue 62 on GitHub). A session that reads the typical
-Liberty alone gives the same internal and switching power and 99.1 pW of leakage, inside the
-span of the standby report below.
+The worst hold path at fast runs from bit 12 of the count through an hv_nor2_1 and an
+hv_mux2_1 back to its own D.
+
+| Pin | Cell | Edge | Load (fF) | Slew (ns) | Delay (ns) | Arrival (ns) |
+|---|---|---|---|---|---|---|
+| count[12] CLK | hv_dfrbp_1 | rise | | 0.129 | | 0.327 |
+| count[12] Q | hv_dfrbp_1 | fall | 32 | 0.211 | 0.583 | 0.909 |
+| _162_ Y | hv_nor2_1 | rise | 8 | 0.102 | 0.125 | 1.035 |
+| _167_ X | hv_mux2_1 | rise | 17 | 0.091 | 0.198 | 1.234 |
+| count[12] D | hv_dfrbp_1 | rise | | 0.091 | 0.001 | 1.235 |
+
+The hold time at fast is 0.151 ns, so the required time is 0.478 ns and the slack 0.758 ns.
+No hold check fails at any corner, so the flow inserts no hold buffer. The flow reads only the
+typical Liberty, and if a check failed at fast, sta.tcl would fail `make block` and the repair
+would have to be a cell of the library. tests/hold.test reads this path's clock to Q from the
+fast Liberty by hand at the report's slew (0.129 ns) and load (32 fF). The table gives 0.584
+ns for Q falling against the report's 0.583 ns, and 0.666 ns for Q rising, which would miss
+the 5 % of the test. The same test plants a hold uncertainty 0.1 ns past the fast worst slack
+in a copy of the SDC and expects sta.tcl to fail, naming the path's end.
+
+block/power.tcl gives the block's power at typ in a session of its own, because OpenSTA takes
+part of each flop's state-dependent leakage from the slow Liberty when both are read (a known
+issue, "Power inconsistent over corners", OpenSTA issue 62 on GitHub). At 50 MHz, with every
+input but the clock toggling 0.1 times per period, the block draws 0.2816 mW: 0.1906 mW
+internal, 0.0910 mW switching and 99.1 pW of leakage. On 9037df1 the same block gave 0.2900 mW
+(0.1990 mW internal), with the whole energy of each clock edge on both Q and Q_N of every flop.
+The flops toggle rarely in a counter, and most of their internal power comes from CLK, whose
+pulse OpenSTA now counts in two states instead of one, so halving the output energy lowers the
+total only a little. tests/flop_power.test compares OpenSTA's power of one flop with ngspice
+(doc/characterisation.md, "Power against ngspice").
 
 ### DRC and LVS
 

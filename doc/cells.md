@@ -1,4 +1,4 @@
-<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the typical Liberty; `make views` copies it here. -->
+<!-- Written by views/cells_report.tcl in `make` from build/lef, cells/*.cdl and the Liberty of every corner; `make views` copies it here. -->
 # zeox cells
 
 Each figure below comes from the cell's LEF outline and its CDL, as `make` builds them. The
@@ -47,8 +47,8 @@ are given in its own section.
 | hv_inv_1 | A to Y | 0.1293 | 0.1267 |
 | hv_nand2_1 | A to Y | 0.1334 | 0.1742 |
 | hv_nand2_1 | B to Y | 0.1439 | 0.1637 |
-| hv_aoi21_1 | A1 to Y | 0.1971 | 0.2148 |
-| hv_aoi21_1 | A2 to Y | 0.2167 | 0.2070 |
+| hv_aoi21_1 | A1 to Y | 0.1970 | 0.2148 |
+| hv_aoi21_1 | A2 to Y | 0.2166 | 0.2070 |
 | hv_aoi21_1 | B1 to Y | 0.2116 | 0.1365 |
 | hv_buf_2 | A to X | 0.2057 | 0.2140 |
 | hv_inv_2 | A to Y | 0.0924 | 0.0880 |
@@ -56,13 +56,13 @@ are given in its own section.
 | hv_nor2_1 | A to Y | 0.1858 | 0.1520 |
 | hv_nor2_1 | B to Y | 0.1892 | 0.1321 |
 | hv_mux2_1 | A0 to X | 0.2683 | 0.3006 |
-| hv_mux2_1 | A1 to X | 0.3446 | 0.3174 |
-| hv_mux2_1 | S to X | 0.3356 | 0.3657 |
+| hv_mux2_1 | A1 to X | 0.3446 | 0.3173 |
+| hv_mux2_1 | S to X | 0.3355 | 0.3657 |
 | hv_nand3_1 | A to Y | 0.1406 | 0.2274 |
 | hv_nand3_1 | B to Y | 0.1521 | 0.2312 |
 | hv_nand3_1 | C to Y | 0.1594 | 0.2293 |
 | hv_oai21_1 | A1 to Y | 0.2179 | 0.1763 |
-| hv_oai21_1 | A2 to Y | 0.2173 | 0.2081 |
+| hv_oai21_1 | A2 to Y | 0.2172 | 0.2081 |
 | hv_oai21_1 | B1 to Y | 0.1356 | 0.2112 |
 
 Input capacitance is the charge the input draws over a 0.2 ns ramp, over the swing, the
@@ -108,12 +108,12 @@ of the states.
 | hv_inv_1 | !A | 0.06275 |
 | hv_inv_1 | A | 0.6249 |
 | hv_inv_1 | mean | 0.3438 |
-| hv_nand2_1 | !A&!B | 0.02276 |
-| hv_nand2_1 | !A&B | 0.06275 |
-| hv_nand2_1 | A&!B | 0.05661 |
+| hv_nand2_1 | !A&!B | 0.02274 |
+| hv_nand2_1 | !A&B | 0.06272 |
+| hv_nand2_1 | A&!B | 0.05658 |
 | hv_nand2_1 | A&B | 1.248 |
 | hv_nand2_1 | mean | 0.3475 |
-| hv_aoi21_1 | !A1&!A2&!B1 | 0.07338 |
+| hv_aoi21_1 | !A1&!A2&!B1 | 0.07335 |
 | hv_aoi21_1 | !A1&!A2&B1 | 0.6249 |
 | hv_aoi21_1 | !A1&A2&!B1 | 0.1133 |
 | hv_aoi21_1 | !A1&A2&B1 | 0.6249 |
@@ -124,14 +124,14 @@ of the states.
 | hv_aoi21_1 | mean | 0.4036 |
 | hv_dfrbp_1 | !D&!CLK&!RESET_B&!Q | 1.997 |
 | hv_dfrbp_1 | !D&CLK&!RESET_B&!Q | 2.431 |
-| hv_dfrbp_1 | D&!CLK&!RESET_B&!Q | 1.783 |
+| hv_dfrbp_1 | D&!CLK&!RESET_B&!Q | 1.782 |
 | hv_dfrbp_1 | D&CLK&!RESET_B&!Q | 2.26 |
-| hv_dfrbp_1 | !D&!CLK&RESET_B&!Q | 2.043 |
+| hv_dfrbp_1 | !D&!CLK&RESET_B&!Q | 2.042 |
 | hv_dfrbp_1 | !D&!CLK&RESET_B&Q | 2.086 |
 | hv_dfrbp_1 | !D&CLK&RESET_B&!Q | 2.457 |
 | hv_dfrbp_1 | !D&CLK&RESET_B&Q | 2.538 |
-| hv_dfrbp_1 | D&!CLK&RESET_B&!Q | 2.821 |
-| hv_dfrbp_1 | D&!CLK&RESET_B&Q | 2.507 |
+| hv_dfrbp_1 | D&!CLK&RESET_B&!Q | 2.82 |
+| hv_dfrbp_1 | D&!CLK&RESET_B&Q | 2.506 |
 | hv_dfrbp_1 | D&CLK&RESET_B&!Q | 2.286 |
 | hv_dfrbp_1 | D&CLK&RESET_B&Q | 2.156 |
 | hv_dfrbp_1 | mean | 2.28 |
@@ -142,54 +142,54 @@ of the states.
 | hv_tielo | any | 0 |
 | hv_inv_2 | !A | 0.1133 |
 | hv_inv_2 | A | 1.248 |
-| hv_inv_2 | mean | 0.6807 |
+| hv_inv_2 | mean | 0.6806 |
 | hv_inv_4 | !A | 0.2267 |
 | hv_inv_4 | A | 2.496 |
 | hv_inv_4 | mean | 1.361 |
-| hv_nor2_1 | !A&!B | 0.1134 |
+| hv_nor2_1 | !A&!B | 0.1133 |
 | hv_nor2_1 | !A&B | 0.6249 |
 | hv_nor2_1 | A&!B | 0.2796 |
 | hv_nor2_1 | A&B | 0.4613 |
 | hv_nor2_1 | mean | 0.3698 |
 | hv_mux2_1 | !A0&!A1&!S | 0.761 |
 | hv_mux2_1 | !A0&!A1&S | 1.323 |
-| hv_mux2_1 | !A0&A1&!S | 0.7949 |
+| hv_mux2_1 | !A0&A1&!S | 0.7948 |
 | hv_mux2_1 | !A0&A1&S | 1.246 |
 | hv_mux2_1 | A0&!A1&!S | 1.373 |
 | hv_mux2_1 | A0&!A1&S | 1.357 |
 | hv_mux2_1 | A0&A1&!S | 1.373 |
 | hv_mux2_1 | A0&A1&S | 1.594 |
 | hv_mux2_1 | mean | 1.228 |
-| hv_nand3_1 | !A&!B&!C | 0.01896 |
-| hv_nand3_1 | !A&!B&C | 0.02276 |
-| hv_nand3_1 | !A&B&!C | 0.02297 |
-| hv_nand3_1 | !A&B&C | 0.06272 |
-| hv_nand3_1 | A&!B&!C | 0.02652 |
-| hv_nand3_1 | A&!B&C | 0.05661 |
-| hv_nand3_1 | A&B&!C | 0.06053 |
+| hv_nand3_1 | !A&!B&!C | 0.01892 |
+| hv_nand3_1 | !A&!B&C | 0.02274 |
+| hv_nand3_1 | !A&B&!C | 0.02294 |
+| hv_nand3_1 | !A&B&C | 0.0627 |
+| hv_nand3_1 | A&!B&!C | 0.02651 |
+| hv_nand3_1 | A&!B&C | 0.05659 |
+| hv_nand3_1 | A&B&!C | 0.0605 |
 | hv_nand3_1 | A&B&C | 1.873 |
 | hv_nand3_1 | mean | 0.268 |
-| hv_oai21_1 | !A1&!A2&!B1 | 0.03064 |
+| hv_oai21_1 | !A1&!A2&!B1 | 0.03061 |
 | hv_oai21_1 | !A1&!A2&B1 | 0.1031 |
-| hv_oai21_1 | !A1&A2&!B1 | 0.06275 |
-| hv_oai21_1 | !A1&A2&B1 | 0.9027 |
-| hv_oai21_1 | A1&!A2&!B1 | 0.06275 |
+| hv_oai21_1 | !A1&A2&!B1 | 0.06272 |
+| hv_oai21_1 | !A1&A2&B1 | 0.9026 |
+| hv_oai21_1 | A1&!A2&!B1 | 0.06273 |
 | hv_oai21_1 | A1&!A2&B1 | 1.248 |
-| hv_oai21_1 | A1&A2&!B1 | 0.06274 |
+| hv_oai21_1 | A1&A2&!B1 | 0.06272 |
 | hv_oai21_1 | A1&A2&B1 | 1.084 |
 | hv_oai21_1 | mean | 0.4446 |
 | hv_dfrbp_2 | !D&!CLK&!RESET_B&!Q | 2.671 |
 | hv_dfrbp_2 | !D&CLK&!RESET_B&!Q | 3.104 |
-| hv_dfrbp_2 | D&!CLK&!RESET_B&!Q | 2.457 |
+| hv_dfrbp_2 | D&!CLK&!RESET_B&!Q | 2.456 |
 | hv_dfrbp_2 | D&CLK&!RESET_B&!Q | 2.933 |
 | hv_dfrbp_2 | !D&!CLK&RESET_B&!Q | 2.716 |
 | hv_dfrbp_2 | !D&!CLK&RESET_B&Q | 2.76 |
 | hv_dfrbp_2 | !D&CLK&RESET_B&!Q | 3.13 |
-| hv_dfrbp_2 | !D&CLK&RESET_B&Q | 3.212 |
+| hv_dfrbp_2 | !D&CLK&RESET_B&Q | 3.213 |
 | hv_dfrbp_2 | D&!CLK&RESET_B&!Q | 3.494 |
 | hv_dfrbp_2 | D&!CLK&RESET_B&Q | 3.18 |
 | hv_dfrbp_2 | D&CLK&RESET_B&!Q | 2.959 |
-| hv_dfrbp_2 | D&CLK&RESET_B&Q | 2.83 |
+| hv_dfrbp_2 | D&CLK&RESET_B&Q | 2.829 |
 | hv_dfrbp_2 | mean | 2.954 |
 
 ## Flip-flops
@@ -213,8 +213,8 @@ flip-flop and are never a mark to pass.
 
 | Figure | hv_dfrbp_1 | sg13g2_dfrbp_1 | Kit read at | Kit grid around it |
 |---|---|---|---|---|
-| Clock to Q, Q rising (ns) | 0.8107 | 0.2837 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
-| Clock to Q, Q falling (ns) | 0.7011 | 0.2624 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Clock to Q, Q rising (ns) | 0.8105 | 0.2837 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Clock to Q, Q falling (ns) | 0.7010 | 0.2624 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
 | Setup, D rising (ns) | -0.0320 | 0.1424 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Setup, D falling (ns) | 0.0440 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D rising (ns) | 0.2000 | -0.0855 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
@@ -225,12 +225,30 @@ flip-flop and are never a mark to pass.
 | Pulse width, CLK low (ns) | 0.4215 | 0.3938 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
 | Pulse width, RESET_B low (ns) | 0.5145 | 0.3816 | RESET_B 0.2 ns | RESET_B 0.0186 to 0.51636 ns |
 | Leakage, mean of the states (pW) | 2.28 | 567 | 12 states | - |
-| Leakage, lowest state (pW) | 1.783 | 486.7 | - | - |
-| Leakage, highest state (pW) | 2.821 | 652.1 | - | - |
+| Leakage, lowest state (pW) | 1.782 | 486.7 | - | - |
+| Leakage, highest state (pW) | 2.82 | 652.1 | - | - |
+
+The next table gives the clock to Q, setup and hold of hv_dfrbp_1 with a column for each
+corner of signoff/zeox.toml, read at the same points as above from the Liberty that `make lib`
+writes for the corner. The corners are
+typ_3p30V_25C (tt, 3.3 V, 25 C), slow_3p00V_125C (ss, 3.0 V, 125 C) and fast_3p60V_m40C (ff, 3.6 V, -40 C).
+The fast corner is our own, added for hold beside the two corners of the specification. The
+kit column is sg13g2_dfrbp_1 from sg13g2_stdcell_fast_1p32V_m40C.lib, the fast
+Liberty of the kit's 1.2 V set, read in the same way as the typical kit column above and only
+as context.
+
+| Figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C | sg13g2_dfrbp_1, fast_1p32V_m40C | Kit read at | Kit grid around it |
+|---|---|---|---|---|---|---|
+| Clock to Q, Q rising (ns) | 0.8105 | 1.2383 | 0.5766 | 0.1965 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Clock to Q, Q falling (ns) | 0.7010 | 1.0808 | 0.4952 | 0.1851 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
+| Setup, D rising (ns) | -0.0320 | -0.0295 | -0.0240 | 0.0972 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0440 | 0.0830 | 0.0285 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D rising (ns) | 0.2000 | 0.2980 | 0.1475 | -0.0614 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D falling (ns) | 0.0125 | 0.0155 | 0.0100 | -0.0353 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 
 hv_dfrbp_2 is 42 sites, 20.16 um by 5.04 um, or 101.61 um2.
 It is hv_dfrbp_1 with two fingers in each of the Q and Q_N output stages (doc/dfrbp_layout.md,
-"hv_dfrbp_2"), and the table below reads it in the same way, beside the kit's
+"hv_dfrbp_2"), and the two tables below read it in the same way, beside the kit's
 sg13g2_dfrbp_2.
 
 | Figure | hv_dfrbp_2 | sg13g2_dfrbp_2 | Kit read at | Kit grid around it |
@@ -247,8 +265,17 @@ sg13g2_dfrbp_2.
 | Pulse width, CLK low (ns) | 0.4260 | 0.3938 | CLK 0.2 ns | CLK 0.0186 to 0.51636 ns |
 | Pulse width, RESET_B low (ns) | 0.6610 | 0.3836 | RESET_B 0.2 ns | RESET_B 0.0186 to 0.51636 ns |
 | Leakage, mean of the states (pW) | 2.954 | 686.1 | 12 states | - |
-| Leakage, lowest state (pW) | 2.457 | 606.9 | - | - |
+| Leakage, lowest state (pW) | 2.456 | 606.9 | - | - |
 | Leakage, highest state (pW) | 3.494 | 769.1 | - | - |
+
+| Figure | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C | sg13g2_dfrbp_2, fast_1p32V_m40C | Kit read at | Kit grid around it |
+|---|---|---|---|---|---|---|
+| Clock to Q, Q rising (ns) | 0.8442 | 1.2852 | 0.6024 | 0.2235 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
+| Clock to Q, Q falling (ns) | 0.7398 | 1.1522 | 0.5183 | 0.2045 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
+| Setup, D rising (ns) | -0.0265 | -0.0210 | -0.0190 | 0.0972 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0380 | 0.0660 | 0.0270 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D rising (ns) | 0.2010 | 0.2990 | 0.1480 | -0.0608 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Hold, D falling (ns) | 0.0160 | 0.0195 | 0.0135 | -0.0358 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 
 hv_dfrbp_1's function bench (char/benches/hv_dfrbp_1_function.sp) clocks a sequence of
 captures, holds and resets through the netlist that `signoff extract` writes from the layout.

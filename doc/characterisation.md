@@ -1,8 +1,8 @@
 # zeox characterisation
 
 We characterise every cell on the netlist that `signoff extract` writes from its layout, the
-same netlist that sign-off simulates again. `char/characterise.tcl` writes every bench of both
-corners first and then runs them on a pool of ngspice sessions in pipe mode, each with one
+same netlist that sign-off simulates again. `char/characterise.tcl` writes every bench of every
+corner first and then runs them on a pool of ngspice sessions in pipe mode, each with one
 thread. It writes one Liberty per corner to build/lib. `views/verilog.tcl` then writes each
 cell's Verilog from the typical Liberty. `make views` copies both into lib/ and verilog/ for a
 commit.
@@ -11,9 +11,13 @@ commit.
 |---|---|---|---|
 | typ_3p30V_25C | `cornerMOShv.lib mos_tt` | 3.3 V | 25 C |
 | slow_3p00V_125C | `cornerMOShv.lib mos_ss` | 3.0 V | 125 C |
+| fast_3p60V_m40C | `cornerMOShv.lib mos_ff` | 3.6 V | -40 C |
 
-The corners are read from signoff/zeox.limits.toml. Every number of the method is in
-char/config.tcl.
+The typical and slow corners are the specification's, in the locked signoff/zeox.limits.toml.
+The fast corner is our own, for hold, and is a third `[[corner]]` of signoff/zeox.toml.
+char/corners.tcl reads the corners of signoff/zeox.toml and of the file it includes, so the
+characteriser and the leakage check take all three from sign-off's configuration. Every number
+of the method is in char/config.tcl.
 
 ## Runs
 
@@ -35,7 +39,7 @@ with, so a table never waits for another.
 `session::pool` starts as many sessions as `nproc` gives, or N with `make lib JOBS=N`. Each has a run folder of its own (build/char/lib/session_N) with
 char/spiceinit as its .spiceinit, while the decks, the corner's model line and the netlists stay
 in the corner's folder (build/char/lib/typ_3p30V_25C and so on). The queue holds the units of
-both corners, the costliest first, so the long arcs and the flop's clear benches do not start
+every corner, the costliest first, so the long arcs and the flop's clear benches do not start
 last. The cost is a fixed estimate, the instances times the transistors times the time points of
 every bench, and for a table eight candidates at each grid point. A measured time would give a
 different order on every run.
@@ -91,15 +95,21 @@ Delay and output transition are 7 by 7 tables in input transition and output loa
 | load | 0.01, 0.05, 0.1, 0.2, 0.4, 0.7 and 1.0 of max_capacitance |
 
 An output's max_capacitance is its drive times 0.1 pF, so the load axis ends exactly there.
-Each output transition at both corners must stay within 2.0 ns, the last input transition,
+Each output transition at every corner must stay within 2.0 ns, the last input transition,
 so that a cell driving another never reads a table past its end; the characteriser stops with
 an error otherwise. hv_aoi21_1 at drive 1 reached 2.01 ns at the slow corner, which is why its
-drive is the 0.5 of its series stack.
+drive is the 0.5 of its series stack. The fast corner keeps the same axes. Its quickest output,
+hv_inv_2's fall at 20 ps and the lightest load, takes 11 ps, and sign-off's arcs check passed
+every fast item on these grids, so no table needed more points at the fast end.
 
 The input is a straight ramp whose 20 to 80 % part lasts the table's transition, rising at
-1 ns and falling at 11 ns. One bench holds the 49 points of an arc as 49 instances, each with
-its own input, load and supply, and the simulation runs to 21 ns with a largest time step of
-5 ps. On hv_aoi21_1 that step kept a 22 ps transition within 0.2 ps of a run at 0.5 ps, at a
+1 ns and falling at 8 ns. One bench holds the 49 points of an arc as 49 instances, each with
+its own input, load and supply, and the simulation runs to 15 ns with a largest time step of
+5 ps. Each edge's window is 7 ns long. The slowest point of the library, hv_inv_4 at slow with
+a 2 ns input and its largest load, lost 0.22 % of its energy in such a window against one of
+18 ns, 0.02 % in one of 8 ns and 1.9 % in one of 6 ns. Benches of 21 ns, with the fall at
+11 ns, made the three corners take 913 s on 8 sessions, past the budget, and benches of 17 ns
+took 823 s. On hv_aoi21_1 that step kept a 22 ps transition within 0.2 ps of a run at 0.5 ps, at a
 ninth of its time. Delay is measured between the 50 % points. A slow input into a light load
 can cross the output's 50 % point before its own, so a delay below zero stands.
 
@@ -126,6 +136,12 @@ other. The internal_power groups follow the same three.
 
 Internal energy per arc and edge is the energy that the arc's supply delivers over the edge's
 window, less its static current over the window and, where the output rises, the load's CV².
+The static current of a window is the leakage unit's supply current in the state that the
+window's edge leaves, at the same corner. The arc's own bench gives no clean reading. At one
+point it takes the trapezoidal rule's ringing, 5.8 nA on hv_inv_1 at slow 6 ns after its rising
+input, against a leakage of a few pA. A mean near a window's end takes the tail of a slow output
+at the largest load, 27 nA on hv_inv_4 at slow 2.6 ns after a 2 ns input had ended, which took
+6 % off its rise_power at that point in a trial with 15 ns benches.
 Part of the input's gate charge flows through the supply, through the PMOS gate-to-source
 capacitance, so it returns to VDD on the input's rise and is drawn again on its fall. One
 edge's energy can therefore be below zero (hv_inv_1's fall_power is about -0.02 pJ at 20 ps);
@@ -174,11 +190,41 @@ expects the two figures within 1 %.
 D's capacitance is measured with CLK low. The input transmission gate is then open, and D
 drives the master's node too, which makes it about eleven times the figure with CLK high. CLK
 is pulsed with D and Q at 0, and RESET_B with D, CLK and Q at 0. Each input's internal power
-carries a `when` for that state.
+carries a `when` for that state. CLK is also pulsed with D and Q at 1 (the description's
+`energy CLK {D 1 RESET_B 1} 1`), after a fast clock pulse has stored the 1, and gets a second
+group with the `when` of that state. Neither pulse moves an output.
 
-Both outputs carry the whole energy of a clock or reset edge, less the CV² of the output that
-rises, because each output's table is indexed by its own load. A tool that adds the internal
-power of Q and Q_N counts the flop's internal energy twice.
+The energy of a clock or reset edge is shared equally between Q and Q_N, less the CV² of the
+output that rises. Both outputs switch in every such event, and a timer adds the internal
+power of both, so the two halves give the measured energy once. Each half is still indexed by
+its own output's load.
+
+A flop window's static current is the supply's mean over the window's last 0.5 ns, where
+nothing switches, since the first window of a bench starts soon after RESET_B is released.
+With the flop benches' 20 ps steps a reading at one point caught 3.1 uA of ringing at fast just
+before D fell, which put 70 fJ on D's energy and failed sign-off's energy item of D by a factor
+of 1.50. The clock-to-Q benches run with 10 ps steps, because at fast Q and Q_N switch in
+under 40 ps at the lightest loads, and 20 ps steps read hv_dfrbp_2's Q_N fall 4.6 ps long
+(41.1 against 36.5 ps with 1 ps steps at 2 fF).
+
+### Power against ngspice
+
+Sign-off compares each pin's rise plus fall energy with its own simulation, but its Q and Q_N
+items passed with the whole edge energy on both outputs and with half on each, so they cannot
+tell the two apart. char/flop_power.tcl (`make flop-power`) therefore compares OpenSTA's power
+of one flop with ngspice. The netlist holds one hv_dfrbp_1 or hv_dfrbp_2 clocked at 10 MHz with
+0.2 ns edges, D toggling once a cycle in the middle of the clock's low phase and 10 fF on Q and
+on Q_N. OpenSTA's internal and switching power times the period is set against the charge that
+VDD delivers over four cycles of an ngspice run of the extraction, less the mean current of a
+quiet hold after them. The two must agree within 15 % at typ. Both count the flop's internal
+energy and the CV² of the output that rises, and neither counts the inputs' own charge, which
+OpenSTA gives no switching power and ngspice draws from the ideal sources.
+
+OpenSTA weights each input group by the probability of its `when`, with the signals taken as
+independent, so the two CLK groups count half of each clock pulse's energy. In the run every
+clock fall costs its energy and every rise captures, which the output tables carry.
+tests/flop_power.test checks both flops on the built typical Liberty, and a copy with the
+output tables doubled back to the whole edge energy must fail.
 
 ### Constraints
 
@@ -216,9 +262,9 @@ took 0.13 s each throughout.
 
 ## Leakage check
 
-`make leakage` runs char/leakage_check.tcl, which simulates every `leakage_power` group of both
-built Liberty files again on sign-off's extraction, in one ngspice session per corner with one
-thread, the two corners side by side, in build/leakage. The state of each group is read from its
+`make leakage` runs char/leakage_check.tcl, which simulates every `leakage_power` group of the
+three built Liberty files again on sign-off's extraction, in one ngspice session per corner with
+one thread, the corners side by side, in build/leakage. The state of each group is read from its
 `when`, not from the description, so a swapped condition puts a figure against the wrong state.
 Combinational cells and ties are held at an operating point as in characterisation. A flop
 state is reached by a sequence of the check's own and then held 10 ms with CLK steady. A stored
@@ -229,7 +275,7 @@ state allows it, and the check also requires Q to sit within 10 % of its stored 
 
 | Cells | Rule |
 |---|---|
-| with inputs | every figure above zero and within 3 % of its simulation |
+| with inputs | every figure above zero and within 3 % of its simulation, or of 1e-3 pW where the simulation is below that |
 | ties (no input) | Liberty figure 0, and the simulated figure's magnitude below the floor of 1e-4 pW |
 | tap and fill | no `leakage_power` group, and `cell_leakage_power` 0 |
 
@@ -239,6 +285,20 @@ pin of the cell or leaves one out, a group that holds anything but `value` and `
 that is no number and a run that gives no current stop the check with an error. It prints the
 worst ratio with its cell, corner and state, and each failure with the cell, corner, `when`, both
 figures and their ratio.
+
+At -40 C the states whose leakage runs through off NMOS come down to a few fA, while those
+through off PMOS rise (hv_inv_1 with A high gives 3.92 pW at fast against 0.625 pW at typ).
+The least state of the library is hv_nand3_1's `!A&!B&!C` at fast, 0.0056 pW, or 1.6 fA. A state
+still has its own 3 % down to a simulated 1e-3 pW. Below that it may differ from its
+simulation by 3 % of 1e-3 pW, 3e-5 pW, whatever its size, because a ratio there would judge
+digits that the solver does not settle. tests/leakage_check.test has cases 2.9e-5 and
+3.1e-5 pW either side of a state simulated at 0.0009 pW, and 3.1 % either side of one at
+0.0011 pW.
+
+Every operating point must converge by ngspice's own steps. Once source stepping fails,
+ngspice finds the point by a transient run and reports success, and with abstol at 1e-16 and
+the Sparse solver that gave hv_nand3_1's states 47 pA for 1.6 fA at fast. The characteriser and the check therefore
+stop on "source stepping failed" in a log.
 
 The check reads build/lib as it stands, and `make leakage` has no rule that remakes it. The two
 faults of signoff/zeox.toml damage the built typical Liberty in sign-off's copy, each by a script
@@ -267,7 +327,7 @@ whole supply, predict three states.
 
 The test allows 1.4 times either way, and with the inverter's states swapped both fall about
 tenfold outside. hv_nand2_1's `!A&!B` has its two NMOS off in series, so neither holds the whole
-supply. The stack effect puts it 2.76 times below one NMOS (0.02276 against 0.06275 pW), which
+supply. The stack effect puts it 2.76 times below one NMOS (0.02274 against 0.06275 pW), which
 the test shows without a prediction. The device cards carry `pre_layout=0`, as sign-off's
 extraction writes them. At the model's default of 1 the PMOS leaks 2.2 times more, which is why
 the architecture's schematic-level figures of 0.019 and 0.42 pA per state do not match the
@@ -278,6 +338,12 @@ state agreed with the default run in its sixth digit, and the limit is 1 %. A pr
 1e-6 moved nothing either, so the PSP devices appear to take no gmin across their junctions.
 The test gmin-options-read shows that an option line of the deck reaches the solver, since
 reltol and vntol at 0.5 move the `A&B` state by more than 1 %.
+
+At fast, gmin-fast runs hv_nand3_1's eight states again with `gmin=1e-15`, and on their own
+with `abstol=1e-15` and `abstol=1e-16`. Every run agreed with the default in its sixth digit,
+down to the 0.0056 pW state, so the figures near the 1e-3 pW bound are settled. With ngspice's Sparse
+solver, which the runs used before KLU, abstol at 1e-16 left no operating point that converged
+at fast, and gmin-fast-no-convergence shows on that case that the check then stops.
 
 ## Verilog
 
@@ -297,25 +363,25 @@ tests/verilog_flop.test reset-from-start runs that case in Icarus with and witho
 
 ## Run time
 
-A full `make lib` of the seventeen cells, 136 units with 13494 measurements of the fixed
-benches per corner, took 588 s with 8 sessions (`nproc` 8) in the CI run of commit 9037df1 on
-a clean clone, against the budget of 15 minutes. The machine has run slower since the fourteen
-drawn cells, 90 units with 8920 measurements per corner, were timed at commit dfa8f12 with
-the machine otherwise idle. The same fourteen cells took 429 s in the CI run of 37aa827.
+A full `make lib` of the seventeen cells at the three corners, 204 units with 10988
+measurements of the fixed benches per corner, took 756 s with 8 sessions (`nproc` 8) on this
+machine, otherwise idle, against the budget of 15 minutes. CI prints "make lib took N s with
+nproc M" after the characteriser's own "characterisation took N s".
 
-| Cells | Run | Sessions | Time |
-|---|---|---|---|
-| 14 | dfa8f12, idle machine | 8 (`nproc`, the default) | 159 s |
-| 14 | dfa8f12, idle machine | 2 (`JOBS=2`) | 608 s |
-| 14 | CI of 37aa827 | 8 | 429 s (`make lib`) |
-| 17 | CI of 9037df1 | 8 | 588 s |
+| Cells | Corners | Arc benches | Run | Sessions | Time |
+|---|---|---|---|---|---|
+| 14 | 2 | 21 ns, Sparse | dfa8f12, idle machine | 8 (`nproc`, the default) | 159 s |
+| 14 | 2 | 21 ns, Sparse | dfa8f12, idle machine | 2 (`JOBS=2`) | 608 s |
+| 14 | 2 | 21 ns, Sparse | CI of 37aa827 | 8 | 429 s |
+| 17 | 2 | 21 ns, Sparse | CI of 9037df1 | 8 | 588 s |
+| 17 | 3 | 21 ns, Sparse | while the fast corner was added, machine otherwise idle | 8 | 913 s |
+| 17 | 3 | 17 ns, KLU | the same | 8 | 823 s |
+| 17 | 3 | 15 ns, KLU | the same, the benches committed | 8 | 756 s |
 
 At the default the longest units set the time. The mux's three arcs, two benches of 49
-instances of twelve devices each, take about 95 to 120 s apiece at dfa8f12's pace (about 205 s
-in the run of 9037df1) and start first, and the
-flop's constraint tables fill the other sessions meanwhile. A unit runs about a third slower
-with eight sessions busy than with four, so the gain is less than the number of sessions. On a
-2-core machine the fourteen cells take about the JOBS=2 time, and the seventeen, with half as
-many measurements again, would pass 15 minutes even at dfa8f12's pace. The budget of 15
-minutes is stated for this machine's 8 cores. CI prints "make
-lib took N s with nproc M" after the characteriser's own "characterisation took N s".
+instances of twelve devices each, take about 110 to 160 s apiece at each corner and start
+first, and the flop's constraint tables fill the other sessions meanwhile. The pace of the
+machine moves between runs: the flop's units, whose benches did not change, took 15 % more
+processor time in the 823 s run than in the run before it. On a 2-core machine the three
+corners take about 100 minutes of processor time over two sessions, 50 minutes, so the budget
+of 15 minutes is stated for this machine's 8 cores.

@@ -9,14 +9,24 @@ hv_buf_2 is a buffer. It is 8 sites wide on the zeox_hv row, and its output X dr
 |---|---|
 | X | `A` |
 
+## Corners
+
+Each figure below is given at every corner of signoff/zeox.toml, read from the corner's Liberty (build/lib/zeox_hv_CORNER.lib). The process names the kit's section of cornerMOShv.lib (tt for mos_tt).
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_3p30V_25C | tt | 3.30 | 25 |
+| slow_3p00V_125C | ss | 3.00 | 125 |
+| fast_3p60V_m40C | ff | 3.60 | -40 |
+
 ## Pins
 
-| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
-|---|---|---|---|---|
-| A | input | signal | 6.58 | 6.33 |
-| X | output | signal | - | - |
-| VDD | inout | power | - | - |
-| VSS | inout | ground | - | - |
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) | Capacitance, fast_3p60V_m40C (fF) |
+|---|---|---|---|---|---|
+| A | input | signal | 6.58 | 6.33 | 6.89 |
+| X | output | signal | - | - | - |
+| VDD | inout | power | - | - | - |
+| VSS | inout | ground | - | - | - |
 
 The capacitance of an input is the Liberty's `capacitance`, the mean of its rise and fall figures.
 
@@ -40,16 +50,19 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | A to X | slow_3p00V_125C | 0.02 | 2 | 0.1916 | 0.1925 | 0.0488 | 0.0464 |
 | A to X | slow_3p00V_125C | 0.2 | 10 | 0.2887 | 0.2953 | 0.0884 | 0.0879 |
 | A to X | slow_3p00V_125C | 2 | 200 | 1.3194 | 1.3608 | 1.0383 | 1.0715 |
+| A to X | fast_3p60V_m40C | 0.02 | 2 | 0.0942 | 0.0893 | 0.0230 | 0.0208 |
+| A to X | fast_3p60V_m40C | 0.2 | 10 | 0.1564 | 0.1675 | 0.0428 | 0.0425 |
+| A to X | fast_3p60V_m40C | 2 | 200 | 0.6125 | 0.7938 | 0.4678 | 0.4922 |
 
 ## Leakage
 
 Leakage is the supply current times VDD with the inputs held in each state and the output open.
 
-| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
-|---|---|---|
-| `!A` | 1.311 | 204.4 |
-| `A` | 0.7382 | 116.4 |
-| mean (cell_leakage_power) | 1.024 | 160.4 |
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
+|---|---|---|---|
+| `!A` | 1.311 | 204.4 | 7.861 |
+| `A` | 0.7382 | 116.4 | 3.951 |
+| mean (cell_leakage_power) | 1.024 | 160.4 | 5.906 |
 
 ## Layout
 

@@ -18,17 +18,27 @@ The ff group holds the state IQ and its inverse IQN.
 | clocked_on | `CLK` |
 | clear | `!RESET_B` |
 
+## Corners
+
+Each figure below is given at every corner of signoff/zeox.toml, read from the corner's Liberty (build/lib/zeox_hv_CORNER.lib). The process names the kit's section of cornerMOShv.lib (tt for mos_tt).
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_3p30V_25C | tt | 3.30 | 25 |
+| slow_3p00V_125C | ss | 3.00 | 125 |
+| fast_3p60V_m40C | ff | 3.60 | -40 |
+
 ## Pins
 
-| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
-|---|---|---|---|---|
-| D | input | signal | 14.02 | 13.78 |
-| CLK | input | signal | 4.43 | 4.29 |
-| RESET_B | input | signal | 10.83 | 10.56 |
-| Q | output | signal | - | - |
-| Q_N | output | signal | - | - |
-| VDD | inout | power | - | - |
-| VSS | inout | ground | - | - |
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) | Capacitance, fast_3p60V_m40C (fF) |
+|---|---|---|---|---|---|
+| D | input | signal | 14.02 | 13.78 | 14.56 |
+| CLK | input | signal | 4.43 | 4.29 | 4.61 |
+| RESET_B | input | signal | 10.83 | 10.56 | 11.22 |
+| Q | output | signal | - | - | - |
+| Q_N | output | signal | - | - | - |
+| VDD | inout | power | - | - | - |
+| VSS | inout | ground | - | - | - |
 
 The capacitance of an input is the Liberty's `capacitance`, the mean of its rise and fall figures.
 
@@ -46,30 +56,42 @@ Each arc is read at three points of its tables: the first point of both axes, th
 
 | Arc | Corner | Input transition (ns) | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK rising to Q | typ_3p30V_25C | 0.02 | 1 | 0.6688 | 0.5635 | 0.0947 | 0.0820 |
-| CLK rising to Q | typ_3p30V_25C | 0.2 | 10 | 0.8107 | 0.7011 | 0.1716 | 0.1569 |
-| CLK rising to Q | typ_3p30V_25C | 2 | 100 | 1.6350 | 1.5289 | 0.7389 | 0.7259 |
-| CLK rising to Q | slow_3p00V_125C | 0.02 | 1 | 1.0359 | 0.8865 | 0.1477 | 0.1279 |
-| CLK rising to Q | slow_3p00V_125C | 0.2 | 10 | 1.2383 | 1.0808 | 0.2701 | 0.2494 |
-| CLK rising to Q | slow_3p00V_125C | 2 | 100 | 2.5005 | 2.3369 | 1.1582 | 1.1466 |
+| CLK rising to Q | typ_3p30V_25C | 0.02 | 1 | 0.6687 | 0.5635 | 0.0926 | 0.0800 |
+| CLK rising to Q | typ_3p30V_25C | 0.2 | 10 | 0.8105 | 0.7010 | 0.1708 | 0.1566 |
+| CLK rising to Q | typ_3p30V_25C | 2 | 100 | 1.6348 | 1.5288 | 0.7387 | 0.7258 |
+| CLK rising to Q | slow_3p00V_125C | 0.02 | 1 | 1.0361 | 0.8866 | 0.1465 | 0.1267 |
+| CLK rising to Q | slow_3p00V_125C | 0.2 | 10 | 1.2383 | 1.0808 | 0.2696 | 0.2490 |
+| CLK rising to Q | slow_3p00V_125C | 2 | 100 | 2.5004 | 2.3368 | 1.1581 | 1.1465 |
+| CLK rising to Q | fast_3p60V_m40C | 0.02 | 1 | 0.4681 | 0.3908 | 0.0661 | 0.0558 |
+| CLK rising to Q | fast_3p60V_m40C | 0.2 | 10 | 0.5766 | 0.4952 | 0.1199 | 0.1086 |
+| CLK rising to Q | fast_3p60V_m40C | 2 | 100 | 1.1375 | 1.0728 | 0.5076 | 0.5099 |
 | RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 1 | - | 0.4713 | - | 0.0952 |
 | RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6047 | - | 0.1692 |
 | RESET_B to Q, clear | typ_3p30V_25C | 2 | 100 | - | 1.5937 | - | 0.7155 |
 | RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 1 | - | 0.7413 | - | 0.1440 |
 | RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 0.9363 | - | 0.2637 |
 | RESET_B to Q, clear | slow_3p00V_125C | 2 | 100 | - | 2.2593 | - | 1.1242 |
-| CLK rising to Q_N | typ_3p30V_25C | 0.02 | 1 | 0.7189 | 0.8340 | 0.0508 | 0.0495 |
-| CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.8227 | 0.9381 | 0.1017 | 0.1022 |
-| CLK rising to Q_N | typ_3p30V_25C | 2 | 100 | 1.5364 | 1.6781 | 0.6622 | 0.6814 |
-| CLK rising to Q_N | slow_3p00V_125C | 0.02 | 1 | 1.1233 | 1.3005 | 0.0771 | 0.0745 |
-| CLK rising to Q_N | slow_3p00V_125C | 0.2 | 10 | 1.2640 | 1.4391 | 0.1596 | 0.1580 |
-| CLK rising to Q_N | slow_3p00V_125C | 2 | 100 | 2.3368 | 2.5589 | 1.0377 | 1.0716 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 1 | - | 0.3262 | - | 0.0697 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4283 | - | 0.1202 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 100 | - | 1.2252 | - | 0.5069 |
+| CLK rising to Q_N | typ_3p30V_25C | 0.02 | 1 | 0.7191 | 0.8343 | 0.0478 | 0.0465 |
+| CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.8224 | 0.9377 | 0.1006 | 0.1007 |
+| CLK rising to Q_N | typ_3p30V_25C | 2 | 100 | 1.5361 | 1.6779 | 0.6621 | 0.6813 |
+| CLK rising to Q_N | slow_3p00V_125C | 0.02 | 1 | 1.1236 | 1.3008 | 0.0751 | 0.0717 |
+| CLK rising to Q_N | slow_3p00V_125C | 0.2 | 10 | 1.2639 | 1.4389 | 0.1586 | 0.1575 |
+| CLK rising to Q_N | slow_3p00V_125C | 2 | 100 | 2.3367 | 2.5587 | 1.0376 | 1.0716 |
+| CLK rising to Q_N | fast_3p60V_m40C | 0.02 | 1 | 0.5014 | 0.5833 | 0.0346 | 0.0338 |
+| CLK rising to Q_N | fast_3p60V_m40C | 0.2 | 10 | 0.5823 | 0.6662 | 0.0696 | 0.0715 |
+| CLK rising to Q_N | fast_3p60V_m40C | 2 | 100 | 1.0737 | 1.1823 | 0.4534 | 0.4802 |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 1 | 0.6290 | - | 0.0499 | - |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.7227 | - | 0.0998 | - |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 100 | 1.6237 | - | 0.6621 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 1 | 0.9765 | - | 0.0749 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.1131 | - | 0.1554 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 100 | 2.2922 | - | 1.0377 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 1 | 0.4388 | - | 0.0360 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.5136 | - | 0.0704 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 100 | 1.2442 | - | 0.4536 | - |
 
 ## Constraints
 
@@ -83,24 +105,36 @@ Each constraint is read at the first point of both transitions, at 0.2 ns on bot
 | Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | -0.0010 | 0.1025 |
 | Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0295 | 0.0830 |
 | Setup, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.1005 | 0.3615 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0155 | 0.0235 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.0240 | 0.0285 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.1385 | 0.4030 |
 | Hold, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | 0.1920 | 0.0050 |
 | Hold, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | 0.2000 | 0.0125 |
 | Hold, D to CLK rising | typ_3p30V_25C | 2 | 2 | 0.3010 | -0.1320 |
 | Hold, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.2950 | -0.0030 |
 | Hold, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | 0.2980 | 0.0155 |
 | Hold, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.4465 | -0.0860 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | 0.1385 | 0.0100 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | 0.1475 | 0.0100 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.2215 | -0.1640 |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.1090 | - |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.1450 | - |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 2 | 2 | -0.1145 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | -0.1490 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.1905 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 2 | 2 | -0.2335 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0790 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.1090 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 2 | 2 | -0.0230 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | 0.2060 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | 0.2420 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 2 | 2 | 0.2325 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.3200 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | 0.3595 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 2 | 2 | 0.4185 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | 0.1430 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | 0.1715 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.1140 | - |
 
 ## Minimum pulse widths
 
@@ -114,32 +148,38 @@ Each pulse width is read at the first point, at 0.2 ns and at the last point of 
 | CLK | slow_3p00V_125C | 0.02 | 0.7235 | 0.5990 |
 | CLK | slow_3p00V_125C | 0.2 | 0.7295 | 0.6235 |
 | CLK | slow_3p00V_125C | 2 | 1.2080 | 1.2625 |
+| CLK | fast_3p60V_m40C | 0.02 | 0.3245 | 0.2550 |
+| CLK | fast_3p60V_m40C | 0.2 | 0.3310 | 0.3225 |
+| CLK | fast_3p60V_m40C | 2 | 0.5500 | 0.9180 |
 | RESET_B | typ_3p30V_25C | 0.02 | - | 0.4545 |
 | RESET_B | typ_3p30V_25C | 0.2 | - | 0.5145 |
 | RESET_B | typ_3p30V_25C | 2 | - | 1.1680 |
 | RESET_B | slow_3p00V_125C | 0.02 | - | 0.6885 |
 | RESET_B | slow_3p00V_125C | 0.2 | - | 0.7465 |
 | RESET_B | slow_3p00V_125C | 2 | - | 1.4265 |
+| RESET_B | fast_3p60V_m40C | 0.02 | - | 0.3185 |
+| RESET_B | fast_3p60V_m40C | 0.2 | - | 0.3815 |
+| RESET_B | fast_3p60V_m40C | 2 | - | 1.0035 |
 
 ## Leakage
 
 Leakage is the supply current times VDD with the inputs held in each state and the output open. A state of the flip-flop also names its stored value Q.
 
-| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
-|---|---|---|
-| `!D&!CLK&!RESET_B&!Q` | 1.997 | 338.0 |
-| `!D&CLK&!RESET_B&!Q` | 2.431 | 356.5 |
-| `D&!CLK&!RESET_B&!Q` | 1.783 | 272.8 |
-| `D&CLK&!RESET_B&!Q` | 2.260 | 338.7 |
-| `!D&!CLK&RESET_B&!Q` | 2.043 | 345.1 |
-| `!D&!CLK&RESET_B&Q` | 2.086 | 430.7 |
-| `!D&CLK&RESET_B&!Q` | 2.457 | 361.2 |
-| `!D&CLK&RESET_B&Q` | 2.538 | 419.5 |
-| `D&!CLK&RESET_B&!Q` | 2.821 | 433.9 |
-| `D&!CLK&RESET_B&Q` | 2.507 | 437.7 |
-| `D&CLK&RESET_B&!Q` | 2.286 | 343.4 |
-| `D&CLK&RESET_B&Q` | 2.156 | 360.8 |
-| mean (cell_leakage_power) | 2.280 | 369.9 |
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
+|---|---|---|---|
+| `!D&!CLK&!RESET_B&!Q` | 1.997 | 338.0 | 11.83 |
+| `!D&CLK&!RESET_B&!Q` | 2.431 | 356.5 | 15.73 |
+| `D&!CLK&!RESET_B&!Q` | 1.782 | 272.8 | 9.868 |
+| `D&CLK&!RESET_B&!Q` | 2.260 | 338.7 | 13.78 |
+| `!D&!CLK&RESET_B&!Q` | 2.042 | 345.1 | 11.84 |
+| `!D&!CLK&RESET_B&Q` | 2.086 | 430.7 | 10.21 |
+| `!D&CLK&RESET_B&!Q` | 2.457 | 361.2 | 15.74 |
+| `!D&CLK&RESET_B&Q` | 2.538 | 419.5 | 13.84 |
+| `D&!CLK&RESET_B&!Q` | 2.820 | 433.9 | 15.77 |
+| `D&!CLK&RESET_B&Q` | 2.506 | 437.7 | 14.10 |
+| `D&CLK&RESET_B&!Q` | 2.286 | 343.4 | 13.79 |
+| `D&CLK&RESET_B&Q` | 2.156 | 360.8 | 11.86 |
+| mean (cell_leakage_power) | 2.280 | 369.9 | 13.20 |
 
 ## Layout
 

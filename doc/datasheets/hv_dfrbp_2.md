@@ -18,17 +18,27 @@ The ff group holds the state IQ and its inverse IQN.
 | clocked_on | `CLK` |
 | clear | `!RESET_B` |
 
+## Corners
+
+Each figure below is given at every corner of signoff/zeox.toml, read from the corner's Liberty (build/lib/zeox_hv_CORNER.lib). The process names the kit's section of cornerMOShv.lib (tt for mos_tt).
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_3p30V_25C | tt | 3.30 | 25 |
+| slow_3p00V_125C | ss | 3.00 | 125 |
+| fast_3p60V_m40C | ff | 3.60 | -40 |
+
 ## Pins
 
-| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
-|---|---|---|---|---|
-| D | input | signal | 14.02 | 13.78 |
-| CLK | input | signal | 4.44 | 4.30 |
-| RESET_B | input | signal | 10.84 | 10.56 |
-| Q | output | signal | - | - |
-| Q_N | output | signal | - | - |
-| VDD | inout | power | - | - |
-| VSS | inout | ground | - | - |
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) | Capacitance, fast_3p60V_m40C (fF) |
+|---|---|---|---|---|---|
+| D | input | signal | 14.02 | 13.78 | 14.57 |
+| CLK | input | signal | 4.44 | 4.30 | 4.61 |
+| RESET_B | input | signal | 10.84 | 10.56 | 11.22 |
+| Q | output | signal | - | - | - |
+| Q_N | output | signal | - | - | - |
+| VDD | inout | power | - | - | - |
+| VSS | inout | ground | - | - | - |
 
 The capacitance of an input is the Liberty's `capacitance`, the mean of its rise and fall figures.
 
@@ -46,30 +56,42 @@ Each arc is read at three points of its tables: the first point of both axes, th
 
 | Arc | Corner | Input transition (ns) | Load (fF) | Rise delay (ns) | Fall delay (ns) | Rise transition (ns) | Fall transition (ns) |
 |---|---|---|---|---|---|---|---|
-| CLK rising to Q | typ_3p30V_25C | 0.02 | 2 | 0.7399 | 0.6387 | 0.1049 | 0.0915 |
-| CLK rising to Q | typ_3p30V_25C | 0.2 | 10 | 0.8442 | 0.7398 | 0.1495 | 0.1355 |
-| CLK rising to Q | typ_3p30V_25C | 2 | 200 | 1.7532 | 1.6520 | 0.7710 | 0.7500 |
-| CLK rising to Q | slow_3p00V_125C | 0.02 | 2 | 1.1428 | 1.0149 | 0.1643 | 0.1440 |
-| CLK rising to Q | slow_3p00V_125C | 0.2 | 10 | 1.2852 | 1.1521 | 0.2340 | 0.2138 |
-| CLK rising to Q | slow_3p00V_125C | 2 | 200 | 2.6850 | 2.5418 | 1.2078 | 1.1857 |
+| CLK rising to Q | typ_3p30V_25C | 0.02 | 2 | 0.7399 | 0.6389 | 0.1039 | 0.0902 |
+| CLK rising to Q | typ_3p30V_25C | 0.2 | 10 | 0.8442 | 0.7398 | 0.1483 | 0.1345 |
+| CLK rising to Q | typ_3p30V_25C | 2 | 200 | 1.7530 | 1.6519 | 0.7710 | 0.7499 |
+| CLK rising to Q | slow_3p00V_125C | 0.02 | 2 | 1.1430 | 1.0151 | 0.1632 | 0.1426 |
+| CLK rising to Q | slow_3p00V_125C | 0.2 | 10 | 1.2852 | 1.1522 | 0.2333 | 0.2131 |
+| CLK rising to Q | slow_3p00V_125C | 2 | 200 | 2.6848 | 2.5417 | 1.2078 | 1.1856 |
+| CLK rising to Q | fast_3p60V_m40C | 0.02 | 2 | 0.5196 | 0.4393 | 0.0751 | 0.0630 |
+| CLK rising to Q | fast_3p60V_m40C | 0.2 | 10 | 0.6024 | 0.5183 | 0.1061 | 0.0935 |
+| CLK rising to Q | fast_3p60V_m40C | 2 | 200 | 1.2204 | 1.1523 | 0.5305 | 0.5261 |
 | RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 2 | - | 0.5726 | - | 0.1048 |
 | RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6629 | - | 0.1481 |
 | RESET_B to Q, clear | typ_3p30V_25C | 2 | 200 | - | 1.7116 | - | 0.7359 |
 | RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 2 | - | 0.8850 | - | 0.1576 |
 | RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 1.0139 | - | 0.2274 |
 | RESET_B to Q, clear | slow_3p00V_125C | 2 | 200 | - | 2.4326 | - | 1.1503 |
-| CLK rising to Q_N | typ_3p30V_25C | 0.02 | 2 | 0.8779 | 0.9956 | 0.0553 | 0.0535 |
-| CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.9557 | 1.0705 | 0.0853 | 0.0860 |
-| CLK rising to Q_N | typ_3p30V_25C | 2 | 200 | 1.6990 | 1.8351 | 0.6603 | 0.6789 |
-| CLK rising to Q_N | slow_3p00V_125C | 0.02 | 2 | 1.3806 | 1.5510 | 0.0854 | 0.0792 |
-| CLK rising to Q_N | slow_3p00V_125C | 0.2 | 10 | 1.4790 | 1.6451 | 0.1328 | 0.1307 |
-| CLK rising to Q_N | slow_3p00V_125C | 2 | 200 | 2.6009 | 2.8029 | 1.0342 | 1.0674 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 2 | - | 0.3975 | - | 0.0782 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4648 | - | 0.1077 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 200 | - | 1.3110 | - | 0.5237 |
+| CLK rising to Q_N | typ_3p30V_25C | 0.02 | 2 | 0.8783 | 0.9960 | 0.0533 | 0.0516 |
+| CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.9557 | 1.0707 | 0.0837 | 0.0839 |
+| CLK rising to Q_N | typ_3p30V_25C | 2 | 200 | 1.6988 | 1.8349 | 0.6602 | 0.6788 |
+| CLK rising to Q_N | slow_3p00V_125C | 0.02 | 2 | 1.3809 | 1.5513 | 0.0830 | 0.0789 |
+| CLK rising to Q_N | slow_3p00V_125C | 0.2 | 10 | 1.4791 | 1.6452 | 0.1315 | 0.1296 |
+| CLK rising to Q_N | slow_3p00V_125C | 2 | 200 | 2.6008 | 2.8028 | 1.0341 | 1.0674 |
+| CLK rising to Q_N | fast_3p60V_m40C | 0.02 | 2 | 0.6087 | 0.6978 | 0.0393 | 0.0382 |
+| CLK rising to Q_N | fast_3p60V_m40C | 0.2 | 10 | 0.6726 | 0.7607 | 0.0584 | 0.0607 |
+| CLK rising to Q_N | fast_3p60V_m40C | 2 | 200 | 1.1827 | 1.2922 | 0.4523 | 0.4786 |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 2 | 0.8120 | - | 0.0533 | - |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.8733 | - | 0.0822 | - |
 | RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 200 | 1.7865 | - | 0.6602 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 2 | 1.2477 | - | 0.0802 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.3309 | - | 0.1271 | - |
 | RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 200 | 2.5316 | - | 1.0341 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 2 | 0.5689 | - | 0.0418 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.6162 | - | 0.0597 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 200 | 1.3643 | - | 0.4526 | - |
 
 ## Constraints
 
@@ -83,24 +105,36 @@ Each constraint is read at the first point of both transitions, at 0.2 ns on bot
 | Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.0060 | 0.0800 |
 | Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0210 | 0.0660 |
 | Setup, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.1180 | 0.3310 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0125 | 0.0215 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.0190 | 0.0270 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.1485 | 0.3860 |
 | Hold, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | 0.1935 | 0.0070 |
 | Hold, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | 0.2010 | 0.0160 |
 | Hold, D to CLK rising | typ_3p30V_25C | 2 | 2 | 0.2850 | -0.1225 |
 | Hold, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.2970 | 0.0000 |
 | Hold, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | 0.2990 | 0.0195 |
 | Hold, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.4260 | -0.0720 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | 0.1400 | 0.0125 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | 0.1480 | 0.0135 |
+| Hold, D to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.2155 | -0.1565 |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.1000 | - |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.1355 | - |
 | Recovery, RESET_B to CLK rising | typ_3p30V_25C | 2 | 2 | -0.0950 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | -0.1345 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.1755 | - |
 | Recovery, RESET_B to CLK rising | slow_3p00V_125C | 2 | 2 | -0.2115 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0725 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.1020 | - |
+| Recovery, RESET_B to CLK rising | fast_3p60V_m40C | 2 | 2 | -0.0030 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | 0.1900 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | 0.2240 | - |
 | Removal, RESET_B to CLK rising | typ_3p30V_25C | 2 | 2 | 0.1975 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.2945 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | 0.3335 | - |
 | Removal, RESET_B to CLK rising | slow_3p00V_125C | 2 | 2 | 0.3700 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | 0.1305 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | 0.1570 | - |
+| Removal, RESET_B to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.0845 | - |
 
 ## Minimum pulse widths
 
@@ -114,32 +148,38 @@ Each pulse width is read at the first point, at 0.2 ns and at the last point of 
 | CLK | slow_3p00V_125C | 0.02 | 0.8650 | 0.6125 |
 | CLK | slow_3p00V_125C | 0.2 | 0.8670 | 0.6340 |
 | CLK | slow_3p00V_125C | 2 | 1.2320 | 1.2640 |
+| CLK | fast_3p60V_m40C | 0.02 | 0.3885 | 0.2605 |
+| CLK | fast_3p60V_m40C | 0.2 | 0.3810 | 0.3250 |
+| CLK | fast_3p60V_m40C | 2 | 0.5605 | 0.9185 |
 | RESET_B | typ_3p30V_25C | 0.02 | - | 0.6035 |
 | RESET_B | typ_3p30V_25C | 0.2 | - | 0.6610 |
 | RESET_B | typ_3p30V_25C | 2 | - | 1.2705 |
 | RESET_B | slow_3p00V_125C | 0.02 | - | 0.9085 |
 | RESET_B | slow_3p00V_125C | 0.2 | - | 0.9675 |
 | RESET_B | slow_3p00V_125C | 2 | - | 1.5580 |
+| RESET_B | fast_3p60V_m40C | 0.02 | - | 0.4235 |
+| RESET_B | fast_3p60V_m40C | 0.2 | - | 0.4825 |
+| RESET_B | fast_3p60V_m40C | 2 | - | 1.0890 |
 
 ## Leakage
 
 Leakage is the supply current times VDD with the inputs held in each state and the output open. A state of the flip-flop also names its stored value Q.
 
-| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
-|---|---|---|
-| `!D&!CLK&!RESET_B&!Q` | 2.671 | 443.6 |
-| `!D&CLK&!RESET_B&!Q` | 3.104 | 462.1 |
-| `D&!CLK&!RESET_B&!Q` | 2.457 | 378.3 |
-| `D&CLK&!RESET_B&!Q` | 2.933 | 444.3 |
-| `!D&!CLK&RESET_B&!Q` | 2.716 | 450.7 |
-| `!D&!CLK&RESET_B&Q` | 2.760 | 536.3 |
-| `!D&CLK&RESET_B&!Q` | 3.130 | 466.8 |
-| `!D&CLK&RESET_B&Q` | 3.212 | 525.1 |
-| `D&!CLK&RESET_B&!Q` | 3.494 | 539.4 |
-| `D&!CLK&RESET_B&Q` | 3.180 | 543.3 |
-| `D&CLK&RESET_B&!Q` | 2.959 | 449.0 |
-| `D&CLK&RESET_B&Q` | 2.830 | 466.4 |
-| mean (cell_leakage_power) | 2.954 | 475.4 |
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
+|---|---|---|---|
+| `!D&!CLK&!RESET_B&!Q` | 2.671 | 443.6 | 15.76 |
+| `!D&CLK&!RESET_B&!Q` | 3.104 | 462.1 | 19.67 |
+| `D&!CLK&!RESET_B&!Q` | 2.456 | 378.3 | 13.80 |
+| `D&CLK&!RESET_B&!Q` | 2.933 | 444.3 | 17.72 |
+| `!D&!CLK&RESET_B&!Q` | 2.716 | 450.7 | 15.77 |
+| `!D&!CLK&RESET_B&Q` | 2.760 | 536.3 | 14.15 |
+| `!D&CLK&RESET_B&!Q` | 3.130 | 466.8 | 19.68 |
+| `!D&CLK&RESET_B&Q` | 3.213 | 525.1 | 17.77 |
+| `D&!CLK&RESET_B&!Q` | 3.494 | 539.4 | 19.71 |
+| `D&!CLK&RESET_B&Q` | 3.180 | 543.3 | 18.03 |
+| `D&CLK&RESET_B&!Q` | 2.959 | 449.0 | 17.72 |
+| `D&CLK&RESET_B&Q` | 2.829 | 466.4 | 15.79 |
+| mean (cell_leakage_power) | 2.954 | 475.4 | 17.13 |
 
 ## Layout
 

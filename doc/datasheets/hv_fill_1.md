@@ -24,7 +24,7 @@ The area is that of the LEF outline. Transistors count every finger in cells/hv_
 
 In place of a logic check, sign-off runs the bench char/benches/hv_fill_rails.sp ("hv_fill_1 and hv_fill_2: DC current between the rails"). It reads the DC current between the rails of the extracted netlist, which shows that the fill cell adds no device between them.
 
-The Liberty marks hv_fill_1 dont_use, dont_touch and is_filler_cell and gives it a cell_leakage_power of 0.
+The Liberty marks hv_fill_1 dont_use, dont_touch and is_filler_cell and gives it a cell_leakage_power of 0 at every corner.
 
 ## Layout
 

@@ -9,14 +9,24 @@ hv_inv_4 is an inverter. It is 10 sites wide on the zeox_hv row, and its output 
 |---|---|
 | Y | `!A` |
 
+## Corners
+
+Each figure below is given at every corner of signoff/zeox.toml, read from the corner's Liberty (build/lib/zeox_hv_CORNER.lib). The process names the kit's section of cornerMOShv.lib (tt for mos_tt).
+
+| Corner | Process | VDD (V) | Temperature (C) |
+|---|---|---|---|
+| typ_3p30V_25C | tt | 3.30 | 25 |
+| slow_3p00V_125C | ss | 3.00 | 125 |
+| fast_3p60V_m40C | ff | 3.60 | -40 |
+
 ## Pins
 
-| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) |
-|---|---|---|---|---|
-| A | input | signal | 24.68 | 23.67 |
-| Y | output | signal | - | - |
-| VDD | inout | power | - | - |
-| VSS | inout | ground | - | - |
+| Pin | Direction | Use | Capacitance, typ_3p30V_25C (fF) | Capacitance, slow_3p00V_125C (fF) | Capacitance, fast_3p60V_m40C (fF) |
+|---|---|---|---|---|---|
+| A | input | signal | 24.68 | 23.67 | 25.90 |
+| Y | output | signal | - | - | - |
+| VDD | inout | power | - | - | - |
+| VSS | inout | ground | - | - | - |
 
 The capacitance of an input is the Liberty's `capacitance`, the mean of its rise and fall figures.
 
@@ -40,16 +50,19 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | A to Y | slow_3p00V_125C | 0.02 | 4 | 0.0382 | 0.0429 | 0.0264 | 0.0248 |
 | A to Y | slow_3p00V_125C | 0.2 | 10 | 0.0890 | 0.0955 | 0.0709 | 0.0663 |
 | A to Y | slow_3p00V_125C | 2 | 400 | 1.4070 | 1.4571 | 1.2378 | 1.2538 |
+| A to Y | fast_3p60V_m40C | 0.02 | 4 | 0.0202 | 0.0218 | 0.0121 | 0.0109 |
+| A to Y | fast_3p60V_m40C | 0.2 | 10 | 0.0579 | 0.0454 | 0.0474 | 0.0464 |
+| A to Y | fast_3p60V_m40C | 2 | 400 | 0.9065 | 0.7816 | 0.7672 | 0.8117 |
 
 ## Leakage
 
 Leakage is the supply current times VDD with the inputs held in each state and the output open.
 
-| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) |
-|---|---|---|
-| `!A` | 0.2267 | 35.83 |
-| `A` | 2.496 | 390.5 |
-| mean (cell_leakage_power) | 1.361 | 213.2 |
+| State | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
+|---|---|---|---|
+| `!A` | 0.2267 | 35.83 | 0.05539 |
+| `A` | 2.496 | 390.5 | 15.69 |
+| mean (cell_leakage_power) | 1.361 | 213.2 | 7.874 |
 
 ## Layout
 

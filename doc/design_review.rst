@@ -372,9 +372,9 @@ comparison and the block's tests, not by a reader of the plan.
 Found while adding the fast corner
 ----------------------------------
 
-The reader of build step 11 found no fault in it. Sign-off's report on this machine gives
-fast_3p60V_m40C items for every logic cell in its logic, liberty and arcs checks, and all of
-them pass. The faults below were found while the fast corner was characterised and
+The reader of build step 11 found no fault in it. Sign-off's report in the CI run of commit
+1d5667a gives fast_3p60V_m40C items for every logic cell in its logic, liberty and arcs checks,
+and all of them pass. The faults below were found while the fast corner was characterised and
 signed off, by sign-off's arcs check at fast, by the leakage runs and by the comparison of
 OpenSTA's power with ngspice.
 

@@ -130,9 +130,9 @@ or hv_dfrbp_2, so they stand in the block through aon_cells alone.
 ### Timing and power
 
 block/sta.tcl times the routed block at the three corners of signoff/zeox.toml, and every setup
-and hold check meets at each. The figures are those of `make block` on this machine with the
-three corners' Liberty, whose flow routed the same block as 9037df1, so the figures above
-still hold.
+and hold check meets at each. The figures are those of `make block` in the CI run of commit
+1d5667a, whose flow routed the same block as 9037df1, so the figures above still hold. There
+`make block` took 78 s.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|

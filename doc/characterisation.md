@@ -364,9 +364,9 @@ tests/verilog_flop.test reset-from-start runs that case in Icarus with and witho
 ## Run time
 
 A full `make lib` of the seventeen cells at the three corners, 204 units with 10988
-measurements of the fixed benches per corner, took 756 s with 8 sessions (`nproc` 8) on this
-machine, otherwise idle, against the budget of 15 minutes. CI prints "make lib took N s with
-nproc M" after the characteriser's own "characterisation took N s".
+measurements of the fixed benches per corner, took 720 s with 8 sessions (`nproc` 8) in the CI
+run of commit 1d5667a on a clean clone, against the budget of 15 minutes. CI prints "make lib
+took N s with nproc M" after the characteriser's own "characterisation took N s".
 
 | Cells | Corners | Arc benches | Run | Sessions | Time |
 |---|---|---|---|---|---|
@@ -376,7 +376,8 @@ nproc M" after the characteriser's own "characterisation took N s".
 | 17 | 2 | 21 ns, Sparse | CI of 9037df1 | 8 | 588 s |
 | 17 | 3 | 21 ns, Sparse | while the fast corner was added, machine otherwise idle | 8 | 913 s |
 | 17 | 3 | 17 ns, KLU | the same | 8 | 823 s |
-| 17 | 3 | 15 ns, KLU | the same, the benches committed | 8 | 756 s |
+| 17 | 3 | 15 ns, KLU | the same, the benches of 1d5667a | 8 | 756 s |
+| 17 | 3 | 15 ns, KLU | CI of 1d5667a | 8 | 720 s |
 
 At the default the longest units set the time. The mux's three arcs, two benches of 49
 instances of twelve devices each, take about 110 to 160 s apiece at each corner and start

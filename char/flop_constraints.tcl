@@ -194,12 +194,13 @@ proc flop::simulate {session bench context} {
     return [read_results $text [dict keys [dict get $bench measures]]]
 }
 
-# Runs a deck of its own in the session, as the fixed benches run
-proc flop::run_deck {session folder name lines stop measures} {
+# Runs a deck of its own in the session, as the fixed benches run, or with a largest step of
+# its own (ns)
+proc flop::run_deck {session folder name lines stop measures {max_step ""}} {
     set handle [open [file join $folder $name.sp] w]
     puts $handle [join [concat $lines [list .end]] \n]
     close $handle
-    set commands [list "source $name.sp" [tran $stop]]
+    set commands [list "source $name.sp" [tran $stop $max_step]]
     foreach {key command} $measures {
         lappend commands "meas tran $key $command"
     }

@@ -155,7 +155,11 @@ proc characterise::prepare {folder corner_name corner cells} {
                 lassign $bench name lines stop measures
                 set instances [expr {$name eq "leakage" ? [llength [dict get $description leakage]] : 1}]
                 set kind [lindex [split $name _] 0]
-                set step [expr {$kind eq "clock" ? $config::flop_clock_max_step : ""}]
+                switch -- $kind {
+                    clock { set step $config::flop_clock_max_step }
+                    clear { set step $config::flop_clear_max_step }
+                    default { set step "" }
+                }
                 dict lappend groups $kind [list ${cell}_$name.sp $lines [flop::tran $stop $step] $measures $instances]
             }
             dict for {kind benches} $groups {

@@ -51,6 +51,11 @@ namespace eval config {
     # steps, and read 41.1 ps with 20 ps steps and 37.8 ps with 10 ps
     variable flop_clock_max_step 0.01
 
+    # the clear benches take 5 ps steps: at fast, hv_dfrbp_2's Q_N rises from a 0.2 ns RESET_B in
+    # 35.3 ps at 2 fF with 1 ps steps, and read 40.5 ps with 20 ps steps, 37.1 ps with 10 ps and
+    # 35.6 ps with 5 ps
+    variable flop_clear_max_step 0.005
+
     variable fast_transition 0.02
     variable reset_release 0.2
     variable flop_start 1.0

@@ -46,8 +46,12 @@ proc flop::candidate_bench {context kind edge related constrained x} {
                 $clock [list 0 [list [list $time $related]]]]
         }
         setup_rising/fall {
+            # The capture edge stands where the reference's does, so that CLK has been low as long
+            # before it. A capture 1 ns after the set-up pulse is about 5 ps quicker at slow, which
+            # shortens the setup.
             set base $after_one
-            set time [expr {$base + $clock_half + max(0.0, $x + $pin_half)}]
+            set lead [expr {max($config::wide_margin + [ramp $fast] / 2, $x + $pin_half)}]
+            set time [expr {$base + $clock_half + $lead}]
             set stimuli [dict replace $from_one $data [list 1 [list [list [expr {$time - $x}] $constrained]]] \
                 $clock [list 0 [concat $preset_edges [list [list $time $related]]]]]
             set expect fall

@@ -433,4 +433,10 @@ OpenSTA's power with ngspice.
      - medium
      - The arc benches end at 15 ns instead of 21 ns, with 7 ns windows, and ngspice uses KLU.
      - CI's "make lib took N s with nproc 8" line; doc/characterisation.md, "Run time".
+   * - V7
+     - Clear benches at 20 ps read preset transitions 7 ps long at fast; setup of D falling,
+       captured 1 ns after its pulse, read 8 ps short at slow.
+     - medium
+     - 5 ps clear steps; capture where the reference's is.
+     - tests/flop_resimulation.test.
 

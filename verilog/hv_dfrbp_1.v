@@ -33,11 +33,11 @@ module hv_dfrbp_1 (Q, Q_N, D, CLK, RESET_B);
 
     specify
         (posedge CLK => (Q +: D)) = (0.8105, 0.7010);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.6047;
+        (negedge RESET_B => (Q +: RESET_B)) = 0.6050;
         (posedge CLK => (Q_N -: D)) = (0.8224, 0.9377);
-        (negedge RESET_B => (Q_N -: RESET_B)) = 0.7227;
+        (negedge RESET_B => (Q_N -: RESET_B)) = 0.7225;
         $setuphold(posedge CLK, posedge D, -0.0320, 0.2000, notifier);
-        $setuphold(posedge CLK, negedge D, 0.0440, 0.0125, notifier);
+        $setuphold(posedge CLK, negedge D, 0.0445, 0.0125, notifier);
         $recrem(posedge RESET_B, posedge CLK, -0.1450, 0.2420, notifier);
         $width(posedge CLK, 0.4665, 0, notifier);
         $width(negedge CLK, 0.4215, 0, notifier);

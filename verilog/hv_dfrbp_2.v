@@ -33,11 +33,11 @@ module hv_dfrbp_2 (Q, Q_N, D, CLK, RESET_B);
 
     specify
         (posedge CLK => (Q +: D)) = (0.8442, 0.7398);
-        (negedge RESET_B => (Q +: RESET_B)) = 0.6629;
+        (negedge RESET_B => (Q +: RESET_B)) = 0.6631;
         (posedge CLK => (Q_N -: D)) = (0.9557, 1.0707);
-        (negedge RESET_B => (Q_N -: RESET_B)) = 0.8733;
+        (negedge RESET_B => (Q_N -: RESET_B)) = 0.8734;
         $setuphold(posedge CLK, posedge D, -0.0265, 0.2010, notifier);
-        $setuphold(posedge CLK, negedge D, 0.0380, 0.0160, notifier);
+        $setuphold(posedge CLK, negedge D, 0.0385, 0.0160, notifier);
         $recrem(posedge RESET_B, posedge CLK, -0.1355, 0.2240, notifier);
         $width(posedge CLK, 0.5510, 0, notifier);
         $width(negedge CLK, 0.4260, 0, notifier);

@@ -216,7 +216,7 @@ flip-flop and are never a mark to pass.
 | Clock to Q, Q rising (ns) | 0.8105 | 0.2837 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
 | Clock to Q, Q falling (ns) | 0.7010 | 0.2624 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
 | Setup, D rising (ns) | -0.0320 | 0.1424 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
-| Setup, D falling (ns) | 0.0440 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0445 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D rising (ns) | 0.2000 | -0.0855 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D falling (ns) | 0.0125 | -0.0531 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Recovery, RESET_B rising (ns) | -0.1450 | 0.1483 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
@@ -242,7 +242,7 @@ as context.
 | Clock to Q, Q rising (ns) | 0.8105 | 1.2383 | 0.5766 | 0.1965 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
 | Clock to Q, Q falling (ns) | 0.7010 | 1.0808 | 0.4952 | 0.1851 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 23.4 fF |
 | Setup, D rising (ns) | -0.0320 | -0.0295 | -0.0240 | 0.0972 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
-| Setup, D falling (ns) | 0.0440 | 0.0830 | 0.0285 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0445 | 0.0855 | 0.0285 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D rising (ns) | 0.2000 | 0.2980 | 0.1475 | -0.0614 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D falling (ns) | 0.0125 | 0.0155 | 0.0100 | -0.0353 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 
@@ -256,7 +256,7 @@ sg13g2_dfrbp_2.
 | Clock to Q, Q rising (ns) | 0.8442 | 0.3242 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
 | Clock to Q, Q falling (ns) | 0.7398 | 0.2893 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
 | Setup, D rising (ns) | -0.0265 | 0.1414 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
-| Setup, D falling (ns) | 0.0380 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0385 | 0.1344 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D rising (ns) | 0.2010 | -0.0849 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D falling (ns) | 0.0160 | -0.0537 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Recovery, RESET_B rising (ns) | -0.1355 | 0.1468 | RESET_B 0.2 ns, CLK 0.2 ns | RESET_B 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
@@ -273,7 +273,7 @@ sg13g2_dfrbp_2.
 | Clock to Q, Q rising (ns) | 0.8442 | 1.2852 | 0.6024 | 0.2235 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
 | Clock to Q, Q falling (ns) | 0.7398 | 1.1522 | 0.5183 | 0.2045 | CLK 0.2 ns, Q 10 fF | CLK 0.174 to 0.3294 ns, Q 1 to 46.8 fF |
 | Setup, D rising (ns) | -0.0265 | -0.0210 | -0.0190 | 0.0972 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
-| Setup, D falling (ns) | 0.0380 | 0.0660 | 0.0270 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
+| Setup, D falling (ns) | 0.0385 | 0.0690 | 0.0270 | 0.0836 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D rising (ns) | 0.2010 | 0.2990 | 0.1480 | -0.0608 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 | Hold, D falling (ns) | 0.0160 | 0.0195 | 0.0135 | -0.0358 | D 0.2 ns, CLK 0.2 ns | D 0.0186 to 0.51636 ns, CLK 0.0186 to 0.51636 ns |
 

@@ -205,7 +205,13 @@ With the flop benches' 20 ps steps a reading at one point caught 3.1 uA of ringi
 before D fell, which put 70 fJ on D's energy and failed sign-off's energy item of D by a factor
 of 1.50. The clock-to-Q benches run with 10 ps steps, because at fast Q and Q_N switch in
 under 40 ps at the lightest loads, and 20 ps steps read hv_dfrbp_2's Q_N fall 4.6 ps long
-(41.1 against 36.5 ps with 1 ps steps at 2 fF).
+(41.1 against 36.5 ps with 1 ps steps at 2 fF). The clear benches run with 5 ps steps, since
+Q_N rises from RESET_B about as fast. At fast, hv_dfrbp_2's Q_N rose from a 0.2 ns RESET_B into
+2 fF in 35.3 ps with 1 ps steps, 35.6 ps with 5 ps, 37.1 ps with 10 ps and 40.5 ps with 20 ps,
+in runs of its clear bench at both clock levels on the extraction of c050089.
+tests/flop_resimulation.test runs the clear benches of both flops at 0.2 ns and the lightest
+load again with 1 ps steps at every corner, and holds each delay and transition of the Liberty
+to within 5 % or 2 ps of them.
 
 ### Power against ngspice
 
@@ -243,6 +249,14 @@ own test, with 10 fF on both outputs.
 | RESET_B low pulse | a pulse of RESET_B with 1 stored | Q reaches 10 % of VSS and stays there, with CLK high and with CLK low |
 
 Every test also needs the output settled at its rail 3 ns after the last edge.
+
+A set-up sequence starts from reset, or with 1 captured by a fast clock pulse from 1 to 3 ns.
+For setup of D falling, every candidate's capture edge stands where its reference's does,
+5.03 ns after that pulse with 0.02 ns edges, and only D moves. A capture soon after the pulse is
+quicker at slow than the reference, and the push-out rule would then pass a shorter setup than
+a running clock allows. tests/flop_resimulation.test searches the setup of D falling at 0.02 ns
+again at every corner, with a square-wave clock that is low as long before its edge, and holds
+the Liberty to within 5 % or 2 ps of it.
 
 Every grid point is searched on its own (char/search.tcl). The first bracket is the seed plus
 and minus 32 ps, and both of its ends are simulated first. A bracket whose two ends pass moves

@@ -65,15 +65,15 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | CLK rising to Q | fast_3p60V_m40C | 0.02 | 1 | 0.4681 | 0.3908 | 0.0661 | 0.0558 |
 | CLK rising to Q | fast_3p60V_m40C | 0.2 | 10 | 0.5766 | 0.4952 | 0.1199 | 0.1086 |
 | CLK rising to Q | fast_3p60V_m40C | 2 | 100 | 1.1375 | 1.0728 | 0.5076 | 0.5099 |
-| RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 1 | - | 0.4713 | - | 0.0952 |
-| RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6047 | - | 0.1692 |
-| RESET_B to Q, clear | typ_3p30V_25C | 2 | 100 | - | 1.5937 | - | 0.7155 |
-| RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 1 | - | 0.7413 | - | 0.1440 |
-| RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 0.9363 | - | 0.2637 |
-| RESET_B to Q, clear | slow_3p00V_125C | 2 | 100 | - | 2.2593 | - | 1.1242 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 1 | - | 0.3262 | - | 0.0697 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4283 | - | 0.1202 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 100 | - | 1.2252 | - | 0.5069 |
+| RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 1 | - | 0.4719 | - | 0.0928 |
+| RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6050 | - | 0.1682 |
+| RESET_B to Q, clear | typ_3p30V_25C | 2 | 100 | - | 1.5937 | - | 0.7153 |
+| RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 1 | - | 0.7418 | - | 0.1431 |
+| RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 0.9364 | - | 0.2633 |
+| RESET_B to Q, clear | slow_3p00V_125C | 2 | 100 | - | 2.2592 | - | 1.1242 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 1 | - | 0.3267 | - | 0.0668 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4287 | - | 0.1189 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 100 | - | 1.2252 | - | 0.5066 |
 | CLK rising to Q_N | typ_3p30V_25C | 0.02 | 1 | 0.7191 | 0.8343 | 0.0478 | 0.0465 |
 | CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.8224 | 0.9377 | 0.1006 | 0.1007 |
 | CLK rising to Q_N | typ_3p30V_25C | 2 | 100 | 1.5361 | 1.6779 | 0.6621 | 0.6813 |
@@ -83,15 +83,15 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | CLK rising to Q_N | fast_3p60V_m40C | 0.02 | 1 | 0.5014 | 0.5833 | 0.0346 | 0.0338 |
 | CLK rising to Q_N | fast_3p60V_m40C | 0.2 | 10 | 0.5823 | 0.6662 | 0.0696 | 0.0715 |
 | CLK rising to Q_N | fast_3p60V_m40C | 2 | 100 | 1.0737 | 1.1823 | 0.4534 | 0.4802 |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 1 | 0.6290 | - | 0.0499 | - |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.7227 | - | 0.0998 | - |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 100 | 1.6237 | - | 0.6621 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 1 | 0.9765 | - | 0.0749 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.1131 | - | 0.1554 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 100 | 2.2922 | - | 1.0377 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 1 | 0.4388 | - | 0.0360 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.5136 | - | 0.0704 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 100 | 1.2442 | - | 0.4536 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 1 | 0.6293 | - | 0.0456 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.7225 | - | 0.0984 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 100 | 1.6237 | - | 0.6620 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 1 | 0.9770 | - | 0.0718 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.1130 | - | 0.1546 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 100 | 2.2921 | - | 1.0376 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 1 | 0.4395 | - | 0.0320 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.5133 | - | 0.0679 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 100 | 1.2442 | - | 0.4535 | - |
 
 ## Constraints
 
@@ -99,11 +99,11 @@ Each constraint is read at the first point of both transitions, at 0.2 ns on bot
 
 | Constraint | Corner | Related transition (ns) | Constrained transition (ns) | Rise (ns) | Fall (ns) |
 |---|---|---|---|---|---|
-| Setup, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.0155 | 0.0510 |
-| Setup, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.0320 | 0.0440 |
+| Setup, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.0155 | 0.0515 |
+| Setup, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.0320 | 0.0445 |
 | Setup, D to CLK rising | typ_3p30V_25C | 2 | 2 | 0.1270 | 0.3925 |
-| Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | -0.0010 | 0.1025 |
-| Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0295 | 0.0830 |
+| Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | -0.0010 | 0.1100 |
+| Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0295 | 0.0855 |
 | Setup, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.1005 | 0.3615 |
 | Setup, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0155 | 0.0235 |
 | Setup, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.0240 | 0.0285 |

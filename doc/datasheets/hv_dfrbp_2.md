@@ -65,15 +65,15 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | CLK rising to Q | fast_3p60V_m40C | 0.02 | 2 | 0.5196 | 0.4393 | 0.0751 | 0.0630 |
 | CLK rising to Q | fast_3p60V_m40C | 0.2 | 10 | 0.6024 | 0.5183 | 0.1061 | 0.0935 |
 | CLK rising to Q | fast_3p60V_m40C | 2 | 200 | 1.2204 | 1.1523 | 0.5305 | 0.5261 |
-| RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 2 | - | 0.5726 | - | 0.1048 |
-| RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6629 | - | 0.1481 |
-| RESET_B to Q, clear | typ_3p30V_25C | 2 | 200 | - | 1.7116 | - | 0.7359 |
-| RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 2 | - | 0.8850 | - | 0.1576 |
-| RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 1.0139 | - | 0.2274 |
-| RESET_B to Q, clear | slow_3p00V_125C | 2 | 200 | - | 2.4326 | - | 1.1503 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 2 | - | 0.3975 | - | 0.0782 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4648 | - | 0.1077 |
-| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 200 | - | 1.3110 | - | 0.5237 |
+| RESET_B to Q, clear | typ_3p30V_25C | 0.02 | 2 | - | 0.5732 | - | 0.1024 |
+| RESET_B to Q, clear | typ_3p30V_25C | 0.2 | 10 | - | 0.6631 | - | 0.1471 |
+| RESET_B to Q, clear | typ_3p30V_25C | 2 | 200 | - | 1.7116 | - | 0.7357 |
+| RESET_B to Q, clear | slow_3p00V_125C | 0.02 | 2 | - | 0.8853 | - | 0.1561 |
+| RESET_B to Q, clear | slow_3p00V_125C | 0.2 | 10 | - | 1.0139 | - | 0.2265 |
+| RESET_B to Q, clear | slow_3p00V_125C | 2 | 200 | - | 2.4325 | - | 1.1502 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.02 | 2 | - | 0.3981 | - | 0.0746 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 0.2 | 10 | - | 0.4651 | - | 0.1058 |
+| RESET_B to Q, clear | fast_3p60V_m40C | 2 | 200 | - | 1.3110 | - | 0.5234 |
 | CLK rising to Q_N | typ_3p30V_25C | 0.02 | 2 | 0.8783 | 0.9960 | 0.0533 | 0.0516 |
 | CLK rising to Q_N | typ_3p30V_25C | 0.2 | 10 | 0.9557 | 1.0707 | 0.0837 | 0.0839 |
 | CLK rising to Q_N | typ_3p30V_25C | 2 | 200 | 1.6988 | 1.8349 | 0.6602 | 0.6788 |
@@ -83,15 +83,15 @@ Each arc is read at three points of its tables: the first point of both axes, th
 | CLK rising to Q_N | fast_3p60V_m40C | 0.02 | 2 | 0.6087 | 0.6978 | 0.0393 | 0.0382 |
 | CLK rising to Q_N | fast_3p60V_m40C | 0.2 | 10 | 0.6726 | 0.7607 | 0.0584 | 0.0607 |
 | CLK rising to Q_N | fast_3p60V_m40C | 2 | 200 | 1.1827 | 1.2922 | 0.4523 | 0.4786 |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 2 | 0.8120 | - | 0.0533 | - |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.8733 | - | 0.0822 | - |
-| RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 200 | 1.7865 | - | 0.6602 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 2 | 1.2477 | - | 0.0802 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.3309 | - | 0.1271 | - |
-| RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 200 | 2.5316 | - | 1.0341 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 2 | 0.5689 | - | 0.0418 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.6162 | - | 0.0597 | - |
-| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 200 | 1.3643 | - | 0.4526 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 0.02 | 2 | 0.8126 | - | 0.0500 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 0.2 | 10 | 0.8734 | - | 0.0796 | - |
+| RESET_B to Q_N, preset | typ_3p30V_25C | 2 | 200 | 1.7864 | - | 0.6601 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 0.02 | 2 | 1.2480 | - | 0.0784 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 0.2 | 10 | 1.3310 | - | 0.1252 | - |
+| RESET_B to Q_N, preset | slow_3p00V_125C | 2 | 200 | 2.5315 | - | 1.0340 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.02 | 2 | 0.5693 | - | 0.0357 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 0.2 | 10 | 0.6162 | - | 0.0555 | - |
+| RESET_B to Q_N, preset | fast_3p60V_m40C | 2 | 200 | 1.3642 | - | 0.4524 | - |
 
 ## Constraints
 
@@ -99,13 +99,13 @@ Each constraint is read at the first point of both transitions, at 0.2 ns on bot
 
 | Constraint | Corner | Related transition (ns) | Constrained transition (ns) | Rise (ns) | Fall (ns) |
 |---|---|---|---|---|---|
-| Setup, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.0115 | 0.0425 |
-| Setup, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.0265 | 0.0380 |
+| Setup, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | -0.0115 | 0.0435 |
+| Setup, D to CLK rising | typ_3p30V_25C | 0.2 | 0.2 | -0.0265 | 0.0385 |
 | Setup, D to CLK rising | typ_3p30V_25C | 2 | 2 | 0.1395 | 0.3685 |
-| Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.0060 | 0.0800 |
-| Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0210 | 0.0660 |
-| Setup, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.1180 | 0.3310 |
-| Setup, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0125 | 0.0215 |
+| Setup, D to CLK rising | slow_3p00V_125C | 0.02 | 0.02 | 0.0060 | 0.0865 |
+| Setup, D to CLK rising | slow_3p00V_125C | 0.2 | 0.2 | -0.0210 | 0.0690 |
+| Setup, D to CLK rising | slow_3p00V_125C | 2 | 2 | 0.1180 | 0.3315 |
+| Setup, D to CLK rising | fast_3p60V_m40C | 0.02 | 0.02 | -0.0125 | 0.0220 |
 | Setup, D to CLK rising | fast_3p60V_m40C | 0.2 | 0.2 | -0.0190 | 0.0270 |
 | Setup, D to CLK rising | fast_3p60V_m40C | 2 | 2 | 0.1485 | 0.3860 |
 | Hold, D to CLK rising | typ_3p30V_25C | 0.02 | 0.02 | 0.1935 | 0.0070 |

@@ -47,8 +47,8 @@ proc flop::candidate_bench {context kind edge related constrained x} {
         }
         setup_rising/fall {
             # The capture edge stands where the reference's does, so that CLK has been low as long
-            # before it. A capture 1 ns after the set-up pulse is about 5 ps quicker at slow, which
-            # shortens the setup.
+            # before it. A capture soon after the set-up pulse is quicker at slow, and the push-out
+            # rule would then pass a shorter setup than a running clock allows.
             set base $after_one
             set lead [expr {max($config::wide_margin + [ramp $fast] / 2, $x + $pin_half)}]
             set time [expr {$base + $clock_half + $lead}]

@@ -50,24 +50,29 @@ proc slower {first second} {
     return $first
 }
 
-# The Liberty's figure of an arc from RESET_B at 0.2 ns and the lightest load
-proc clear_liberty {library cell output timing_type table context} {
-    set load [expr {[lindex $config::load_shares 0] * [dict get $context max_capacitance]}]
-    set where "$cell $output $timing_type $table"
-    foreach pin [liberty_reader::groups [dict get $library cells $cell] pin] {
-        if {[lindex $pin 2 0] ne $output} {
+# A table of one of the Liberty's timing groups, by the pin it sits on and its timing_type
+proc liberty_group {library cell pin timing_type table} {
+    foreach group [liberty_reader::groups [dict get $library cells $cell] pin] {
+        if {[lindex $group 2 0] ne $pin} {
             continue
         }
-        foreach timing [liberty_reader::groups [lindex $pin 3] timing] {
+        foreach timing [liberty_reader::groups [lindex $group 3] timing] {
             set body [lindex $timing 3]
-            if {[liberty_reader::attribute $body timing_type] eq $timing_type} {
-                set group [lindex [liberty_reader::groups $body $table] 0]
-                return [liberty_reader::interpolate [liberty_reader::table $library $group $where] \
-                    $config::reference_transition $load]
+            set found [liberty_reader::groups $body $table]
+            if {[liberty_reader::attribute $body timing_type] eq $timing_type && [llength $found] == 1} {
+                return [lindex $found 0]
             }
         }
     }
-    error "$where: not in the Liberty"
+    error "$cell $pin $timing_type $table: not in the Liberty"
+}
+
+# The Liberty's figure of an arc from RESET_B at 0.2 ns and the lightest load
+proc clear_liberty {library cell output timing_type table context} {
+    set load [expr {[lindex $config::load_shares 0] * [dict get $context max_capacitance]}]
+    set group [liberty_group $library $cell $output $timing_type $table]
+    return [liberty_reader::interpolate [liberty_reader::table $library $group "$cell $output $table"] \
+        $config::reference_transition $load]
 }
 
 # ---- setup of D falling under a steady clock
@@ -134,21 +139,9 @@ proc steady_setup {session folder context} {
 }
 
 proc setup_liberty {library cell} {
-    set where "$cell D setup_rising fall_constraint"
-    foreach pin [liberty_reader::groups [dict get $library cells $cell] pin] {
-        if {[lindex $pin 2 0] ne "D"} {
-            continue
-        }
-        foreach timing [liberty_reader::groups [lindex $pin 3] timing] {
-            set body [lindex $timing 3]
-            if {[liberty_reader::attribute $body timing_type] eq "setup_rising"} {
-                set group [lindex [liberty_reader::groups $body fall_constraint] 0]
-                return [liberty_reader::constraint_value [liberty_reader::constraint_table $library $group $where] \
-                    $config::fast_transition]
-            }
-        }
-    }
-    error "$where: not in the Liberty"
+    set group [liberty_group $library $cell D setup_rising fall_constraint]
+    return [liberty_reader::constraint_value [liberty_reader::constraint_table $library $group "$cell D setup"] \
+        $config::fast_transition]
 }
 
 # ---- the runs: one session per corner, each flop in turn
@@ -188,6 +181,11 @@ test band-inside {1.9 ps off a 30 ps figure, and 4.9 % off a 100 ps one, are ins
 test band-past {2.1 ps off a 30 ps figure, and 5.1 % off a 100 ps one, are outside} -body {
     list [within_band 0.0321 0.030] [within_band 0.0279 0.030] [within_band 0.1051 0.100] [within_band 0.0949 0.100]
 } -result {0 0 0 0}
+
+test liberty-group-missing {a timing group that the cell does not have is an error} -body {
+    set library [liberty_reader::read_liberty [file join $root build lib zeox_hv_typ_3p30V_25C.lib]]
+    list [catch {liberty_group $library hv_dfrbp_1 D setup_falling fall_constraint} message] $message
+} -result {1 {hv_dfrbp_1 D setup_falling fall_constraint: not in the Liberty}}
 
 test slower-both-orders {the slower of two clock levels, each figure taken from either run} -body {
     list [slower {delay 0.3 transition 0.05} {delay 0.4 transition 0.04}] \

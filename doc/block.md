@@ -131,8 +131,9 @@ or hv_dfrbp_2, so they stand in the block through aon_cells alone.
 
 block/sta.tcl times the routed block at the three corners of signoff/zeox.toml, and every setup
 and hold check meets at each. The figures are those of `make block` in the CI run of commit
-1d5667a, whose flow routed the same block as 9037df1, so the figures above still hold. There
-`make block` took 78 s.
+711e3a6, whose slacks and power match those of 1d5667a to the last digit. A local run of the
+same commit routed 3556 um of wire, 2100 um on Metal2, as 9037df1 did, so the figures above
+still hold. There `make block` took 37 s.
 
 | Corner | Setup slack | Hold slack |
 |---|---|---|

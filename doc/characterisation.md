@@ -378,8 +378,8 @@ tests/verilog_flop.test reset-from-start runs that case in Icarus with and witho
 ## Run time
 
 A full `make lib` of the seventeen cells at the three corners, 204 units with 10988
-measurements of the fixed benches per corner, took 720 s with 8 sessions (`nproc` 8) in the CI
-run of commit 1d5667a on a clean clone, against the budget of 15 minutes. CI prints "make lib
+measurements of the fixed benches per corner, took 366 s with 8 sessions (`nproc` 8) in the CI
+run of commit 711e3a6 on a clean clone, against the budget of 15 minutes. CI prints "make lib
 took N s with nproc M" after the characteriser's own "characterisation took N s".
 
 | Cells | Corners | Arc benches | Run | Sessions | Time |
@@ -392,11 +392,20 @@ took N s with nproc M" after the characteriser's own "characterisation took N s"
 | 17 | 3 | 17 ns, KLU | the same | 8 | 823 s |
 | 17 | 3 | 15 ns, KLU | the same, the benches of 1d5667a | 8 | 756 s |
 | 17 | 3 | 15 ns, KLU | CI of 1d5667a | 8 | 720 s |
+| 17 | 3 | 15 ns, KLU, clear benches at 5 ps | CI of 711e3a6 | 8 | 366 s |
+| 17 | 3 | 15 ns, KLU | the benches of c050089, after that CI run on the same machine | 8 | 493 s |
 
 At the default the longest units set the time. The mux's three arcs, two benches of 49
-instances of twelve devices each, take about 110 to 160 s apiece at each corner and start
-first, and the flop's constraint tables fill the other sessions meanwhile. The pace of the
-machine moves between runs: the flop's units, whose benches did not change, took 15 % more
-processor time in the 823 s run than in the run before it. On a 2-core machine the three
-corners take about 100 minutes of processor time over two sessions, 50 minutes, so the budget
-of 15 minutes is stated for this machine's 8 cores.
+instances of twelve devices each, took about 110 to 160 s apiece at each corner in the runs of
+1d5667a, and start first with the flops' clear units. A clear bench at 5 ps takes about three
+times as long as at 20 ps (0.79 against 0.27 s for hv_dfrbp_1's at fast, 0.2 ns and 1 fF, run
+one after the other in one session), so each flop's clear unit takes about 90 s at each corner
+instead of 30 s, and the flops' constraint tables fill the other sessions meanwhile.
+
+The pace of the machine moves between runs, by more than that change. The flop's units, whose
+benches did not change, took 15 % more processor time in the 823 s run than in the run before
+it, and the characteriser of c050089, with the clear benches at 20 ps, took 493 s just after
+the CI run of 711e3a6, where hv_inv_1's arc unit at typ took 7.0 s against 3.7 s. A `make lib`
+of 711e3a6 on this machine used 47 minutes of processor time over its 8 sessions, so a 2-core
+machine at that pace would take about 24 minutes, and about 50 at the pace of 1d5667a's CI run.
+The budget of 15 minutes is therefore stated for this machine's 8 cores.

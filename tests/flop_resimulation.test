@@ -107,11 +107,11 @@ proc steady_capture {session folder context low x reference} {
         [list final "find v($q) at=[expr {$stop - 0.01}]n" \
             delay "trig v($clock) val=$half td=${look}n rise=1 targ v($q) val=$half td=${look}n fall=1"] \
         $config::flop_clock_max_step]
-    if {![dict exists $simulated delay] || [dict get $simulated final] > 0.1 * $vdd} {
+    if {![dict exists $simulated delay] || [dict get $simulated final] > $config::level_margin * $vdd} {
         return [list 0 ""]
     }
     set delay [dict get $simulated delay]
-    return [list [expr {$reference eq "" || $delay <= 1.1 * $reference}] $delay]
+    return [list [expr {$reference eq "" || $delay <= (1.0 + $config::pushout) * $reference}] $delay]
 }
 
 # The least x (ns) that passes, bisected to 1 ps between -0.1 and 0.5 ns

@@ -95,10 +95,13 @@ proc stopped_sessions {runs} {
     return $count
 }
 
-# hv_nand2_1's arcs cost more and go first, so its benches are running in the other sessions
-# when hv_inv_1's first unit fails
+# At the typical corner alone the three sessions start hv_nand2_1's two arcs and hv_inv_1's arc
+# together, and hv_inv_1's fails while the other two are still simulating. With every corner,
+# the sessions reached hv_inv_1's arcs as they ended hv_nand2_1's, and the failure and the
+# other two ends could come in one turn of the event loop, with no session left to stop.
 test pool-failure-stops {a unit failing among running ones stops the run, and every session is ended} -setup {
-    set saved [list $characterise::netlists $characterise::runs]
+    set saved [list $characterise::netlists $characterise::runs $characterise::configuration]
+    set characterise::configuration [file join $root tests cases pool typical.toml]
     set characterise::netlists [damaged_netlists]
     set characterise::runs [file join $work runs_failed_3]
 } -body {
@@ -107,7 +110,7 @@ test pool-failure-stops {a unit failing among running ones stops the run, and ev
         [info vars ::session::session*] [expr {[stopped_sessions $characterise::runs] >= 1}] \
         [file exists [file join $work failed_3]]
 } -cleanup {
-    lassign $saved characterise::netlists characterise::runs
+    lassign $saved characterise::netlists characterise::runs characterise::configuration
 } -output {*} -match glob -result {1 1 {} 1 0}
 
 cleanupTests

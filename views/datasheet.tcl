@@ -51,8 +51,8 @@ namespace eval datasheet {
     variable bench_texts {
         tap {It measures the DC current from VDD to VSS through the tap's extracted netlist.
 That netlist holds no well junction, so the bench catches only an added device or a short
-between the rails and cannot see the leakage of the wells. The well junctions belong in the
-block's standby-leakage report, which is not built yet.}
+between the rails and cannot see the leakage of the wells. The well junctions are estimated
+in the block's standby-leakage report (block documentation, Standby leakage, The NWell junction).}
         fill {It reads the DC current between the rails of the extracted netlist, which shows
 that the fill cell adds no device between them.}
     }

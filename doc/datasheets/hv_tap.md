@@ -22,7 +22,7 @@ The area is that of the LEF outline. Transistors count every finger in cells/hv_
 
 ## Bench
 
-In place of a logic check, sign-off runs the bench char/benches/hv_tap_leakage.sp ("hv_tap: DC current from VDD to VSS through the tap"). It measures the DC current from VDD to VSS through the tap's extracted netlist. That netlist holds no well junction, so the bench catches only an added device or a short between the rails and cannot see the leakage of the wells. The well junctions belong in the block's standby-leakage report, which is not built yet.
+In place of a logic check, sign-off runs the bench char/benches/hv_tap_leakage.sp ("hv_tap: DC current from VDD to VSS through the tap"). It measures the DC current from VDD to VSS through the tap's extracted netlist. That netlist holds no well junction, so the bench catches only an added device or a short between the rails and cannot see the leakage of the wells. The well junctions are estimated in the block's standby-leakage report (block documentation, Standby leakage, The NWell junction).
 
 The Liberty marks hv_tap dont_use and dont_touch and gives it a cell_leakage_power of 0 at every corner.
 
